@@ -1,0 +1,67 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set lvs_netlist 0; set top_is_subckt 1; set undo_type memory
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+LEAVES := katri_bias katri_sbuf katri_obuf katri_cmp katri_core katri_ladder katri_plogic
+GENERATED := katri_string katri_tapsel
+CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
+STIMULI := $(foreach bench,func settle hold wake current fine,build/stim/$(bench).spice)
+
+.PHONY: all cells rtl stimuli check test signoff main clean
+.DELETE_ON_ERROR:
+
+all: cells rtl stimuli
+
+# LEAF NETLISTS
+cells: $(CELLS)
+
+build/cells/%.spice: xschem/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl '$(XSCHEM_TCL)' -o $(CURDIR)/build/cells $(CURDIR)/$<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
+
+build/cells/katri_string.spice build/cells/katri_tapsel.spice &: netlist/gen_string_tapsel.py
+	@mkdir -p build/cells
+	$(PYTHON) netlist/gen_string_tapsel.py --out build/cells
+
+# SEQUENCER
+rtl: build/rtl/katri_seq.vvp build/rtl/katri_seq_view_gates.spice
+
+build/rtl/katri_seq.vvp: rtl/katri_seq.sv rtl/katri_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s katri_seq_cosim rtl/katri_seq_cosim.sv rtl/katri_seq.sv
+
+build/rtl/katri_seq_gates.spice: rtl/katri_seq.sv rtl/synth.tcl rtl/gates_to_spice.py
+	@mkdir -p build/rtl
+	yosys -c rtl/synth.tcl > build/rtl/synth.log
+
+build/rtl/katri_seq_view_gates.spice: build/rtl/katri_seq_gates.spice netlist/seq_views.py
+	$(PYTHON) netlist/seq_views.py --gates build/rtl/seq_view_wrapper.spice
+	cat build/rtl/katri_seq_gates.spice build/rtl/seq_view_wrapper.spice > $@
+
+# BENCH STIMULI
+stimuli: $(STIMULI)
+
+$(STIMULI) &: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py --out build/stim
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/katri.toml
+
+check: all test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# MAIN JOB: the whole circuit at typical, with a plot of VOUT
+main: all
+	signoff sim signoff/katri.toml func --corner tt
+	$(PYTHON) benches/plot_func.py build/signoff/katri.sim.func/spec/func/tt/func.dat doc/func_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+Katri whole circuit: full-scale steps into 5 pF, time from the update strobe to 0.5 LSB
+.include $ROOT/netlist/katri_pulsegen.spice
+.include $ROOT/netlist/katri_top.spice
+.include $ROOT/netlist/katri_seq_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/build/stim/settle.spice
+
+.control
+set num_threads=1
+save v(vout)
+run
+rusage cputime
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(vout)
+.endc
+.end

@@ -1,0 +1,225 @@
+"""Event schedules of the whole-circuit benches, and the PWL stimulus written from them.
+
+The measurement (benches/measure.py) imports the same schedules, so a deck and its
+figures can never disagree about when a code was written or when it is read.
+"""
+import argparse
+import pathlib
+
+CYCLE = 62.5e-9                 # 16 MHz
+EDGE = 31.25e-9                 # first rising CLK edge
+RAMP = 1e-9                     # input edges
+LOGIC_HIGH = 1.8                # PWL level into the bench's own driver cells
+
+PINS = ["RST_N", "PD", "UPD"] + [f"D{bit}" for bit in range(10)]
+
+
+def edge_time(cycle):
+    """Rising CLK edge that samples the inputs set up during cycle `cycle`."""
+    return EDGE + cycle * CYCLE
+
+
+class Schedule:
+    """Input events by clock cycle, and the points a bench reads back."""
+
+    def __init__(self, name, cycles):
+        self.name = name
+        self.cycles = cycles
+        self.events = []        # (cycle, pin, level)
+        self.reads = []         # dicts, meaning set by each bench
+        self.code = 0
+
+    @property
+    def stop(self):
+        return self.cycles * CYCLE
+
+    def set(self, cycle, pin, level):
+        self.events.append((cycle, pin, level))
+
+    def write(self, cycle, code):
+        """UPD for one cycle with D = code, sampled at edge_time(cycle)."""
+        for bit in range(10):
+            self.set(cycle, f"D{bit}", (code >> bit) & 1)
+        self.set(cycle, "UPD", 1)
+        self.set(cycle + 1, "UPD", 0)
+        self.code = code
+
+    def levels(self, pin):
+        initial = {"RST_N": 0}.get(pin, 0)
+        points = [(0.0, initial)]
+        for cycle, name, level in sorted(self.events, key=lambda e: e[0]):
+            if name == pin and level != points[-1][1]:
+                points.append((cycle * CYCLE, level))
+        return points
+
+    def pwl(self, pin):
+        text = []
+        previous = None
+        for time, level in self.levels(pin):
+            if previous is None:
+                text.append(f"0 {level * LOGIC_HIGH:g}")
+            else:
+                text.append(f"{time:.6e} {previous * LOGIC_HIGH:g}")
+                text.append(f"{time + RAMP:.6e} {level * LOGIC_HIGH:g}")
+            previous = level
+        return " ".join(text)
+
+
+POWER_UP = 16                   # reset is released after the bias has started
+
+
+def release(schedule, cycle=POWER_UP):
+    schedule.set(cycle, "RST_N", 1)
+    return cycle
+
+
+# SCHEDULES
+
+FUNC_CODES = [1023, 0, 63, 64, 511, 512, 257, 770, 2, 1021]
+
+
+def func():
+    """Codes through UPD, then an update during a pulse and power-down during a pulse."""
+    slot = 44
+    schedule = Schedule("func", 0)
+    release(schedule)
+    cycle = POWER_UP + 64
+    schedule.reads.append({"code": 0, "cycle": cycle - 1, "case": "wake"})
+    for code in FUNC_CODES:
+        schedule.write(cycle, code)
+        cycle += slot
+        schedule.reads.append({"code": code, "cycle": cycle - 1, "case": "update"})
+
+    # update arriving in the pulse window of another update (cycle 27)
+    schedule.write(cycle, 701)
+    schedule.write(cycle + 27, 333)
+    cycle += 27 + slot
+    schedule.reads.append({"code": 333, "cycle": cycle - 1, "case": "update during pulse"})
+
+    # power-down during the pulse window, then wake-up
+    schedule.write(cycle, 902)
+    schedule.set(cycle + 27, "PD", 1)
+    schedule.set(cycle + 43, "PD", 0)
+    cycle += 43 + 60
+    schedule.reads.append({"code": 902, "cycle": cycle - 1, "case": "power-down during pulse"})
+    schedule.cycles = cycle + 2
+    return schedule
+
+
+def settle():
+    """Full-scale steps both ways, then second strobes late in a conversion."""
+    schedule = Schedule("settle", 0)
+    release(schedule)
+    steps = []
+
+    def step(cycle, code, label):
+        schedule.write(cycle, code)
+        steps.append({"strobe": cycle, "end": cycle + 127, "code": code, "case": label})
+
+    first = POWER_UP + 64
+    step(first, 1023, "up")
+    step(first + 136, 0, "down")
+    schedule.write(first + 272, 512)
+    step(first + 272 + 26, 1021, "up, second strobe at cycle 26")
+    schedule.write(first + 434, 700)
+    step(first + 434 + 28, 1, "down, second strobe at cycle 28")
+    schedule.reads = steps
+    schedule.cycles = steps[-1]["end"] + 2
+    return schedule
+
+
+def hold():
+    """A code with m = 1 written by an update, then three refresh swaps."""
+    schedule = Schedule("hold", 0)
+    release(schedule)
+    strobe = POWER_UP + 64
+    schedule.write(strobe, 513)
+    settled = strobe + 127               # just before the first refresh starts
+    last_swap = strobe + 3 * 128 + 31
+    schedule.reads = [{"code": 513, "settled": settled, "start": settled, "end": last_swap + 24}]
+    schedule.cycles = last_swap + 26
+    return schedule
+
+
+def wake():
+    """Power-down releases, the first with every capacitor at 0 V, then updates soon after release."""
+    schedule = Schedule("wake", 0)
+    schedule.set(0, "PD", 1)
+    release(schedule)
+    schedule.write(POWER_UP + 16, 1020)
+    episode = POWER_UP + 32
+    cases = [{"release": episode, "code": 1020, "case": "from 0 V"}]
+    for code, delay in ((0, 1), (1020, 4), (0, 8)):
+        episode += 170
+        schedule.set(episode - 40, "PD", 1)
+        schedule.set(episode, "PD", 0)
+        schedule.write(episode + delay, code)
+        cases.append({"release": episode, "code": code, "case": f"update at cycle {delay}"})
+    schedule.set(POWER_UP + 32, "PD", 0)
+    for case in cases:
+        case["end"] = case["release"] + 110
+    schedule.reads = cases
+    schedule.cycles = cases[-1]["end"] + 2
+    return schedule
+
+
+def current():
+    """Active current over one refresh period, then power-down current."""
+    schedule = Schedule("current", 0)
+    release(schedule)
+    strobe = POWER_UP + 16
+    schedule.write(strobe, 512)
+    # the update restarts the wake conversion, and refreshes follow every 128 cycles
+    schedule.reads = [
+        {"mode": "active", "start": strobe + 128, "end": strobe + 256},
+        {"mode": "pd", "start": strobe + 256 + 24, "end": strobe + 256 + 56},
+    ]
+    schedule.set(strobe + 256 + 8, "PD", 1)
+    schedule.cycles = strobe + 256 + 58
+    return schedule
+
+
+FINE_COARSE = [0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 250, 254]
+
+
+def fine():
+    """Five conversions around each of 16 coarse codes: 4n .. 4n+4."""
+    slot = 36
+    schedule = Schedule("fine", 0)
+    release(schedule)
+    cycle = POWER_UP + 64
+    for coarse in FINE_COARSE:
+        for m in range(5):
+            code = 4 * coarse + m
+            schedule.write(cycle, code)
+            schedule.reads.append({"code": code, "coarse": coarse, "m": m, "cycle": cycle + slot - 1})
+            cycle += slot
+    schedule.cycles = cycle + 2
+    return schedule
+
+
+SCHEDULES = {"func": func, "settle": settle, "hold": hold, "wake": wake,
+             "current": current, "fine": fine}
+
+
+def spice(schedule):
+    lines = [f"* generated by benches/stimulus.py for the {schedule.name} bench; do not edit",
+             f".tran 0.5n {schedule.stop:.6e} 0 2n",
+             "vclk clk_src 0 pulse(0 1.8 31.25n 1n 1n 30.25n 62.5n)"]
+    for pin in PINS:
+        lines.append(f"vstim_{pin.lower()} {pin.lower()}_src 0 pwl({schedule.pwl(pin)})")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/stim")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, make in SCHEDULES.items():
+        (out / f"{name}.spice").write_text(spice(make()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,17 @@
+Katri whole circuit: power-down release to within 1 LSB
+.include $ROOT/netlist/katri_pulsegen.spice
+.include $ROOT/netlist/katri_top.spice
+.include $ROOT/netlist/katri_seq_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/build/stim/wake.spice
+
+.control
+set num_threads=1
+save v(vout)
+run
+rusage cputime
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(vout)
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review of the Katri plan
+===============================
+
+The plan was reviewed before design work by people who had no part in it. They worked concrete
+cases through it and reported only faults they could show. A second reading of the plan added
+cases R1 and R2. The table keeps each failing case, its severity, what was done about it, and
+the test or run that covers it now. A run named as not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Charge on C_X when the pulse starts is scaled by (4-m)/4 while m = 0 keeps it whole. The
+       injection of S_bot at the freeze and the charge drawn by the floating bottom plate's
+       parasitic lengthen the first fine step by 0.2 to 0.4 LSB.
+     - blocker
+     - S_bot is a minimum-width switch with a half-size dummy. A start comparator on a low ladder
+       tap shortens every pulse by about k_s tau', which cancels the pattern.
+     - ``fine`` (step pattern at 16 coarse codes) and ``core_nhold`` (n+1 tap held at n, the four
+       m must give one level)
+   * - 2
+     - An update swap and a refresh swap were different charge events, and the refresh swap was
+       make-before-break, so the first refresh after an update stepped VOUT by 1 to 2 LSB.
+     - blocker
+     - The old driver of H always opens first (S_outY one cycle before the swap on a refresh, TRK
+       at cycle 30 on an update), and S_outX closes after a non-overlap made by the core's
+       drivers. TRK is a copy of S_out's H-side device with a half-size dummy on H.
+     - ``hold``, started by an update to code 513 (m = 1). ``seq`` checks that TRK and the old
+       S_out are low before the new S_out rises
+   * - 3
+     - The start comparator saw a logic edge and the threshold comparators slow ramps, so their
+       delays differed by about 4 ns.
+     - major
+     - The start comparator now sits on the replica's ramp. katri_cmp is a preamplifier that does
+       not saturate, with a delay target within 1 ns over 1.5 to 10 mV/ns.
+     - ``pulsegen`` (widths against tau' ln(4/(4-m))) and ``cmp`` (delay at 1.6 and 10 mV/ns)
+   * - 4
+     - The precharge residual after a full-scale update was about 0.15 LSB in 20 cycles.
+     - major
+     - The precharge is 24 cycles, and the swap moves to cycle 31 (1.94 us after the strobe).
+     - ``settle`` (full-scale steps both ways) and ``hold``
+   * - 5
+     - The pulse latch had no reset but the chosen comparator. An update preempting a refresh
+       mid-pulse, PD during a pulse, or power-on could leave S_bot closed.
+     - major
+     - arm from the sequencer clears the latch and the replica asynchronously. It is high only in
+       the pulse window and low on restart, PD and reset.
+     - ``func`` with an update at cycle 27 of a conversion and PD at cycle 27; ``seq`` checks arm
+   * - 6
+     - An update during wake-up restarted the conversion with half its precharge inside the
+       start-up, leaving 2.5 LSB at 4 us. READY rose before VOUT was within 1 LSB.
+     - major
+     - The first precharge ends no earlier than 32 cycles after the release and 24 cycles after
+       the latest update. Updates during power-down are kept. READY rises 12 cycles after the swap.
+     - ``wake`` from 0 V, then with updates at cycles 1, 4 and 8 after release; ``seq``
+   * - 7
+     - CI needed about 570 CPU-minutes with the whole string in every fine run.
+     - major
+     - Benches are sized by count, and their CPU times at ss_cold are recorded in the README. The
+       fine bench keeps the real string and matrix (see R2), so its time is what we accept.
+     - CPU time of ``fine`` and ``func`` at ss_cold, README
+   * - 8
+     - The string's segment sigma left out the contact-head mismatch: 0.71 % rather than 0.5 %.
+     - major
+     - Segments of w 6.5 um and l 6 um.
+     - 30-sample operating point of the string, not built yet
+   * - 9
+     - The hold budget summed to the limit before the precharge residual and the TRK overlap.
+     - major
+     - Fixes 2 and 4.
+     - as 2 and 4
+   * - 10
+     - Rewriting the held code sent VOUT to the coarse level and back, and writes every 1.5 us
+       starved the swap.
+     - minor
+     - A write of the code already accepted starts nothing. Later updates restart the conversion
+       (see R1), so a stream of writes faster than one conversion keeps VOUT on the tracked coarse
+       level until the last write is converted.
+     - ``seq``
+   * - 11
+     - The logic was budgeted at 15 uA, about half of what its flip-flops draw at 16 MHz.
+     - minor
+     - Logic budget of 35 uA.
+     - ``current`` prints VDDD's current on its own
+   * - R1
+     - An update at cycle 24 of another update's conversion waited for that swap, so its own swap
+       came 39 cycles after its strobe and the full-scale step missed 2.5 us.
+     - major
+     - An update restarts any conversion, update or refresh, at any cycle before its swap.
+     - ``settle`` with second strobes at cycles 26 and 28 of a conversion; ``seq``
+   * - R2
+     - A row change in the tap matrix at cycle 24 disturbs the string while the fine step is
+       timed, and no accuracy bench contained the real string and matrix.
+     - major
+     - The ``fine`` bench runs the real string and matrix, with coarse codes at row boundaries
+       (15, 63, 111, 127, 191, 223).
+     - ``fine``

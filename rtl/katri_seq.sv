@@ -1,0 +1,193 @@
+// Katri sequencer: tap decode, conversion phases, ping-pong refresh and wake-up order.
+module katri_seq (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        PD,
+  input  logic        UPD,
+  input  logic [9:0]  D,
+  output logic [16:0] row,
+  output logic [15:0] col,
+  output logic        topa,
+  output logic        topb,
+  output logic        bota,
+  output logic        botb,
+  output logic        outa,
+  output logic        outb,
+  output logic        trk,
+  output logic        selb,
+  output logic        step,
+  output logic        arm,
+  output logic [1:0]  msel,
+  output logic        en,
+  output logic        READY
+);
+
+  // CONVERSION CYCLES
+  localparam logic [6:0] FREEZE   = 7'd24;
+  localparam logic [6:0] PULSE    = 7'd26;
+  localparam logic [6:0] TOP_OPEN = 7'd30;
+  localparam logic [6:0] SWAP     = 7'd31;
+  localparam logic [6:0] WAKE     = 7'd7;   // last wait cycle after a release
+  localparam logic [3:0] SETTLED  = 4'd12;  // READY delay after the first swap
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       rst_n;
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  // STATE
+  logic [9:0] code;          // latest accepted code, also the one converted
+  logic [6:0] cycle;         // conversion cycle, or wait cycle before running
+  logic       awake;         // released from reset or power-down
+  logic       running;       // past the wake-up wait
+  logic       refresh;       // current conversion is a refresh
+  logic       convert_b;     // C_B converts next or now
+  logic [3:0] ready_count;
+
+  logic [9:0] code_next;
+  logic [6:0] cycle_next;
+  logic       awake_next, running_next, refresh_next, convert_b_next;
+  logic [3:0] ready_count_next;
+  logic [1:0] m_next;
+  logic       write;
+
+  assign write     = UPD && (D != code);
+  assign code_next = UPD ? D : code;
+  assign m_next    = code_next[1:0];
+
+  always_comb begin
+    awake_next       = 1'b1;
+    running_next     = running;
+    cycle_next       = cycle + 7'd1;
+    refresh_next     = refresh;
+    convert_b_next   = convert_b;
+    ready_count_next = ready_count;
+
+    if (PD) begin
+      awake_next       = 1'b0;
+      running_next     = 1'b0;
+      cycle_next       = '0;
+      refresh_next     = 1'b0;
+      ready_count_next = '0;
+    end else if (!awake) begin
+      cycle_next = '0;
+    end else if (!running) begin
+      if (cycle == WAKE) begin
+        running_next = 1'b1;
+        cycle_next   = '0;
+      end
+    end else if (write) begin
+      // restart on the same capacitor
+      cycle_next   = '0;
+      refresh_next = 1'b0;
+    end else begin
+      if (cycle_next == SWAP) convert_b_next = !convert_b;
+      if (cycle_next == '0)   refresh_next   = 1'b1;
+    end
+
+    if (!PD) begin
+      if (running_next && cycle_next == SWAP && ready_count == '0)
+        ready_count_next = 4'd1;
+      else if (ready_count != '0 && ready_count != SETTLED)
+        ready_count_next = ready_count + 4'd1;
+    end
+  end
+
+  // SWITCH PHASES OF THE NEXT CYCLE
+  logic converting, top, bottom, hold_out, track, pulse, fine;
+
+  always_comb begin
+    converting = running_next && cycle_next <= TOP_OPEN;
+    top        = running_next && cycle_next < TOP_OPEN;
+    bottom     = running_next && !(cycle_next >= FREEZE && converting);
+    hold_out   = running_next && (!converting || (refresh_next && cycle_next < TOP_OPEN));
+    track      = running_next && !refresh_next && cycle_next != '0 && cycle_next < TOP_OPEN;
+    pulse      = running_next && cycle_next >= PULSE && cycle_next < TOP_OPEN && m_next != 2'd0;
+    fine       = running_next && cycle_next >= FREEZE && m_next != 2'd0;
+  end
+
+  // REGISTERS
+  logic top_a_q, top_b_q, bot_a_q, bot_b_q, out_a_q, out_b_q, trk_q, pulse_q, fine_q, ready_q;
+
+  always_ff @(posedge CLK or negedge rst_n)
+    if (!rst_n) begin
+      code        <= '0;
+      cycle       <= '0;
+      awake       <= 1'b0;
+      running     <= 1'b0;
+      refresh     <= 1'b0;
+      convert_b   <= 1'b0;
+      ready_count <= '0;
+      top_a_q     <= 1'b0;
+      top_b_q     <= 1'b0;
+      bot_a_q     <= 1'b0;
+      bot_b_q     <= 1'b0;
+      out_a_q     <= 1'b0;
+      out_b_q     <= 1'b0;
+      trk_q       <= 1'b0;
+      pulse_q     <= 1'b0;
+      fine_q      <= 1'b0;
+      ready_q     <= 1'b0;
+    end else begin
+      code        <= code_next;
+      cycle       <= cycle_next;
+      awake       <= awake_next;
+      running     <= running_next;
+      refresh     <= refresh_next;
+      convert_b   <= convert_b_next;
+      ready_count <= ready_count_next;
+      top_a_q     <= top && !convert_b_next;
+      top_b_q     <= top && convert_b_next;
+      bot_a_q     <= convert_b_next ? running_next : bottom;
+      bot_b_q     <= convert_b_next ? bottom : running_next;
+      out_a_q     <= hold_out && convert_b_next;
+      out_b_q     <= hold_out && !convert_b_next;
+      trk_q       <= track;
+      pulse_q     <= pulse;
+      fine_q      <= fine;
+      ready_q     <= awake_next && ready_count == SETTLED;
+    end
+
+  // TAP DECODE
+  // Tap n + 1 of n = 255 is t256, which sits on row 16 at column 0.
+  logic [8:0] tap;
+  logic [4:0] tap_row;
+  logic [3:0] tap_column;
+  logic       taps_on;
+
+  assign tap        = {1'b0, code[9:2]} + {8'd0, fine_q};
+  assign tap_row    = tap[8:4];
+  assign tap_column = tap[3:0];
+  assign taps_on    = awake && !PD;
+
+  always_comb begin
+    row = '0;
+    col = '0;
+    if (taps_on) begin
+      row[tap_row]    = 1'b1;
+      col[tap_column] = 1'b1;
+    end
+  end
+
+  // OUTPUTS
+  // PD opens every switch before the next edge, and the registers follow at that edge.
+  assign topa  = top_a_q && !PD;
+  assign topb  = top_b_q && !PD;
+  assign bota  = bot_a_q && !PD;
+  assign botb  = bot_b_q && !PD;
+  assign outa  = out_a_q && !PD;
+  assign outb  = out_b_q && !PD;
+  assign trk   = trk_q && !PD;
+  assign arm   = pulse_q && !PD;
+  assign step  = pulse_q && !PD;
+  assign selb  = convert_b;
+  assign msel  = code[1:0];
+  assign en    = rst_n && !PD;
+  assign READY = ready_q && !PD;
+
+endmodule

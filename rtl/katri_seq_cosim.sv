@@ -1,0 +1,35 @@
+`timescale 1ns/1ps
+
+// Katri sequencer on vector ports, for ngspice d_cosim through Icarus.
+module katri_seq_cosim (
+  input  wire [13:0] in_vec,   // {D[9:0], UPD, PD, RST_N, CLK}
+  output wire [13:0] out_vec,  // {READY, en, msel[1:0], arm, step, selb, trk, outb, outa, botb, bota, topb, topa}
+  output wire [16:0] row_vec,
+  output wire [15:0] col_vec
+);
+
+  // The Icarus bridge carries at most 32 bits a port, so the taps leave on two ports of their own.
+  katri_seq sequencer (
+    .CLK   (in_vec[0]),
+    .RST_N (in_vec[1]),
+    .PD    (in_vec[2]),
+    .UPD   (in_vec[3]),
+    .D     (in_vec[13:4]),
+    .row   (row_vec),
+    .col   (col_vec),
+    .topa  (out_vec[0]),
+    .topb  (out_vec[1]),
+    .bota  (out_vec[2]),
+    .botb  (out_vec[3]),
+    .outa  (out_vec[4]),
+    .outb  (out_vec[5]),
+    .trk   (out_vec[6]),
+    .selb  (out_vec[7]),
+    .step  (out_vec[8]),
+    .arm   (out_vec[9]),
+    .msel  (out_vec[11:10]),
+    .en    (out_vec[12]),
+    .READY (out_vec[13])
+  );
+
+endmodule
