@@ -69,7 +69,7 @@ module seq_tb;
 
     top_x      = k <= 29;
     bot_x      = k <= 23 || k >= 31;
-    out_x      = k >= 31;
+    out_x      = k >= 32;
     out_y      = !update && k <= 29;
     trk_want   = update && k >= 1 && k <= 29;
     pulse_want = m != 0 && k >= 26 && k <= 29;

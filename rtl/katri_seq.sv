@@ -27,6 +27,7 @@ module katri_seq (
   localparam logic [6:0] PULSE    = 7'd26;
   localparam logic [6:0] TOP_OPEN = 7'd30;
   localparam logic [6:0] SWAP     = 7'd31;
+  localparam logic [6:0] CONNECT  = 7'd32;  // S_out one cycle after S_bot
   localparam logic [6:0] WAKE     = 7'd7;   // last wait cycle after a release
   localparam logic [3:0] SETTLED  = 4'd12;  // READY delay after the first swap
 
@@ -105,7 +106,9 @@ module katri_seq (
     converting = running_next && cycle_next <= TOP_OPEN;
     top        = running_next && cycle_next < TOP_OPEN;
     bottom     = running_next && !(cycle_next >= FREEZE && converting);
-    hold_out   = running_next && (!converting || (refresh_next && cycle_next < TOP_OPEN));
+    // The new S_out waits a cycle after S_bot closes, so H never sees the top plate while its
+    // bottom plate is still coming down from the float level of cycles 30 and 31.
+    hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < TOP_OPEN));
     track      = running_next && !refresh_next && cycle_next != '0 && cycle_next < TOP_OPEN;
     pulse      = running_next && cycle_next >= PULSE && cycle_next < TOP_OPEN && m_next != 2'd0;
     fine       = running_next && cycle_next >= FREEZE && m_next != 2'd0;
