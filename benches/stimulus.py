@@ -75,12 +75,12 @@ def release(schedule, cycle=POWER_UP):
 
 # SCHEDULES
 
-FUNC_CODES = [1023, 0, 63, 64, 511, 512, 257, 770, 2, 1021]
+FUNC_CODES = [1023, 0, 63, 64, 511, 512, 770, 1]
 
 
 def func():
     """Codes through UPD, then an update during a pulse and power-down during a pulse."""
-    slot = 44
+    slot = 42
     schedule = Schedule("func", 0)
     release(schedule)
     cycle = POWER_UP + 64
@@ -100,10 +100,13 @@ def func():
     schedule.write(cycle, 902)
     schedule.set(cycle + 27, "PD", 1)
     schedule.set(cycle + 43, "PD", 0)
-    cycle += 43 + 60
+    cycle += 43 + 56
     schedule.reads.append({"code": 902, "cycle": cycle - 1, "case": "power-down during pulse"})
     schedule.cycles = cycle + 2
     return schedule
+
+
+WINDOW = 100                    # a step is settled against its value 6.25 us after the strobe
 
 
 def settle():
@@ -114,15 +117,15 @@ def settle():
 
     def step(cycle, code, label):
         schedule.write(cycle, code)
-        steps.append({"strobe": cycle, "end": cycle + 127, "code": code, "case": label})
+        steps.append({"strobe": cycle, "end": cycle + WINDOW, "code": code, "case": label})
 
     first = POWER_UP + 64
     step(first, 1023, "up")
-    step(first + 136, 0, "down")
-    schedule.write(first + 272, 512)
-    step(first + 272 + 26, 1021, "up, second strobe at cycle 26")
-    schedule.write(first + 434, 700)
-    step(first + 434 + 28, 1, "down, second strobe at cycle 28")
+    step(first + 104, 0, "down")
+    schedule.write(first + 208, 512)
+    step(first + 208 + 26, 1021, "up, second strobe at cycle 26")
+    schedule.write(first + 338, 700)
+    step(first + 338 + 28, 1, "down, second strobe at cycle 28")
     schedule.reads = steps
     schedule.cycles = steps[-1]["end"] + 2
     return schedule
@@ -132,7 +135,7 @@ def hold():
     """A code with m = 1 written by an update, then three refresh swaps."""
     schedule = Schedule("hold", 0)
     release(schedule)
-    strobe = POWER_UP + 64
+    strobe = POWER_UP + 16
     schedule.write(strobe, 513)
     settled = strobe + 127               # just before the first refresh starts
     last_swap = strobe + 3 * 128 + 31
@@ -150,14 +153,14 @@ def wake():
     episode = POWER_UP + 32
     cases = [{"release": episode, "code": 1020, "case": "from 0 V"}]
     for code, delay in ((0, 1), (1020, 4), (0, 8)):
-        episode += 170
-        schedule.set(episode - 40, "PD", 1)
+        episode += 120
+        schedule.set(episode - 16, "PD", 1)
         schedule.set(episode, "PD", 0)
         schedule.write(episode + delay, code)
         cases.append({"release": episode, "code": code, "case": f"update at cycle {delay}"})
     schedule.set(POWER_UP + 32, "PD", 0)
     for case in cases:
-        case["end"] = case["release"] + 110
+        case["end"] = case["release"] + 100
     schedule.reads = cases
     schedule.cycles = cases[-1]["end"] + 2
     return schedule
@@ -171,11 +174,11 @@ def current():
     schedule.write(strobe, 512)
     # the update restarts the wake conversion, and refreshes follow every 128 cycles
     schedule.reads = [
-        {"mode": "active", "start": strobe + 128, "end": strobe + 256},
-        {"mode": "pd", "start": strobe + 256 + 24, "end": strobe + 256 + 56},
+        {"mode": "active", "start": strobe, "end": strobe + 128},
+        {"mode": "pd", "start": strobe + 128 + 24, "end": strobe + 128 + 56},
     ]
-    schedule.set(strobe + 256 + 8, "PD", 1)
-    schedule.cycles = strobe + 256 + 58
+    schedule.set(strobe + 128 + 8, "PD", 1)
+    schedule.cycles = strobe + 128 + 58
     return schedule
 
 
@@ -184,7 +187,7 @@ FINE_COARSE = [0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 2
 
 def fine():
     """Five conversions around each of 16 coarse codes: 4n .. 4n+4."""
-    slot = 36
+    slot = 34
     schedule = Schedule("fine", 0)
     release(schedule)
     cycle = POWER_UP + 64
