@@ -7,11 +7,11 @@ Katri whole circuit with the gate-level sequencer: supply currents over a refres
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) i(vrefh) i(vrefl)
+save i(vdda) i(vddd) i(vrefh) i(vrefl) i(vibias)
 run
 rusage cputime
 set wr_singlescale
 set wr_vecnames
-wrdata current.dat i(vdda) i(vddd) i(vrefh) i(vrefl)
+wrdata current.dat i(vdda) i(vddd) i(vrefh) i(vrefl) i(vibias)
 .endc
 .end

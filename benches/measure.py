@@ -203,8 +203,10 @@ def bench_wake(time, columns):
 
 
 def bench_current(time, columns):
+    # vibias sits in series with the IBIAS pin, so its current flows into the IP, not out of a source
     supplies = {"vdda": column(columns, "i(vdda)"), "vddd": column(columns, "i(vddd)"),
-                "vrefh": column(columns, "i(vrefh)"), "vrefl": column(columns, "i(vrefl)")}
+                "vrefh": column(columns, "i(vrefh)"), "vrefl": column(columns, "i(vrefl)"),
+                "ibias": -column(columns, "i(vibias)")}
     figures = {}
     for read in stimulus.current().reads:
         start, end = stimulus.edge_time(read["start"]), stimulus.edge_time(read["end"])

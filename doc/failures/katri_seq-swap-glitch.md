@@ -1,15 +1,21 @@
-# katri_seq: a swap glitch of 17 to 45 mV at VOUT
+# Swap glitch of 45 to 70 mV at VOUT on an update
 
-**Case.** func bench at tt, first version of the sequencer: every swap dipped H by up to 36 mV
-(VOUT by up to 45 mV) for about 100 ns, for example H at 0.0888 V against a held 0.1225 V at the
-first swap after reset. A refresh swap of a held code did the same, which alone would break the
-0.5 LSB hold row.
+**Case.** func bench at tt. At cycle 30 of every update conversion H dips by 30 to 40 mV and
+VOUT by up to 70 mV, and both come back only when S_outX closes. At the first swap after reset
+H falls from 0.1253 V to 0.0935 V at the cycle 30 edge, then drifts to 0.083 V while it floats,
+and returns to 0.1220 V at the swap (debug run of func at tt with the core's inner nodes saved).
 
-**Cause.** S_topX opens at cycle 30 with the bottom plate already floating. Its channel charge
-moves the floating capacitor and both plates go down together, the bottom plate to about
--0.1 V. At cycle 31 S_botX and S_outX closed on the same edge, so H was connected to the top
-plate while the bottom plate was still coming back to VSSA, and the output buffer followed.
+**Cause.** TRK opens on the same edge as S_topX. The channel charge of S_topX (W 8 um) pushes
+X down by about 80 mV, and the floating capacitor by about 115 mV, while TRK is still turning
+off, so H follows X down before TRK is open. H then floats until S_outX closes and droops
+further, at about 80 mV/us, which is far more than the junction leakage of its switches and is
+not explained yet.
 
-**Fix.** S_outX now closes at cycle 32, one cycle after S_botX. H floats for two cycles on a
-refresh (about 0.05 LSBi of droop at 100 C), and the charge it shares with C_X on connection is
-only the difference between the old and new value. The sequencer bench checks the new order.
+**Attempt 1.** S_outX closed one cycle after S_botX (cycle 32 instead of 31), on the reading
+that H saw the top plate while its bottom plate was still coming back to VSSA. The debug run
+shows the bottom plate back within 2 ns of S_botX closing, so this changed nothing measurable
+(func err_lsb 0.141 before, 0.173 after, with the same glitch). The change is kept, because it
+costs nothing and keeps H off a moving plate.
+
+**Next.** Open TRK (and, on a refresh, S_outY) a cycle before S_topX, so that X is quiet when
+H is released, and find what discharges the floating H node.
