@@ -31,8 +31,9 @@ the test or run that covers it now. A run named as not built yet is listed in ``
      - The old driver of H always opens first (S_outY one cycle before the swap on a refresh, TRK
        at cycle 30 on an update), and S_outX closes after a non-overlap made by the core's
        drivers. TRK is a copy of S_out's H-side device with a half-size dummy on H.
-     - ``hold``, started by an update to code 513 (m = 1). ``seq`` checks that TRK and the old
-       S_out are low before the new S_out rises
+     - ``hold``, started by an update to code 513 (m = 1), still open: a new injection path was
+       found at cycle 30 (see below). ``seq`` checks that TRK and the old S_out are low before the
+       new S_out rises
    * - 3
      - The start comparator saw a logic edge and the threshold comparators slow ramps, so their
        delays differed by about 4 ns.
@@ -101,3 +102,27 @@ the test or run that covers it now. A run named as not built yet is listed in ``
      - The ``fine`` bench runs the real string and matrix, with coarse codes at row boundaries
        (15, 63, 111, 127, 191, 223).
      - ``fine``
+
+Departures from the plan
+------------------------
+
+- An update restarts any conversion at any cycle before its swap (R1), where the plan let a
+  second update restart only before cycle 24. A stream of writes faster than one conversion
+  keeps VOUT on the tracked coarse level until the last one is converted.
+- The new S_out closes at cycle 32, one cycle after S_bot. It was meant to keep H off a plate
+  that is still settling, and costs nothing, but it did not remove the swap glitch. The glitch
+  comes from TRK (or the old S_out) opening on the same edge as S_topX, whose charge moves X by
+  about 80 mV, and from H drooping while it floats. This keeps the hold row open
+  (``doc/failures/katri_seq-swap-glitch.md``).
+- The replica is a divider of R' units from the STEP driver to VSSA and, through an enable
+  switch, to VDDA (base VDDA/8, swing VDDA/4), with copies of S_top and S_bot in its path,
+  rather than a replica returned to a ladder tap. A tap would carry up to 14 uA and move the
+  thresholds during the ramp. The start comparator sits 1/8 of the swing above the base, and
+  the three thresholds 7/8 x m/4 above it, so the times between crossings stay
+  tau' ln(4/(4-m)). The divider draws 8.9 uA at tt, which the current budget did not list.
+- The tap matrix's row switches are at the minimum width. A row change still needs about
+  180 ns to settle to 0.01 mV with the real string, against the 60 ns target
+  (``doc/failures/katri_tapsel-row-change-settling.md``). The fine bench therefore runs the real
+  string and matrix (R2).
+- katri_bias hands every amplifier and comparator 4 uA, sunk out of the consumer's own pfet
+  diode, and IBIAS is high impedance with EN low.

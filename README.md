@@ -37,14 +37,14 @@ Verilog, Yosys with read_slang, the SKY130 PDK (sky130A under `$PDK_ROOT`), and 
 command `signoff`. Python 3 with numpy, matplotlib and pytest comes from PyPI
 (`requirements.txt`).
 
-The main job, the whole circuit at the typical corner with a plot of VOUT in `doc/func_tt.png`:
-
-    make main
-
-The tests, which build everything from source and run `signoff run` on every configuration in
-`signoff/`:
+On a fresh machine, the first command installs the Python packages, builds everything from
+source (netlists from the schematics, the generated string and tap matrix, the sequencer for
+d_cosim and as gates) and passes the tests, which end in `signoff run` on every configuration in
+`signoff/`. The second runs the main job, the whole circuit at the typical corner, and plots
+VOUT into `doc/func_tt.png`.
 
     bash .ci/run
+    make main
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
