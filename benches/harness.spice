@@ -1,3 +1,9 @@
+* INTEGRATION
+* Gear, as in the block benches. With the trapezoidal rule the end latch of katri_plogic
+* flipped inside one 0.8 ns step with nothing at its inputs, and rang afterwards, at the first
+* pulse of func at ss_cold (doc/failures/katri_plogic-trapezoidal-latch-flip.md).
+.option method=gear
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -70,8 +70,10 @@ module seq_tb;
     top_x      = k <= 29;
     bot_x      = k <= 23 || k >= 31;
     out_x      = k >= 32;
-    out_y      = !update && k <= 29;
-    trk_want   = update && k >= 1 && k <= 29;
+    // on a refresh the old S_out stays closed until the edge that closes S_out of X; on an
+    // update TRK opens at cycle 23 and H keeps V_REF(n) until then
+    out_y      = !update && k <= 31;
+    trk_want   = update && k >= 1 && k <= 22;
     pulse_want = m != 0 && k >= 26 && k <= 29;
     selb_want  = (k >= 31) ? !x_is_b : x_is_b;
     tap        = (k >= 24 && m != 0) ? n + 1 : n;
@@ -130,8 +132,12 @@ module seq_tb;
     if (topa && topb) fail("topa and topb both closed");
     if (arm !== step) fail("arm and step differ");
     if (arm && !(topa || topb)) fail("arm high with no top switch closed");
-    if ((outa && !last_outa && (last_trk || last_outb)) || (outb && !last_outb && (last_trk || last_outa)))
-      fail("an output switch closed while trk or the other output switch was closed");
+    // H changes driver on one edge: the old driver opens on the edge that closes the new one.
+    // The break before the make is made by the core's driver interlock (xschem/katri_core.sch),
+    // which this logic bench does not simulate; here no driver may close a cycle late or early.
+    if ((outa && !last_outa && (last_trk && trk || last_outb && outb)) ||
+        (outb && !last_outb && (last_trk && trk || last_outa && outa)))
+      fail("an output switch closed while trk or the other output switch stayed closed");
     if ((row === '0) !== (col === '0)) fail("row and column select disagree");
     if (row !== '0 && ($countones(row) != 1 || $countones(col) != 1)) fail("tap select not one-hot");
     last_outa = outa;

@@ -1,10 +1,10 @@
 Design review of the Katri plan
 ===============================
 
-The plan was reviewed before design work by people who had no part in it. They worked concrete
-cases through it and reported only faults they could show. A second reading of the plan added
-cases R1 and R2. The table keeps each failing case, its severity, what was done about it, and
-the test or run that covers it now. A run named as not built yet is listed in ``signoff/pending``.
+The plan was reviewed before design work: concrete cases were worked through it, and only
+faults that a case could show were kept. A second reading of the plan added cases R1 and R2.
+The table keeps each failing case, its severity, what was done about it, and the test or run
+that covers it now. A run named as not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ the test or run that covers it now. A run named as not built yet is listed in ``
      - An update swap and a refresh swap were different charge events, and the refresh swap was
        make-before-break, so the first refresh after an update stepped VOUT by 1 to 2 LSB.
      - blocker
-     - The old driver of H always opens first (S_outY one cycle before the swap on a refresh, TRK
-       at cycle 30 on an update), and S_outX closes after a non-overlap made by the core's
-       drivers. TRK is a copy of S_out's H-side device with a half-size dummy on H.
-     - ``hold``, started by an update to code 513 (m = 1), still open: a new injection path was
-       found at cycle 30 (see below). ``seq`` checks that TRK and the old S_out are low before the
-       new S_out rises
+     - The old driver of H opens before S_outX closes, on the same clock edge (cycle 32): the
+       core's driver interlock breaks it before the make. On an update TRK opens earlier, at
+       cycle 23, and H keeps V_REF(n) until the swap (see below). TRK is a copy of S_out's H-side
+       device with a half-size dummy on H.
+     - ``hold``, started by an update to code 513 (m = 1). ``seq`` checks that no output switch
+       closes while TRK or the other output switch stays closed into the next cycle
    * - 3
      - The start comparator saw a logic edge and the threshold comparators slow ramps, so their
        delays differed by about 4 ns.
@@ -109,11 +109,16 @@ Departures from the plan
 - An update restarts any conversion at any cycle before its swap (R1), where the plan let a
   second update restart only before cycle 24. A stream of writes faster than one conversion
   keeps VOUT on the tracked coarse level until the last one is converted.
-- The new S_out closes at cycle 32, one cycle after S_bot. It was meant to keep H off a plate
-  that is still settling, and costs nothing, but it did not remove the swap glitch. The glitch
-  comes from TRK (or the old S_out) opening on the same edge as S_topX, whose charge moves X by
-  about 80 mV, and from H drooping while it floats. This keeps the hold row open
-  (``doc/failures/katri_seq-swap-glitch.md``).
+- The new S_out closes at cycle 32, one cycle after S_bot. On a refresh the old S_out opens on
+  that same edge, the core's driver interlock making the break before the make, rather than a
+  cycle before the swap. With H left floating from cycle 30, TRK let the channel charge of
+  S_topX through to H, and the obuf's input then pulled the floating H further: VOUT stepped by
+  tens of mV at every swap.
+- On an update TRK opens at cycle 23, not 30, so H keeps V_REF(n) until the swap. Had H followed
+  X to V_REF(n+1), the obuf input capacitance on H would share charge from a level up to 3 mV
+  away at the swap, which no refresh swap does, and the first refresh after every update would
+  step VOUT by 0.8 LSB (``doc/failures/katri_seq-swap-glitch.md``). VOUT follows the coarse
+  level from cycle 0 to 23 as the plan has it.
 - The replica is a divider of R' units from the STEP driver to VSSA and, through an enable
   switch, to VDDA (base VDDA/8, swing VDDA/4), with copies of S_top and S_bot in its path,
   rather than a replica returned to a ladder tap. A tap would carry up to 14 uA and move the

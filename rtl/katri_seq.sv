@@ -23,6 +23,7 @@ module katri_seq (
 );
 
   // CONVERSION CYCLES
+  localparam logic [6:0] TRK_OPEN = 7'd23;  // TRK opens a cycle before the freeze
   localparam logic [6:0] FREEZE   = 7'd24;
   localparam logic [6:0] PULSE    = 7'd26;
   localparam logic [6:0] TOP_OPEN = 7'd30;
@@ -100,7 +101,7 @@ module katri_seq (
   end
 
   // SWITCH PHASES OF THE NEXT CYCLE
-  logic converting, top, bottom, hold_out, track, pulse, fine;
+  logic converting, top, bottom, hold_out, hold_late, track, pulse, fine;
 
   always_comb begin
     converting = running_next && cycle_next <= TOP_OPEN;
@@ -108,8 +109,15 @@ module katri_seq (
     bottom     = running_next && !(cycle_next >= FREEZE && converting);
     // The new S_out waits a cycle after S_bot closes, so H never sees the top plate while its
     // bottom plate is still coming down from the float level of cycles 30 and 31.
-    hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < TOP_OPEN));
-    track      = running_next && !refresh_next && cycle_next != '0 && cycle_next < TOP_OPEN;
+    // On a refresh the old S_out stays closed until that same edge, and the core's drivers
+    // open it before S_outX closes, so H is held by a capacitor throughout.
+    hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < SWAP));
+    hold_late  = running_next && refresh_next && cycle_next == SWAP;
+    // On an update TRK opens at cycle 23, when nothing else switches, and H keeps the precharged
+    // V_REF(n) until S_outX closes. Were H to follow X to V_REF(n+1), the obuf input capacitance
+    // on H would share charge from a level up to 3 mV away at the swap, which no refresh swap
+    // does, and the first refresh after an update would step VOUT (hold row).
+    track      = running_next && !refresh_next && cycle_next != '0 && cycle_next < TRK_OPEN;
     pulse      = running_next && cycle_next >= PULSE && cycle_next < TOP_OPEN && m_next != 2'd0;
     fine       = running_next && cycle_next >= FREEZE && m_next != 2'd0;
   end
@@ -148,8 +156,9 @@ module katri_seq (
       top_b_q     <= top && convert_b_next;
       bot_a_q     <= convert_b_next ? running_next : bottom;
       bot_b_q     <= convert_b_next ? bottom : running_next;
-      out_a_q     <= hold_out && convert_b_next;
-      out_b_q     <= hold_out && !convert_b_next;
+      // at the swap cycle convert_b has already turned, so the old holder is the next converter
+      out_a_q     <= (hold_out && convert_b_next) || (hold_late && !convert_b_next);
+      out_b_q     <= (hold_out && !convert_b_next) || (hold_late && convert_b_next);
       trk_q       <= track;
       pulse_q     <= pulse;
       fine_q      <= fine;

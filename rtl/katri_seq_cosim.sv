@@ -1,6 +1,10 @@
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 // Katri sequencer on vector ports, for ngspice d_cosim through Icarus.
+// Icarus cannot step back when ngspice rejects a time step, and the bridge reports a time
+// reversal when ngspice backs up by more than one Icarus tick after Icarus has advanced. At a
+// 1 ps precision a 2.9 ps back-up at 32 us of func at ss_cold ended that run with an error. A
+// 10 ps tick is still far below the 1 ns edges and 62.5 ns clock of the logic.
 module katri_seq_cosim (
   input  wire [13:0] in_vec,   // {D[9:0], UPD, PD, RST_N, CLK}
   output wire [13:0] out_vec,  // {READY, en, msel[1:0], arm, step, selb, trk, outb, outa, botb, bota, topb, topa}

@@ -17,5 +17,27 @@ shows the bottom plate back within 2 ns of S_botX closing, so this changed nothi
 (func err_lsb 0.141 before, 0.173 after, with the same glitch). The change is kept, because it
 costs nothing and keeps H off a moving plate.
 
-**Next.** Open TRK (and, on a refresh, S_outY) a cycle before S_topX, so that X is quiet when
-H is released, and find what discharges the floating H node.
+**Attempt 2.** The old driver of H no longer opens early: on a refresh S_outY, and on an update
+TRK, stays closed until the edge that closes S_outX (cycle 32), and the core's driver interlock
+(the NOR gates in front of S_outA, S_outB and TRK in xschem/katri_core.sch) opens it before
+S_outX closes. H is then never left floating while X moves. With the core's inner nodes saved
+(a copy of the hold deck at tt, 100 C) the glitch is gone, and hold.drift_lsb at tt went from
+10.0 to 0.79 LSB (`signoff sim signoff/katri.toml hold --corner tt`, schematic); func.err_lsb at
+tt went from 0.138 to 0.116 LSB. What was left was one step at the first refresh after the
+update: every refresh swap gave the same H (to 0.01 mV), and the update swap gave 0.37 mV more.
+The cause is the obuf input capacitance on H. On an update TRK held H at X, which is at
+V_REF(n+1) after cycle 24, about 3.1 mV above the converted value for code 513, and at the
+swap H shares that charge with C_X. On a refresh H comes from the old capacitor, already at the
+held value, so nothing is shared.
+
+**Attempt 3.** On an update TRK opens at cycle 23, when nothing else switches, so H floats at the
+precharged V_REF(n) from then to the swap rather than following X to V_REF(n+1). The difference
+H shares at the swap falls from 3.1 to 1.2 mV for code 513. hold.drift_lsb at tt is 0.303 LSB
+(`signoff sim signoff/katri.toml hold --corner tt`, schematic), within 0.5. From the saved
+inner nodes, the part of C_H that shares charge is about 4 % of C_X, and the update swap still
+leaves H about 0.2 mV higher than a refresh swap does. On a refresh the old S_out opens on the
+same edge as the new one closes, and on an update nothing opens beside S_outX, so this is
+probably the difference in injection; no run has separated it yet. That is what is left of the
+hold figure; a code with
+m = 0 has the largest difference to share (the whole offset of about 1.7 mV), which the hold
+bench does not run yet.
