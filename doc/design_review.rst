@@ -103,6 +103,25 @@ that covers it now. A run named as not built yet is listed in ``signoff/pending`
        (15, 63, 111, 127, 191, 223).
      - ``fine``
 
+A fault of the plan found in the whole-circuit run, not in the review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - On an update TRK closes at cycle 1 onto C_X, which still holds an older code, so VOUT
+       first swings toward that code: from 511 to 512 it dips by 0.11 V for about 200 ns.
+     - major
+     - Not fixed yet: TRK is to close only once C_X has precharged near V_REF(n)
+       (``doc/failures/katri_seq-update-track-glitch.md``), listed in ``signoff/pending``
+     - ``func`` (VOUT in ``doc/func_tt.png``); no row of the specification judges it
+
 Departures from the plan
 ------------------------
 

@@ -30,18 +30,19 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 All figures are from the schematic (every leaf cell netlisted from its xschem schematic, the
 string and matrix from their script, the sequencer through d_cosim or as gates), made by one
-`signoff run signoff/katri.toml` in a clean clone on 2026-12-24. Nothing is extracted yet and
-the model is not built. Rows not met, or not run, are listed in `signoff/pending`.
+`signoff run signoff/katri.toml` in a clean clone of commit 4ae6991 on 2026-12-25. Nothing is
+extracted yet and the model is not built. Rows not met, or not built, are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| fine_step (fine.err_lsb) | 0.35 LSB | see pending note | see pending note | 0.240 | see pending note | schematic, the core is not extracted |
-| settle (settle.t_us) | 2.5 us | 2.16 | 2.15 | 2.24 | 2.25 | met |
-| hold at 100 C (hold.drift_lsb) | 0.5 LSB | 10.0 | 8.11 | 8.11 | 12.2 | open, swap glitch |
-| wake (wake.t_us) | 4 us | 2.65 | 2.64 | 2.71 | 2.71 | met |
-| i_active (current.active_ua) | 300 uA | 187.8 | | | | met (without the IBIAS pin's 10 uA, counted from now on) |
-| i_pd (current.pd_ua), reported | | 14.0 | | | | string current included |
-| function (func.err_lsb) | 1.5 LSB | 0.138 | no value | 0.162 | 0.226 | open at ss_cold (simulator error) |
+| fine_step (fine.err_lsb) | 0.35 LSB | 0.064 | 0.120 | 0.073 | 0.080 | met, schematic; the core is not extracted |
+| settle (settle.t_us) | 2.5 us | 2.10 | 2.08 | 2.12 | 2.11 | met |
+| hold at 100 C (hold.drift_lsb) | 0.5 LSB | 0.325 | 0.227 | 0.227 | 0.448 | met, little margin at ff_hot |
+| wake (wake.t_us) | 4 us | 2.57 | 2.56 | 2.58 | 2.59 | met |
+| i_active (current.active_ua) | 300 uA | 196.2 | | | | met, the IBIAS pin's 10 uA included; VDDD 8.2 uA of it |
+| i_pd (current.pd_ua), reported | | 11.9 | | | | string current included |
+| function (func.err_lsb) | 1.5 LSB | 0.074 | 0.107 | 0.066 | 0.064 | met |
 | stab_sbuf (stability.sbuf_pm_deg) | 60 deg | 79.3 | 97.1 | 83.3 | 65.6 | met |
 | stab_obuf (stability.obuf_pm_deg) | 60 deg | 71.6 | 73.1 | 73.9 | 69.1 | met |
 | seq_bench, seq_reset | 0 | 0, 0 | | | | met |
@@ -52,7 +53,10 @@ the model is not built. Rows not met, or not run, are listed in `signoff/pending
 | dnl, inl, agree, noise, flow | | | | | | not built |
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold reads the same at both. Offset
-at VOUT is -4 to -6.4 mV untrimmed, and the gain is 0.9772 mV a code (func, schematic).
+at VOUT is -2.2 to -3.8 mV untrimmed, and the gain is 0.9765 mV a code (func, schematic).
+`doc/func_tt.png` is VOUT of that run's func at tt. It shows what no row judges yet: at the
+start of an update VOUT swings toward an older code for about 200 ns, by 0.11 V from 511 to
+512 (listed in `signoff/pending` as update-glitch).
 
 
 ## Setting up and running
@@ -77,11 +81,11 @@ which CI prints.
 
 ## CI note
 
-A whole `signoff run` took about 85 minutes on 8 cores. The longest runs are the four fine
-runs, about 71 minutes of CPU each for 175 us of the whole circuit, which start first. Wall
-times of single runs at ss_cold in that run: func 16 minutes (stopped at 32 us, see pending),
-settle 13, hold 10, wake 12. The whole circuit costs about 25 CPU-seconds per simulated
-microsecond; about 40 of the 70 time points of each clock cycle fall on the clock's edges.
+A whole `signoff run` took 86 minutes on 8 cores (the run of 2026-12-25 above). The longest runs
+are the four fine runs, 79 to 84 minutes each for 175 us of the whole circuit, which start
+first. Wall times of single runs at ss_cold in that run, each on one thread: fine 84 minutes,
+func 17, settle 13, hold 12, wake 14. The whole circuit costs about 27 CPU-seconds per simulated
+microsecond with Gear integration (fine: 175 us in 79 to 84 minutes).
 
 ## Layout of the repository
 
