@@ -134,7 +134,8 @@ module seq_tb;
     if (arm && !(topa || topb)) fail("arm high with no top switch closed");
     // H changes driver on one edge: the old driver opens on the edge that closes the new one.
     // The break before the make is made by the core's driver interlock (xschem/katri_core.sch),
-    // which this logic bench does not simulate; here no driver may close a cycle late or early.
+    // which this logic bench does not simulate; here it fails when the old driver is still closed
+    // in the cycle after the new one closes.
     if ((outa && !last_outa && (last_trk && trk || last_outb && outb)) ||
         (outb && !last_outb && (last_trk && trk || last_outa && outa)))
       fail("an output switch closed while trk or the other output switch stayed closed");

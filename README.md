@@ -30,7 +30,8 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 All figures are from the schematic (every leaf cell netlisted from its xschem schematic, the
 string and matrix from their script, the sequencer through d_cosim or as gates), made by one
-`signoff run signoff/katri.toml` in a clean clone of commit 4ae6991 on 2026-12-25. Nothing is
+`signoff run signoff/katri.toml` in a clean clone of commit 4ae6991 on 2026-12-25 (a second
+clean-clone CI run, of commit aee416e, gave the same figures). Nothing is
 extracted yet and the model is not built. Rows not met, or not built, are listed in
 `signoff/pending`.
 

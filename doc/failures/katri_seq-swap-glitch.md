@@ -21,7 +21,8 @@ costs nothing and keeps H off a moving plate.
 TRK, stays closed until the edge that closes S_outX (cycle 32), and the core's driver interlock
 (the NOR gates in front of S_outA, S_outB and TRK in xschem/katri_core.sch) opens it before
 S_outX closes. H is then never left floating while X moves. With the core's inner nodes saved
-(a copy of the hold deck at tt, 100 C) the glitch is gone, and hold.drift_lsb at tt went from
+(a copy of the hold deck at tt, 100 C, run by hand without signoff's .spiceinit, so without the
+kit's hsa mode and with the trapezoidal rule) the glitch is gone, and hold.drift_lsb at tt went from
 10.0 to 0.79 LSB (`signoff sim signoff/katri.toml hold --corner tt`, schematic); func.err_lsb at
 tt went from 0.138 to 0.116 LSB. What was left was one step at the first refresh after the
 update: every refresh swap gave the same H (to 0.01 mV), and the update swap gave 0.37 mV more.
@@ -30,11 +31,14 @@ V_REF(n+1) after cycle 24, about 3.1 mV above the converted value for code 513, 
 swap H shares that charge with C_X. On a refresh H comes from the old capacitor, already at the
 held value, so nothing is shared.
 
+The 0.37 mV and 3.1 mV figures come from that hand-run copy, not from a signoff run.
+
 **Attempt 3.** On an update TRK opens at cycle 23, when nothing else switches, so H floats at the
 precharged V_REF(n) from then to the swap rather than following X to V_REF(n+1). The difference
 H shares at the swap falls from 3.1 to 1.2 mV for code 513. hold.drift_lsb at tt is 0.303 LSB
-(`signoff sim signoff/katri.toml hold --corner tt`, schematic), within 0.5. From the saved
-inner nodes, the part of C_H that shares charge is about 4 % of C_X, and the update swap still
+(`signoff sim signoff/katri.toml hold --corner tt`, schematic), within 0.5; with Gear in the
+benches the clean-clone run gives 0.325 at tt and 0.448 at ff_hot. From the saved inner nodes of
+a hand-run copy as above, the part of C_H that shares charge is about 4 % of C_X, and the update swap still
 leaves H about 0.2 mV higher than a refresh swap does. On a refresh the old S_out opens on the
 same edge as the new one closes, and on an update nothing opens beside S_outX, so this is
 probably the difference in injection; no run has separated it yet. That is what is left of the
