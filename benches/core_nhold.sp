@@ -52,13 +52,14 @@ routa outa_src outa {rsrc}
 routb outb_src outb {rsrc}
 rselb selb_src selb {rsrc}
 rtrk trk_src trk {rsrc}
+rhclr trk_src hclr {rsrc}
 rstep step_src step {rsrc}
 rarm arm_src arm {rsrc}
 rm0 m0_src m0 {rsrc}
 rm1 m1_src m1 {rsrc}
 
 * CORE, PULSE GENERATOR AND THE OUTPUT BUFFER INPUT
-xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d katri_core
+xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d hclr katri_core
 xpg VDDA VSSA en ib0 ib1 ib2 ib3 d arm m0 m1 pulse katri_pulsegen
 cobuf h VSSA 100f
 

@@ -25,6 +25,7 @@ rbotb high botb {rsrc}
 routa low outa {rsrc}
 routb low outb {rsrc}
 rtrk low trk {rsrc}
+rhclr low hclr {rsrc}
 rselb low selb {rsrc}
 cobuf h VSSA 100f
 
@@ -40,7 +41,7 @@ rarm arm_src arm {rsrc}
 rm0 m0_src m0 {rsrc}
 rm1 m1_src m1 {rsrc}
 
-xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d katri_core
+xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d hclr katri_core
 xpg VDDA VSSA en ib0 ib1 ib2 ib3 d arm m0 m1 pulse katri_pulsegen
 
 .options reltol=1e-5 vntol=1e-7 method=gear

@@ -42,7 +42,7 @@ xtapsel VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 
 * INTERPOLATOR
 xsbuf VDDA VSSA en ib_sbuf va vb katri_sbuf
-xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d katri_core
+xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d 0 katri_core
 xpulse VDDA VSSA en ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 d arm msel0 msel1 pulse katri_pulsegen
 
 * OUTPUT
