@@ -219,8 +219,21 @@ def bench_current(time, columns):
     return figures
 
 
+def fine_part():
+    text = os.environ.get("SIGNOFF_PART")
+    if text is None:
+        raise MeasureError("SIGNOFF_PART is not set: the fine bench runs one part at a time")
+    try:
+        return int(float(text))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_PART is {text!r}, not a part number") from None
+
+
 def bench_fine(time, columns):
-    schedule = stimulus.fine()
+    try:
+        schedule = stimulus.fine(fine_part())
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
     held = column(columns, "v(xdut.h)")
     volts = [value_at(time, held, at_cycle(read["cycle"])) for read in schedule.reads]
     return {"err_lsb": fine_error(schedule.reads, volts, LSB_CAP)}

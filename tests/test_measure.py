@@ -208,3 +208,14 @@ def test_func_bench_sees_one_bad_code(tmp_path, capsys):
     assert measure.main(["func", "--dir", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["err_lsb"]) == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "five", "7"])
+def test_fine_bench_needs_a_valid_part(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_PART", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PART", text)
+    time = np.linspace(0, 50e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fine(time, {"v(xdut.h)": np.zeros_like(time)})
