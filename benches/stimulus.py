@@ -232,7 +232,7 @@ def spice_parts():
     parts = [fine(part) for part in range(1, FINE_PARTS + 1)]
     lines = header(max(parts, key=lambda schedule: schedule.stop))
     for part, schedule in enumerate(parts, start=1):
-        lines.append(f".if (part == {part})" if part == 1 else f".elseif (part == {part})")
+        lines.append(f".if (fine_part == {part})" if part == 1 else f".elseif (fine_part == {part})")
         lines += sources(schedule)
     lines.append(".endif")
     return "\n".join(lines) + "\n"

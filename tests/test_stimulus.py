@@ -78,7 +78,7 @@ def test_fine_stimulus_picks_one_part_by_parameter():
     lines = text.splitlines()
     assert sum(line.startswith(".tran") for line in lines) == 1
     assert [line for line in lines if line.startswith((".if", ".elseif", ".endif"))] == [
-        ".if (part == 1)", ".elseif (part == 2)", ".elseif (part == 3)", ".elseif (part == 4)", ".endif"]
+        ".if (fine_part == 1)", ".elseif (fine_part == 2)", ".elseif (fine_part == 3)", ".elseif (fine_part == 4)", ".endif"]
     assert sum(line.startswith("vstim_upd ") for line in lines) == 4
 
 
