@@ -227,14 +227,43 @@ def spice(schedule):
     return "\n".join(header(schedule) + sources(schedule)) + "\n"
 
 
+def level_after(points, instant):
+    level = points[0][1]
+    for time, value in points:
+        if time <= instant:
+            level = value
+    return level
+
+
+def pwl_parts(schedules, pin):
+    """One PWL source whose levels pick a schedule by the parameter fine_part.
+
+    ngspice's .if broke the kit's model parameters in a whole deck (undefined crdlm1 and
+    others), so the part is chosen inside the source values instead.
+    """
+    levels = [schedule.levels(pin) for schedule in schedules]
+    changes = sorted({time for points in levels for time, _ in points[1:]})
+
+    def value(instant):
+        picked = [level_after(points, instant) for points in levels]
+        if len(set(picked)) == 1:
+            return f"{picked[0] * LOGIC_HIGH:g}"
+        terms = "+".join(f"{level}*(fine_part=={part})"
+                         for part, level in enumerate(picked, start=1) if level)
+        return f"{{{LOGIC_HIGH:g}*({terms})}}"
+
+    text = [f"0 {value(0.0)}"]
+    for time in changes:
+        text.append(f"{time:.6e} {value(time - RAMP)}")
+        text.append(f"{time + RAMP:.6e} {value(time)}")
+    return " ".join(text)
+
+
 def spice_parts():
-    """The fine bench's stimulus: the deck's parameter part picks one of four schedules."""
+    """The fine bench's stimulus, one of four schedules by the deck's parameter fine_part."""
     parts = [fine(part) for part in range(1, FINE_PARTS + 1)]
     lines = header(max(parts, key=lambda schedule: schedule.stop))
-    for part, schedule in enumerate(parts, start=1):
-        lines.append(f".if (fine_part == {part})" if part == 1 else f".elseif (fine_part == {part})")
-        lines += sources(schedule)
-    lines.append(".endif")
+    lines += [f"vstim_{pin.lower()} {pin.lower()}_src 0 pwl({pwl_parts(parts, pin)})" for pin in PINS]
     return "\n".join(lines) + "\n"
 
 

@@ -73,13 +73,25 @@ def test_fine_part_out_of_range_is_refused(part):
         stimulus.fine(part)
 
 
-def test_fine_stimulus_picks_one_part_by_parameter():
+@pytest.mark.parametrize("part", [1, 2, 3, 4])
+def test_fine_stimulus_with_its_part_substituted_equals_that_schedule(part):
+    import re
     text = stimulus.spice_parts()
     lines = text.splitlines()
     assert sum(line.startswith(".tran") for line in lines) == 1
-    assert [line for line in lines if line.startswith((".if", ".elseif", ".endif"))] == [
-        ".if (fine_part == 1)", ".elseif (fine_part == 2)", ".elseif (fine_part == 3)", ".elseif (fine_part == 4)", ".endif"]
-    assert sum(line.startswith("vstim_upd ") for line in lines) == 4
+
+    def substitute(match):
+        return repr(eval(match.group(1).replace("fine_part", str(part))))
+    schedule = stimulus.fine(part)
+    for pin in stimulus.PINS:
+        line = next(line for line in lines if line.startswith(f"vstim_{pin.lower()} "))
+        body = re.sub(r"\{([^}]*)\}", substitute, line[line.index("pwl(") + 4:-1])
+        values = [float(x) for x in body.split()]
+        times, volts = np.array(values[0::2]), np.array(values[1::2])
+        for cycle in range(schedule.cycles):
+            instant = stimulus.edge_time(cycle)
+            assert np.interp(instant, times, volts) == pytest.approx(
+                level_at(schedule, pin, instant) * stimulus.LOGIC_HIGH), (pin, cycle)
 
 
 def test_spice_text_has_a_source_per_pin():
