@@ -7,7 +7,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 LEAVES := katri_bias katri_sbuf katri_obuf katri_cmp katri_core katri_ladder katri_plogic
 GENERATED := katri_string katri_tapsel
 CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
-STIMULI := $(foreach bench,func settle hold wake current fine,build/stim/$(bench).spice)
+STIMULI := $(foreach bench,func settle hold hold_m0 hold_m3 wake current fine,build/stim/$(bench).spice)
 
 .PHONY: all cells rtl stimuli check test signoff main clean
 .DELETE_ON_ERROR:

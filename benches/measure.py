@@ -182,9 +182,9 @@ def bench_settle(time, columns):
     return figures
 
 
-def bench_hold(time, columns):
+def bench_hold(time, columns, name="hold"):
     vout = column(columns, "v(vout)")
-    read = stimulus.hold().reads[0]
+    read = stimulus.hold(name).reads[0]
     return {"drift_lsb": drift(time, vout, at_cycle(read["settled"]),
                                at_cycle(read["start"]), at_cycle(read["end"]))}
 
@@ -240,6 +240,8 @@ def bench_fine(time, columns):
 
 
 BENCHES = {"func": bench_func, "settle": bench_settle, "hold": bench_hold,
+           "hold_m0": lambda time, columns: bench_hold(time, columns, "hold_m0"),
+           "hold_m3": lambda time, columns: bench_hold(time, columns, "hold_m3"),
            "wake": bench_wake, "current": bench_current, "fine": bench_fine}
 
 

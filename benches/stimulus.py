@@ -131,15 +131,19 @@ def settle():
     return schedule
 
 
-def hold():
-    """A code with m = 1 written by an update, then three refresh swaps."""
-    schedule = Schedule("hold", 0)
+HOLD_CODES = {"hold": 513, "hold_m0": 0, "hold_m3": 1023}
+
+
+def hold(name="hold"):
+    """A code written by an update, then three refresh swaps."""
+    schedule = Schedule(name, 0)
     release(schedule)
     strobe = POWER_UP + 16
-    schedule.write(strobe, 513)
+    code = HOLD_CODES[name]
+    schedule.write(strobe, code)
     settled = strobe + 127               # just before the first refresh starts
     last_swap = strobe + 3 * 128 + 31
-    schedule.reads = [{"code": 513, "settled": settled, "start": settled, "end": last_swap + 24}]
+    schedule.reads = [{"code": code, "settled": settled, "start": settled, "end": last_swap + 24}]
     schedule.cycles = last_swap + 26
     return schedule
 
@@ -209,7 +213,8 @@ def fine(part=None):
     return schedule
 
 
-SCHEDULES = {"func": func, "settle": settle, "hold": hold, "wake": wake,
+SCHEDULES = {"func": func, "settle": settle, "hold": hold,
+             "hold_m0": lambda: hold("hold_m0"), "hold_m3": lambda: hold("hold_m3"), "wake": wake,
              "current": current, "fine": fine}
 
 
