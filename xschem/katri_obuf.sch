@@ -82,10 +82,10 @@ C {lab_pin.sym} 20 550 0 1 {name=l50 lab=OUT}
 C {lab_pin.sym} -20 520 0 0 {name=l51 lab=IB}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDDA}
 T {W/L 2/4 x40: second stage source, 40 uA} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=C1 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 490 0 1 {name=l53 lab=NZ}
 C {lab_pin.sym} 600 550 0 1 {name=l54 lab=OUT}
-T {W/L 24/24: Miller capacitor, 1.15 pF} 660 560 0 0 0.2 0.2 {}
+T {W/L 29.4/29.4: Miller capacitor, 1.73 pF, so the first stage slews before the output stage does and no step overshoots} 660 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=R1 W=1.41 L=16.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 490 0 1 {name=l55 lab=N1}
 C {lab_pin.sym} 1200 550 0 1 {name=l56 lab=NZ}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 3020 550 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 2980 520 0 0 {name=l66 lab=ENB}
 C {lab_pin.sym} 3020 520 0 1 {name=l67 lab=VSSA}
 T {W/L 2/0.5: output pulled low in power-down} 3060 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l68 lab=N1}
-C {lab_pin.sym} 20 810 0 1 {name=l69 lab=VSSA}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=ENB}
-C {lab_pin.sym} 20 780 0 1 {name=l71 lab=VSSA}
-T {W/L 0.42/0.15: second stage off in power-down} 60 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDDA}
+C {lab_pin.sym} 20 810 0 1 {name=l69 lab=N1}
+C {lab_pin.sym} -20 780 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 20 780 0 1 {name=l71 lab=VDDA}
+T {W/L 0.42/0.15: holds the output nfet on in power-down, so VOUT starts from 0 V and not from a pulse of M9} 60 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l72 lab=VDDA}
 C {lab_pin.sym} 620 810 0 1 {name=l73 lab=ENB}
