@@ -9,7 +9,7 @@ GENERATED := katri_string katri_tapsel
 CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
 STIMULI := $(foreach bench,func settle hold wake current fine,build/stim/$(bench).spice)
 
-.PHONY: all cells rtl stimuli check test signoff main clean
+.PHONY: all cells rtl stimuli check test signoff main crossings clean
 .DELETE_ON_ERROR:
 
 all: cells rtl stimuli
@@ -62,6 +62,13 @@ check: all test signoff
 main: all
 	signoff sim signoff/katri.toml func --corner tt
 	$(PYTHON) benches/plot_func.py build/signoff/katri.sim.func/spec/func/tt/func.dat doc/func_tt.png
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of process, supply, temperature and passives,
+# outside CI. The configuration sits in benches/ so that CI, which runs every configuration
+# in signoff/, leaves it out. Two cores, so the run can share the machine.
+crossings: cells
+	signoff run -j 2 benches/crossings.toml
 
 clean:
 	rm -rf build
