@@ -34,10 +34,26 @@ The small loads, which keep each stage fast and out of clipping, set more of the
 the pair. The pair itself cannot grow much: its gate capacitance sits on the replica node D
 and is part of C', and the core holds tau'/tau to 3 %.
 
+## Attempts
+
+Both were run on a copy of the tree with only katri_cmp changed, with the cmp bench at the
+four locked corners and pulse_match on seeds 1 to 10 at tt. On those seeds the present
+comparator gives level sigmas of 0.23, 0.13 and 0.13 LSB for m = 1, 2 and 3.
+
+1. Loads of the first two stages and the second pair at four times the area and the same
+   W/L (diodes 2.4/1, cross loads 1.08/1, pair 4/1). Level sigmas 0.16, 0.11 and 0.15 LSB.
+   The comparator slowed from 14 to 19 to 20 ns and its delay spread grew to -1.4 to -2.1 ns,
+   against 1 ns.
+2. As 1, with every stage's tail doubled to 4 uA. Level sigmas 0.16, 0.12 and 0.18 LSB. The
+   delay fell to 10 to 11.5 ns but the spread grew to -2.1 to -2.7 ns.
+
+Neither is kept: each breaks cmp_delay_spread and leaves the offset near 10 mV.
+
 ## Fix
 
-Not made. A comparator within 3 mV needs about 100 um2 in each matched device of the first
-stage and more current to keep its delay, or an offset that is sampled and cancelled while
+Not made. A comparator within 3 mV needs matched devices of tens of square micrometres in
+the first stage (about 60 um2 in each half of the pair alone) and more current to keep its
+delay, or an offset that is sampled and cancelled while
 arm is low, which katri_cmp's ports do not carry. Either changes katri_pulsegen and the
 replica's C', so it is left open with its figure in doc/mismatch.md, and the pulse_match row
 misses.
