@@ -66,8 +66,9 @@ The figures printed are:
 - width_err_ns, the pulse_width row's figure (m = 2 and 3 relative to m = 1),
 - level1_lsb to level3_lsb, the level that each width error leaves at VOUT, 4 (dt/tau')(4-m)/4 LSB.
 
-The nominal widths are 3 to 3.6 % of tau' short. That is the start tap lifted by half a unit,
-which the architecture calls k_s, and is the same in the pulsegen bench.
+The nominal widths are 3 to 3.6 % of tau' short. The start tap sits half a ladder unit above
+1/8 of the replica's swing, which starts every pulse about 3.6 % of tau' late, and the
+pulsegen bench shows the same as shortening_ns.
 
 Under mismatch the level errors have a sigma of 0.16 to 0.21 LSB. Each comparator's offset
 moves its level by 4 V_os / (7/8 S) LSB, 0.010 LSB a millivolt with the replica's swing
