@@ -24,7 +24,7 @@ sample is repeatable. The nominal figure is the same bench with `--samples 0`.
 | level error after m = 2 | pulse_match | | | -0.068 LSB | -0.008 LSB | 0.157 LSB | -0.31 to 0.30 LSB |
 | level error after m = 3 | pulse_match | | | -0.029 LSB | -0.020 LSB | 0.157 LSB | -0.28 to 0.29 LSB |
 | largest ladder tap error | ladder | ladder_taps | 0.2 % | 0.019 % | 0.054 % | 0.028 % | 0.011 to 0.123 % |
-| string segment sigma | string | string_sigma | 0.5 % | | 0.448 % | 0.025 % | 0.396 to 0.490 % |
+| string segment sigma | string | string_sigma | 0.5 % | 0.00 % | 0.448 % | 0.025 % | 0.396 to 0.490 % |
 | sbuf offset at 0.375 V | offset | sbuf_offset (stretch) | 7.3 mV | -0.02 mV | -0.21 mV | 2.64 mV | -6.7 to 4.9 mV |
 | obuf offset at 0.375 V | offset | obuf_offset (stretch) | 5.8 mV | -0.04 mV | -0.34 mV | 4.14 mV | -7.4 to 9.0 mV |
 | offset at VOUT, code 0 | offset | vout_offset (stretch) | 18.6 mV | -0.04 mV | -1.1 mV | 10.8 mV | -27.5 to 22.7 mV |
@@ -41,7 +41,7 @@ low, so no pulse reaches the core). Each time constant is taken from the 25 % an
 crossings of its charge, tau = (t75 - t25) / ln 3.
 
 A ratio tau'/tau = 1 + e makes level m land at 1 - x^(1+e) of the coarse step, with
-x = (4 - m)/4, so the error is e x ln x of 4 LSB. The largest step error, from m = 3 to the
+x = (4 - m)/4, so the error is -e x ln x of 4 LSB. The largest step error, from m = 3 to the
 next coarse level, is 1.39 e LSB, which gives the budget's 0.04 LSB for e = 3 %. That 3 % is
 the row's limit on each sample. The same 1.39 factor turns a difference between C_A and C_B
 into a difference between the two capacitors' levels, which shows as a step at each refresh
@@ -50,7 +50,8 @@ step.
 
 The ratio sits 1.3 % low at every corner without mismatch (nominal runs: -1.29 % at ss_cold,
 -1.22 % at ss_hot, -1.45 % at ff_hot), so the spread of 0.27 % leaves a margin of more than
-four sigma to the limit. C_A and C_B share R, so tau_ab is the capacitors' matching alone.
+six sigma to the limit. C_A and C_B share R, so tau_ab is the matching of the capacitors and
+their top switches alone.
 
 ## Pulse widths and the comparators
 
@@ -74,8 +75,9 @@ Under mismatch the level errors have a sigma of 0.16 to 0.21 LSB. Each comparato
 moves its level by 4 V_os / (7/8 S) LSB, 0.010 LSB a millivolt with the replica's swing
 S = 0.45 V at tt, so the figures mean an offset near 11 mV in each comparator against the
 3 mV that the DNL budget holds. doc/failures/katri_cmp-offset.md traces it to the small loads
-of the first two preamplifier stages, and it is open. Adjacent levels share the start comparator, so a fine step carries the offsets of two
-comparators, and DNL at 3 sigma from the comparators alone would be 0.5 to 0.6 LSB.
+of the first two preamplifier stages, and it is open. Adjacent levels share the start
+comparator, so a fine step carries the offsets of two comparators, and DNL at 3 sigma from
+the comparators alone would be 0.5 to 0.6 LSB.
 
 ## Ladder
 
@@ -121,8 +123,8 @@ the draws keep their order, so each group sees the same draws as in the full run
 
 The output buffer's mirror load sets most of the offset at VOUT. At the operating point (tt)
 its gm is 68 uS against 41 uS for the pair at the same 4 uA (gm/Id of 17 against 10), so the
-load's 1.9 mV of Vth mismatch reaches the input 1.7 times larger. A longer load lowers both its gm and its mismatch. On a copy of the tree
-with M6 and M7 at 8/8, the same 30 seeds gave an obuf offset sigma of 2.0 mV and 7.5 mV at
+load's 1.9 mV of Vth mismatch reaches the input 1.7 times larger. A longer load lowers both
+its gm and its mismatch. On a copy of the tree with M6 and M7 at 8/8, the same 30 seeds gave an obuf offset sigma of 2.0 mV and 7.5 mV at
 VOUT, but the obuf phase margin fell to 65.4 deg at tt and 62.3 deg at ff_hot (stability
 bench). We have not changed the cell: the margin left is thin, and every whole-circuit figure
 would move with it.
