@@ -125,9 +125,9 @@ The output buffer's mirror load sets most of the offset at VOUT. At the operatin
 its gm is 68 uS against 41 uS for the pair at the same 4 uA (gm/Id of 17 against 10), so the
 load's 1.9 mV of Vth mismatch reaches the input 1.7 times larger. A longer load lowers both
 its gm and its mismatch. On a copy of the tree with M6 and M7 at 8/8, the same 30 seeds
-gave an obuf offset sigma of 2.0 mV and 7.5 mV at VOUT, but the obuf phase margin fell to 65.4 deg at tt and 62.3 deg at ff_hot (stability
-bench). We have not changed the cell: the margin left is thin, and every whole-circuit figure
-would move with it.
+gave an obuf offset sigma of 2.0 mV and 7.5 mV at VOUT, but the obuf phase margin fell to
+65.4 deg at tt and 62.3 deg at ff_hot (stability bench). We have not changed the cell: the
+margin left is thin, and every whole-circuit figure would move with it.
 
 The three-sample run of the whole circuit saw VOUT at code 0 from -18 to +23 mV, which
 matches the 10.8 mV sigma of the two buffers. The core's switch injection and the tap matrix
