@@ -518,6 +518,17 @@ foreach {channel row side stub track cut} $channels {
         }
         via $cut [expr {($x1 + $x2) / 2.0}] $y
     }
+
+    # Close stubs of one net are joined at their via, or their pads would sit too near
+    set previous {}
+    foreach term [lsort -real -index 1 [dict get $terminals $channel]] {
+        lassign $term net x1 x2
+        if {[llength $previous] && [lindex $previous 0] eq $net && $x1 - [lindex $previous 2] < 0.8} {
+            set y [dict get $level $net]
+            rect $stub [lindex $previous 1] [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+        }
+        set previous $term
+    }
 }
 
 # LANES
