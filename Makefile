@@ -65,3 +65,22 @@ main: all
 
 clean:
 	rm -rf build
+
+# LAYOUT: the drawn core, built by 'make all' because every signoff configuration reads it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+all: layout
+
+layout: build/layout/katri_core.gds
+
+build/layout/katri_core.gds: layout/katri_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/katri_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+
+layout-png: doc/katri_core.png
+
+doc/katri_core.png: build/layout/katri_core.gds layout/plot_core.py
+	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@ -rd width=1200 -rd height=900
