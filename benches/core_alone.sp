@@ -1,6 +1,6 @@
-Katri core alone: held level with the n+1 tap held at n, pulses of the ideal widths
+Katri core alone: C_A against C_B holding the same code, m = 0
 .param tc=62.5n tr=1n rsrc=1k
-.param vn=0.375 tau=90n start=30n
+.param vn=0.375
 
 * SUPPLY
 vdda VDDA 0 {vdd}
@@ -10,14 +10,8 @@ vssa VSSA 0 0
 rvb vb_src vb 100
 vvb vb_src 0 {vn}
 
-* PULSES: conversion k converts m = k mod 4, from cycle 26 plus the start comparator's delay,
-* for tau ln(4/(4-m)). Conversions 0 and 1 have no pulse.
-.param w1={tau*ln(4/3)} w2={tau*ln(2)} w3={tau*ln(4)}
-.param p2={(2*32+26)*tc+start} p3={(3*32+26)*tc+start} p4={(4*32+26)*tc+start}
-vpulse pulse_src 0 pwl(
-+ 0 0 {p2} 0 {p2+tr} {vdd} {p2+w1} {vdd} {p2+w1+tr} 0
-+ {p3} 0 {p3+tr} {vdd} {p3+w2} {vdd} {p3+w2+tr} 0
-+ {p4} 0 {p4+tr} {vdd} {p4+w3} {vdd} {p4+w3+tr} 0)
+* NO FINE STEP: m = 0 in every conversion
+vpulse pulse_src 0 0
 
 * SEQUENCER LEVELS, REFRESH ORDER, C_A CONVERTS IN EVEN CONVERSIONS
 ven en_src 0 {vdd}
@@ -68,18 +62,13 @@ let level2 = top2 - bottom2
 let level3 = top3 - bottom3
 let level4 = top4 - bottom4
 
-* held levels in LSB at VOUT, twice the capacitor voltage, against the level for m = 0
+* held levels in LSB at VOUT, twice the capacitor voltage: B, A, B, A
 let lsb = 0.977e-3
-let high12 = (level1 + level2 + abs(level1 - level2))/2
-let high34 = (level3 + level4 + abs(level3 - level4))/2
-let low12 = (level1 + level2 - abs(level1 - level2))/2
-let low34 = (level3 + level4 - abs(level3 - level4))/2
-let highest = (high12 + high34 + abs(high12 - high34))/2
-let lowest = (low12 + low34 - abs(low12 - low34))/2
-let nhold_spread_lsb = 2*(highest - lowest)/lsb
-let shift1_lsb = 2*(level2 - level1)/lsb
-let shift2_lsb = 2*(level3 - level1)/lsb
-let shift3_lsb = 2*(level4 - level1)/lsb
-print nhold_spread_lsb shift1_lsb shift2_lsb shift3_lsb
+let step12 = 2*(level2 - level1)/lsb
+let step23 = 2*(level3 - level2)/lsb
+let step34 = 2*(level4 - level3)/lsb
+let worst12 = (abs(step12) + abs(step23) + abs(abs(step12) - abs(step23)))/2
+let swap_step_lsb = (worst12 + abs(step34) + abs(worst12 - abs(step34)))/2
+print swap_step_lsb step12 step23 step34
 .endc
 .end

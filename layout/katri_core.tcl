@@ -397,22 +397,37 @@ foreach {channel row side stub track cut} $channels {
         dict set seen [lindex $term 0] $channel 1
     }
 }
+# The plates, X, H and the replica's capacitor are guarded: each of their lanes and tracks has
+# VSSA beside it, so no driver edge couples into a floating plate.
+set guarded {ta tb ba bb D db x H}
 set lanes [dict create]
 set lanepitch 2.0
-foreach net [lsort [dict keys $seen]] {
-    if {[dict size [dict get $seen $net]] > 1} {
-        dict set lanes $net [expr {-6.0 - [dict size $lanes] * $lanepitch}]
+set order {}
+foreach net $guarded {
+    if {[dict exists $seen $net] && [dict size [dict get $seen $net]] > 1} {
+        lappend order VSSA $net
     }
 }
+lappend order VSSA
+foreach net [lsort [dict keys $seen]] {
+    if {$net ni $order && [dict size [dict get $seen $net]] > 1} {lappend order $net}
+}
+set position 0
+foreach net $order {
+    dict lappend lanes $net [expr {-6.0 - $position * $lanepitch}]
+    incr position
+}
+set shieldleft [expr {[tcl::mathfunc::min {*}[dict get $lanes VSSA]] - 0.5}]
 
-# Left-edge packing: nets whose spans do not meet share a track
+# Guarded nets take the first tracks between VSSA shields. The rest are packed by left edge,
+# so nets whose spans do not meet share a track.
 set tracks [dict create]
 foreach {channel row side stub track cut} $channels {
     set spans [dict create]
     foreach term [dict get $terminals $channel] {
         lassign $term net x1 x2
         if {[dict exists $lanes $net]} {
-            set x1 [expr {min($x1, [dict get $lanes $net] - 0.5)}]
+            set x1 [expr {min($x1, [tcl::mathfunc::min {*}[dict get $lanes $net]] - 0.5)}]
         }
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] a b
@@ -421,9 +436,26 @@ foreach {channel row side stub track cut} $channels {
         }
         dict set spans $net [list $x1 $x2]
     }
+    set assigned {}
+    set first 0
+    set right {}
+    foreach net $guarded {
+        if {![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        lappend right [expr {$x2 + 1.0}]
+        lappend assigned [list $net [expr {$first + 1}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
+        dict unset spans $net
+        incr first 2
+    }
+    if {$first > 0} {
+        for {set t 0} {$t <= $first} {incr t 2} {
+            set reach [tcl::mathfunc::max {*}[lrange $right [expr {max(0, $t / 2 - 1)}] [expr {$t / 2}]]]
+            lappend assigned [list VSSA $t $shieldleft $reach shield]
+        }
+        incr first
+    }
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
     set ends {}
-    set assigned {}
     foreach span $order {
         lassign $span net x1 x2
         set chosen -1
@@ -436,9 +468,9 @@ foreach {channel row side stub track cut} $channels {
         } else {
             lset ends $chosen $x2
         }
-        lappend assigned [list $net $chosen [expr {min($x1, $x2 - 2.0)}] $x2]
+        lappend assigned [list $net [expr {$first + $chosen}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
     }
-    dict set tracks $channel [list [llength $ends] $assigned]
+    dict set tracks $channel [list [expr {$first + [llength $ends]}] $assigned]
 }
 
 # VERTICAL STACK
@@ -487,20 +519,22 @@ foreach {channel row side stub track cut} $channels {
     set width [dict get $trackwidth $track]
     set level [dict create]
     foreach entry $assigned {
-        lassign $entry net index x1 x2
+        lassign $entry net index x1 x2 role
         set y [expr {$y0 + ($index + 0.5) * $pitch}]
-        dict set level $net $y
+        if {$role eq "track"} {dict set level $net $y}
         rect $track [expr {$x1 - 0.3}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $width / 2.0}]
         if {[dict exists $lanes $net]} {
-            set lane [dict get $lanes $net]
-            if {$track eq "metal2"} {
-                via via2 $lane $y
-                rect metal3 [expr {$lane - 0.3}] [expr {$y - 0.3}] [expr {$lane + 0.3}] [expr {$y + 0.9}]
-                via via3 $lane [expr {$y + 0.55}]
-                dict lappend points $net [expr {$y + 0.55}]
-            } else {
-                via via3 $lane $y
-                dict lappend points $net $y
+            foreach lane [dict get $lanes $net] {
+                if {$lane < $x1 - 0.1} continue
+                if {$track eq "metal2"} {
+                    via via2 $lane $y
+                    rect metal3 [expr {$lane - 0.3}] [expr {$y - 0.3}] [expr {$lane + 0.3}] [expr {$y + 0.9}]
+                    via via3 $lane [expr {$y + 0.55}]
+                    dict lappend points $net,$lane [expr {$y + 0.55}]
+                } else {
+                    via via3 $lane $y
+                    dict lappend points $net,$lane $y
+                }
             }
         } elseif {![dict exists $labelled $net]} {
             dict set labelled $net [list $track [expr {($x1 + $x2) / 2.0}] $y]
@@ -532,10 +566,14 @@ foreach {channel row side stub track cut} $channels {
 }
 
 # LANES
-dict for {net lane} $lanes {
-    set levels [lsort -real [dict get $points $net]]
-    rect metal4 [expr {$lane - 0.4}] [expr {[lindex $levels 0] - 0.4}] \
-        [expr {$lane + 0.4}] [expr {[lindex $levels end] + 0.4}]
+dict for {net list} $lanes {
+    foreach lane $list {
+        set levels [lsort -real [dict get $points $net,$lane]]
+        rect metal4 [expr {$lane - 0.4}] [expr {[lindex $levels 0] - 0.4}] \
+            [expr {$lane + 0.4}] [expr {[lindex $levels end] + 0.4}]
+    }
+    set lane [lindex $list 0]
+    set levels [lsort -real [dict get $points $net,$lane]]
     dict set labelled $net [list metal4 $lane [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]]
 }
 
