@@ -258,8 +258,22 @@ foreach chain $chains {
     }
 }
 set slots [lsort -real -index 0 $slots]
+
+# Every unit of R has a dummy on either side. The replica's R' ramps while S_bot is closed for
+# the pulse, and a femtofarad from its heads into R already moves the held level by 0.1 LSB.
 set ends 2
-set units [expr {$active + 2 * $ends}]
+set sequence [lrepeat $ends d]
+foreach slot $slots {
+    set label [lindex $slot 1]
+    if {$label eq "r"} {
+        if {[lindex $sequence end] ne "d"} {lappend sequence d}
+        lappend sequence r d
+    } else {
+        lappend sequence $label
+    }
+}
+lappend sequence {*}[lrepeat $ends d]
+set units [llength $sequence]
 set top [dict create]
 set bottom [dict create]
 for {set u 0} {$u < $units} {incr u} {
@@ -268,11 +282,10 @@ for {set u 0} {$u < $units} {incr u} {
 }
 foreach chain $chains {
     lassign $chain label count start finish
-    set members {}
-    set position $ends
-    foreach slot $slots {
-        if {[lindex $slot 1] eq $label} {lappend members $position}
-        incr position
+    set members [lsearch -all -exact $sequence $label]
+    if {$label eq "r"} {
+        # X ends R at its leftmost unit, next to the lanes, so its track crosses few stubs
+        set members [lreverse $members]
     }
     set previous $start
     for {set k 0} {$k < $count} {incr k} {
@@ -397,9 +410,10 @@ foreach {channel row side stub track cut} $channels {
         dict set seen [lindex $term 0] $channel 1
     }
 }
-# The plates, X, H and the replica's capacitor are guarded: each of their lanes and tracks has
-# VSSA beside it, so no driver edge couples into a floating plate.
-set guarded {ta tb ba bb D db x H}
+# The plates, X, H, the replica's capacitor and the nodes inside R are guarded: each of their
+# lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
+# S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
+set guarded {ta tb ba bb D db x H r_0 r_1 r_2 r_3}
 set lanes [dict create]
 set lanepitch 2.0
 set order {}
@@ -520,6 +534,7 @@ foreach {channel row side stub track cut} $channels {
     set level [dict create]
     foreach entry $assigned {
         lassign $entry net index x1 x2 role
+        if {$side eq "below"} {set index [expr {$count - 1 - $index}]}
         set y [expr {$y0 + ($index + 0.5) * $pitch}]
         if {$role eq "track"} {dict set level $net $y}
         rect $track [expr {$x1 - 0.3}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $width / 2.0}]
