@@ -410,10 +410,10 @@ foreach {channel row side stub track cut} $channels {
         dict set seen [lindex $term 0] $channel 1
     }
 }
-# The plates, X, H, the replica's capacitor and the nodes inside R are guarded: each of their
+# The plates, X, H, VB, the replica's capacitor and the nodes inside R are guarded: each of their
 # lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
 # S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
-set guarded {ta tb ba bb D db x H r_0 r_1 r_2 r_3}
+set guarded {ta tb ba bb D db x H VB r_0 r_1 r_2 r_3}
 set lanes [dict create]
 set lanepitch 2.0
 set order {}
