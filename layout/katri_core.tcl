@@ -524,6 +524,8 @@ foreach bridge $bridges {
 }
 
 # TRACKS AND STUBS
+# In the channels of the rows, guarded nets run on metal3, a layer above the metal2 tracks, so
+# the stubs that cross them from below couple less. Their shields are drawn on both metals.
 set points [dict create]
 set labelled [dict create]
 foreach {channel row side stub track cut} $channels {
@@ -532,40 +534,58 @@ foreach {channel row side stub track cut} $channels {
     set pitch [dict get $trackpitch $track]
     set width [dict get $trackwidth $track]
     set level [dict create]
+    set raised [dict create]
     foreach entry $assigned {
         lassign $entry net index x1 x2 role
         if {$side eq "below"} {set index [expr {$count - 1 - $index}]}
         set y [expr {$y0 + ($index + 0.5) * $pitch}]
-        if {$role eq "track"} {dict set level $net $y}
-        rect $track [expr {$x1 - 0.3}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $width / 2.0}]
+        set layer $track
+        if {$role eq "track"} {
+            dict set level $net $y
+            if {$cut eq "via1" && $net in $guarded} {
+                set layer metal3
+                dict set raised $net 1
+            }
+        }
+        rect $layer [expr {$x1 - 0.3}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $width / 2.0}]
+        if {$role eq "shield" && $cut eq "via1"} {
+            rect metal3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
+        }
         if {[dict exists $lanes $net]} {
             foreach lane [dict get $lanes $net] {
                 if {$lane < $x1 - 0.1} continue
-                if {$track eq "metal2"} {
-                    via via2 $lane $y
-                    rect metal3 [expr {$lane - 0.3}] [expr {$y - 0.3}] [expr {$lane + 0.3}] [expr {$y + 0.9}]
-                    via via3 $lane [expr {$y + 0.55}]
-                    dict lappend points $net,$lane [expr {$y + 0.55}]
+                if {$layer eq "metal2"} {
+                    via via2 [expr {$lane - 0.3}] $y
+                    rect metal3 [expr {$lane - 0.49}] [expr {$y - 0.2}] [expr {$lane + 0.41}] [expr {$y + 0.2}]
+                    via via3 [expr {$lane + 0.2}] $y
                 } else {
                     via via3 $lane $y
-                    dict lappend points $net,$lane $y
                 }
+                dict lappend points $net,$lane $y
             }
         } elseif {![dict exists $labelled $net]} {
-            dict set labelled $net [list $track [expr {($x1 + $x2) / 2.0}] $y]
+            dict set labelled $net [list $layer [expr {($x1 + $x2) / 2.0}] $y]
         }
     }
     set rowbase [dict get $base $row]
     foreach term [dict get $terminals $channel] {
         lassign $term net x1 x2 tip
         set y [dict get $level $net]
+        set middle [expr {($x1 + $x2) / 2.0}]
         set tip [expr {$rowbase + $tip}]
+        set reach [expr {[dict exists $raised $net] ? 0.6 : 0.2}]
         if {$side eq "below"} {
-            rect $stub $x1 [expr {$y - 0.2}] $x2 $tip
+            rect $stub $x1 [expr {$y - $reach}] $x2 $tip
         } else {
             rect $stub $x1 $tip $x2 [expr {$y + 0.2}]
         }
-        via $cut [expr {($x1 + $x2) / 2.0}] $y
+        if {[dict exists $raised $net]} {
+            via via1 $middle [expr {$y - 0.4}]
+            rect metal2 [expr {$middle - 0.13}] [expr {$y - 0.58}] [expr {$middle + 0.13}] [expr {$y + 0.19}]
+            via via2 $middle $y
+        } else {
+            via $cut $middle $y
+        }
     }
 
     # Close stubs of one net are joined at their via, or their pads would sit too near
@@ -574,6 +594,7 @@ foreach {channel row side stub track cut} $channels {
         lassign $term net x1 x2
         if {[llength $previous] && [lindex $previous 0] eq $net && $x1 - [lindex $previous 2] < 0.8} {
             set y [dict get $level $net]
+            if {[dict exists $raised $net]} {set y [expr {$y - 0.4}]}
             rect $stub [lindex $previous 1] [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
         }
         set previous $term
