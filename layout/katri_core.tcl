@@ -1,6 +1,3 @@
-# katri_core drawn from the kit's device generators, wired in channels of one track per net
-# Run from the project root: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/katri_core.tcl
-
 set build [file normalize build/layout]
 file mkdir $build/cells
 cd $build/cells
@@ -10,12 +7,12 @@ cellname create katri_core
 load katri_core
 
 # GEOMETRY HELPERS
-proc g {value} {
+proc ongrid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc setbox {x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -211,7 +208,7 @@ foreach transistor $transistors {
     set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set body [expr {$type eq "p" ? "VDDA" : "VSSA"}]
     set finger_width [expr {$width / double($fingers)}]
-    set info [generate $device [list w [g $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]]
+    set info [generate $device [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set low [expr {min($low, $by1)}]
     set high [expr {max($high, $by2)}]
@@ -410,6 +407,7 @@ foreach {channel row side stub track cut} $channels {
         dict set seen [lindex $term 0] $channel 1
     }
 }
+
 # The plates, X, H, VB, the replica's capacitor and the nodes inside R are guarded: each of their
 # lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
 # S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
