@@ -66,7 +66,8 @@ main: all
 clean:
 	rm -rf build
 
-# LAYOUT: the drawn core, built by 'make all' because every signoff configuration reads it
+# LAYOUT
+# 'make all' builds the drawn core, since both signoff configurations read it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png
