@@ -177,8 +177,12 @@ set transistors {
     {MNITK1 n 0.65 1 tk_x tk_y VSSA}
     {MPITK2 p 1.3 1 tk_y gtrk VDDA}
     {MNITK2 n 0.65 1 tk_y gtrk VSSA}
-    {MPITKD p 1.3 1 gtrk gtrkd VDDA}
+    {MPITKD p 1.3 1 gtrk tkd_p0 VDDA}
+    {MPTKD1 p 1.3 1 goa tkd_p1 tkd_p0}
+    {MPTKD2 p 1.3 1 gob gtrkd tkd_p1}
     {MNITKD n 0.65 1 gtrk gtrkd VSSA}
+    {MNTKD1 n 0.65 1 goa gtrkd VSSA}
+    {MNTKD2 n 0.65 1 gob gtrkd VSSA}
     {MPIEN1 p 1.3 1 EN en_n VDDA}
     {MNIEN1 n 0.65 1 EN en_n VSSA}
     {MPIEN2 p 1.3 1 en_n en_i VDDA}
