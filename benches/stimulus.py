@@ -106,7 +106,7 @@ def func():
     return schedule
 
 
-WINDOW = 100                    # a step is settled against its value 6.25 us after the strobe
+WINDOW = 64                     # a step is settled against its value 4 us after the strobe
 
 
 def settle():
@@ -121,11 +121,11 @@ def settle():
 
     first = POWER_UP + 64
     step(first, 1023, "up")
-    step(first + 104, 0, "down")
-    schedule.write(first + 208, 512)
-    step(first + 208 + 26, 1021, "up, second strobe at cycle 26")
-    schedule.write(first + 338, 700)
-    step(first + 338 + 28, 1, "down, second strobe at cycle 28")
+    step(first + 68, 0, "down")
+    schedule.write(first + 136, 512)
+    step(first + 136 + 26, 1021, "up, second strobe at cycle 26")
+    schedule.write(first + 230, 700)
+    step(first + 230 + 28, 1, "down, second strobe at cycle 28")
     schedule.reads = steps
     schedule.cycles = steps[-1]["end"] + 2
     return schedule
