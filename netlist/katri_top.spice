@@ -5,7 +5,7 @@
 xseq VDDD VSSD CLK RST_N PD UPD D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 row0 row1 row2 row3 row4 row5 row6
 + row7 row8 row9 row10 row11 row12 row13 row14 row15 row16 col0 col1 col2 col3 col4 col5 col6
 + col7 col8 col9 col10 col11 col12 col13 col14 col15 topa topb bota botb outa outb trk selb step
-+ arm msel0 msel1 en READY katri_seq_view
++ arm msel0 msel1 en READY hclr katri_seq_view
 
 * BIAS
 xbias VDDA VSSA IBIAS en ib_sbuf ib_obuf ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 katri_bias
@@ -42,7 +42,7 @@ xtapsel VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 
 * INTERPOLATOR
 xsbuf VDDA VSSA en ib_sbuf va vb katri_sbuf
-xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d 0 katri_core
+xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d hclr katri_core
 xpulse VDDA VSSA en ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 d arm msel0 msel1 pulse katri_pulsegen
 
 * OUTPUT

@@ -10,13 +10,13 @@ import pathlib
 
 INPUTS = ["CLK", "RST_N", "PD", "UPD"] + [f"D{bit}" for bit in range(10)]
 CONTROLS = ["topa", "topb", "bota", "botb", "outa", "outb", "trk", "selb", "step", "arm",
-            "msel0", "msel1", "en", "READY"]
+            "msel0", "msel1", "en", "READY", "hclr"]
 OUTPUTS = [f"row{i}" for i in range(17)] + [f"col{i}" for i in range(16)] + CONTROLS
 PORTS = ["VDDD", "VSSD"] + INPUTS + OUTPUTS
 
 # d_cosim takes each vector port most significant bit first, in the wrapper's port order:
-# in_vec = {D[9:0], UPD, PD, RST_N, CLK}; out_vec = {READY, en, msel[1:0], arm, step, selb, trk,
-# outb, outa, botb, bota, topb, topa}; row_vec = row[16:0]; col_vec = col[15:0].
+# in_vec = {D[9:0], UPD, PD, RST_N, CLK}; out_vec = {hclr, READY, en, msel[1:0], arm, step, selb,
+# trk, outb, outa, botb, bota, topb, topa}; row_vec = row[16:0]; col_vec = col[15:0].
 COSIM_IN = [f"D{bit}" for bit in range(9, -1, -1)] + ["UPD", "PD", "RST_N", "CLK"]
 COSIM_OUT = (list(reversed(CONTROLS)) + [f"row{i}" for i in range(16, -1, -1)]
              + [f"col{i}" for i in range(15, -1, -1)])

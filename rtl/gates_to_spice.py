@@ -6,7 +6,7 @@ import sys
 INPUTS = ["CLK", "RST_N", "PD", "UPD"] + [f"D[{i}]" for i in range(10)]
 OUTPUTS = ([f"row[{i}]" for i in range(17)] + [f"col[{i}]" for i in range(16)]
            + ["topa", "topb", "bota", "botb", "outa", "outb", "trk", "selb", "step", "arm",
-              "msel[0]", "msel[1]", "en", "READY"])
+              "msel[0]", "msel[1]", "en", "READY", "hclr"])
 SUPPLY = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
 
 

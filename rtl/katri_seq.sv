@@ -19,10 +19,12 @@ module katri_seq (
   output logic        arm,
   output logic [1:0]  msel,
   output logic        en,
+  output logic        hclr,
   output logic        READY
 );
 
   // CONVERSION CYCLES
+  localparam logic [6:0] RELEASE  = 7'd8;   // old S_out opens and TRK takes H on an update
   localparam logic [6:0] TRK_OPEN = 7'd23;  // TRK opens a cycle before the freeze
   localparam logic [6:0] FREEZE   = 7'd24;
   localparam logic [6:0] PULSE    = 7'd26;
@@ -49,11 +51,12 @@ module katri_seq (
   logic       running;       // past the wake-up wait
   logic       refresh;       // current conversion is a refresh
   logic       convert_b;     // C_B converts next or now
+  logic       early;         // TRK takes H from cycle 0 of this conversion
   logic [3:0] ready_count;
 
   logic [9:0] code_next;
   logic [6:0] cycle_next;
-  logic       awake_next, running_next, refresh_next, convert_b_next;
+  logic       awake_next, running_next, refresh_next, convert_b_next, early_next;
   logic [3:0] ready_count_next;
   logic [1:0] m_next;
   logic       write;
@@ -68,6 +71,7 @@ module katri_seq (
     cycle_next       = cycle + 7'd1;
     refresh_next     = refresh;
     convert_b_next   = convert_b;
+    early_next       = early;
     ready_count_next = ready_count;
 
     if (PD) begin
@@ -75,6 +79,7 @@ module katri_seq (
       running_next     = 1'b0;
       cycle_next       = '0;
       refresh_next     = 1'b0;
+      early_next       = 1'b0;
       ready_count_next = '0;
     end else if (!awake) begin
       cycle_next = '0;
@@ -82,14 +87,22 @@ module katri_seq (
       if (cycle == WAKE) begin
         running_next = 1'b1;
         cycle_next   = '0;
+        early_next   = 1'b0;
       end
     end else if (write) begin
-      // restart on the same capacitor
+      // Restart on the same capacitor. Past cycle 8 of an update the old S_out has opened and
+      // C_X already holds a newer code, so TRK stays on H. convert_b turns at cycle 31, so a
+      // restart in that cycle turns it back.
       cycle_next   = '0;
       refresh_next = 1'b0;
+      early_next   = !refresh && cycle <= SWAP && (early || cycle >= RELEASE);
+      if (cycle == SWAP) convert_b_next = !convert_b;
     end else begin
       if (cycle_next == SWAP) convert_b_next = !convert_b;
-      if (cycle_next == '0)   refresh_next   = 1'b1;
+      if (cycle_next == '0) begin
+        refresh_next = 1'b1;
+        early_next   = 1'b0;
+      end
     end
 
     if (!PD) begin
@@ -101,7 +114,8 @@ module katri_seq (
   end
 
   // SWITCH PHASES OF THE NEXT CYCLE
-  logic converting, top, bottom, hold_out, hold_late, track, pulse, fine;
+  logic converting, top, bottom, hold_out, hold_late, track, pulse, fine, clamp;
+  logic clamp_q;
 
   always_comb begin
     converting = running_next && cycle_next <= TOP_OPEN;
@@ -111,13 +125,21 @@ module katri_seq (
     // bottom plate is still coming down from the float level of cycles 30 and 31.
     // On a refresh the old S_out stays closed until that same edge, and the core's drivers
     // open it before S_outX closes, so H is held by a capacitor throughout.
-    hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < SWAP));
+    // On an update the old S_out also holds H until cycle 8, while the precharge current of
+    // C_X, which still holds an older code, pulls vb toward that code. After a release no
+    // capacitor holds H, and the clamp keeps it at VSSA instead.
+    hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < SWAP)
+                 || (!refresh_next && !early_next && !clamp_q && cycle_next < RELEASE));
     hold_late  = running_next && refresh_next && cycle_next == SWAP;
-    // On an update TRK opens at cycle 23, when nothing else switches, and H keeps the precharged
-    // V_REF(n) until S_outX closes. Were H to follow X to V_REF(n+1), the obuf input capacitance
-    // on H would share charge from a level up to 3 mV away at the swap, which no refresh swap
-    // does, and the first refresh after an update would step VOUT (hold row).
-    track      = running_next && !refresh_next && cycle_next != '0 && cycle_next < TRK_OPEN;
+    // On an update TRK joins H to vb from cycle 8 and opens at cycle 23, when nothing else
+    // switches, and H keeps the precharged V_REF(n) until S_outX closes. Were H to follow X to
+    // V_REF(n+1), the obuf input capacitance on H would share charge from a level up to 3 mV
+    // away at the swap, which no refresh swap does, and the first refresh after an update
+    // would step VOUT (hold row).
+    track      = running_next && !refresh_next && cycle_next < TRK_OPEN
+                 && (early_next || cycle_next >= RELEASE);
+    // H clamp from reset or PD until TRK first takes H, on the edge that closes TRK
+    clamp      = PD || (clamp_q && !track);
     pulse      = running_next && cycle_next >= PULSE && cycle_next < TOP_OPEN && m_next != 2'd0;
     fine       = running_next && cycle_next >= FREEZE && m_next != 2'd0;
   end
@@ -133,6 +155,7 @@ module katri_seq (
       running     <= 1'b0;
       refresh     <= 1'b0;
       convert_b   <= 1'b0;
+      early       <= 1'b0;
       ready_count <= '0;
       top_a_q     <= 1'b0;
       top_b_q     <= 1'b0;
@@ -144,6 +167,7 @@ module katri_seq (
       pulse_q     <= 1'b0;
       fine_q      <= 1'b0;
       ready_q     <= 1'b0;
+      clamp_q     <= 1'b1;
     end else begin
       code        <= code_next;
       cycle       <= cycle_next;
@@ -151,6 +175,7 @@ module katri_seq (
       running     <= running_next;
       refresh     <= refresh_next;
       convert_b   <= convert_b_next;
+      early       <= early_next;
       ready_count <= ready_count_next;
       top_a_q     <= top && !convert_b_next;
       top_b_q     <= top && convert_b_next;
@@ -163,6 +188,7 @@ module katri_seq (
       pulse_q     <= pulse;
       fine_q      <= fine;
       ready_q     <= awake_next && ready_count == SETTLED;
+      clamp_q     <= clamp;
     end
 
   // TAP DECODE
@@ -200,6 +226,7 @@ module katri_seq (
   assign selb  = convert_b;
   assign msel  = code[1:0];
   assign en    = rst_n && !PD;
+  assign hclr  = clamp_q || PD;
   assign READY = ready_q && !PD;
 
 endmodule

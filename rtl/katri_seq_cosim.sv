@@ -7,7 +7,7 @@
 // 10 ps tick is still far below the 1 ns edges and 62.5 ns clock of the logic.
 module katri_seq_cosim (
   input  wire [13:0] in_vec,   // {D[9:0], UPD, PD, RST_N, CLK}
-  output wire [13:0] out_vec,  // {READY, en, msel[1:0], arm, step, selb, trk, outb, outa, botb, bota, topb, topa}
+  output wire [14:0] out_vec,  // {hclr, READY, en, msel[1:0], arm, step, selb, trk, outb, outa, botb, bota, topb, topa}
   output wire [16:0] row_vec,
   output wire [15:0] col_vec
 );
@@ -33,7 +33,8 @@ module katri_seq_cosim (
     .arm   (out_vec[9]),
     .msel  (out_vec[11:10]),
     .en    (out_vec[12]),
-    .READY (out_vec[13])
+    .READY (out_vec[13]),
+    .hclr  (out_vec[14])
   );
 
 endmodule
