@@ -189,16 +189,58 @@ def bench_hold(time, columns):
                                at_cycle(read["start"]), at_cycle(read["end"]))}
 
 
+def overshoot(time, wave, start, end):
+    """Largest amount by which the wave exceeds its value at `end`, in LSB at VOUT, at least 0."""
+    t, v = window(time, wave, start, end)
+    return max(0.0, float(np.max(v) - v[-1]) / LSB)
+
+
 def bench_wake(time, columns):
     vout = column(columns, "v(vout)")
     figures = {}
     worst = 0.0
+    highest = 0.0
     for index, case in enumerate(stimulus.wake().reads):
         release = stimulus.edge_time(case["release"])
-        seconds = settle_time(time, vout, release, at_cycle(case["end"]), LSB)
+        end = at_cycle(case["end"])
+        seconds = settle_time(time, vout, release, end, LSB)
         figures[f"t{index + 1}_us"] = seconds * 1e6
-        worst = max(worst, seconds)
+        figures[f"overshoot{index + 1}_lsb"] = overshoot(time, vout, release, end)
+        highest = max(highest, figures[f"overshoot{index + 1}_lsb"])
+        # the wake row is timed from a power-down release
+        if case["case"] != "power-up":
+            worst = max(worst, seconds)
     figures["t_us"] = worst * 1e6
+    figures["overshoot_lsb"] = highest
+    return figures
+
+
+def band_excursion(t, v, low, high):
+    """How far the wave leaves [low, high], in LSB at VOUT, at least 0."""
+    return max(0.0, float(np.max(v)) - high, low - float(np.min(v))) / LSB
+
+
+def bench_update(time, columns):
+    vout = column(columns, "v(vout)")
+    cases = stimulus.update().reads
+    before = [value_at(time, vout, at_cycle(case["strobes"][0])) for case in cases]
+    after = [value_at(time, vout, at_cycle(case["end"])) for case in cases]
+
+    # Codes written inside a stream never settle, so their levels come from the line through
+    # every settled level of the run.
+    codes = [0] + [case["codes"][-1] for case in cases]
+    line = np.polyfit(codes, [before[0]] + after, 1)
+
+    figures = {}
+    worst = 0.0
+    for index, case in enumerate(cases):
+        levels = [before[index], after[index]] + [float(np.polyval(line, code))
+                                                  for code in case["codes"][:-1]]
+        low, high = min(levels) - 2 * LSB, max(levels) + 2 * LSB
+        t, v = window(time, vout, at_cycle(case["strobes"][0]), at_cycle(case["end"]))
+        figures[f"band{index + 1}_lsb"] = band_excursion(t, v, low, high)
+        worst = max(worst, figures[f"band{index + 1}_lsb"])
+    figures["band_lsb"] = worst
     return figures
 
 
@@ -227,7 +269,8 @@ def bench_fine(time, columns):
 
 
 BENCHES = {"func": bench_func, "settle": bench_settle, "hold": bench_hold,
-           "wake": bench_wake, "current": bench_current, "fine": bench_fine}
+           "wake": bench_wake, "current": bench_current, "fine": bench_fine,
+           "update": bench_update}
 
 
 def main(argv=None):

@@ -145,24 +145,60 @@ def hold():
 
 
 def wake():
-    """Power-down releases, the first with every capacitor at 0 V, then updates soon after release."""
+    """Power-up to code 0, then power-down releases, the first onto a capacitor at 0 V."""
     schedule = Schedule("wake", 0)
-    schedule.set(0, "PD", 1)
     release(schedule)
-    schedule.write(POWER_UP + 16, 1020)
-    episode = POWER_UP + 32
-    cases = [{"release": episode, "code": 1020, "case": "from 0 V"}]
+    cases = [{"release": POWER_UP, "code": 0, "case": "power-up", "end": POWER_UP + 64}]
+
+    # C_B has not converted yet, so the first wake converts on a capacitor at 0 V
+    episode = POWER_UP + 80
+    schedule.set(episode - 16, "PD", 1)
+    schedule.write(episode - 8, 1020)
+    schedule.set(episode, "PD", 0)
+    cases.append({"release": episode, "code": 1020, "case": "capacitor at 0 V"})
     for code, delay in ((0, 1), (1020, 4), (0, 8)):
         episode += 120
         schedule.set(episode - 16, "PD", 1)
         schedule.set(episode, "PD", 0)
         schedule.write(episode + delay, code)
         cases.append({"release": episode, "code": code, "case": f"update at cycle {delay}"})
-    schedule.set(POWER_UP + 32, "PD", 0)
-    for case in cases:
+    for case in cases[1:]:
         case["end"] = case["release"] + 100
     schedule.reads = cases
     schedule.cycles = cases[-1]["end"] + 2
+    return schedule
+
+
+UPDATE_SLOT = 40               # a full-scale update has settled 2.5 us after its strobe
+REFRESH_START = 154             # first refresh after power-up: conversion from edge 26, 128 cycles
+
+
+def update():
+    """Updates that find the converting capacitor far from the new code, then write streams.
+
+    Each case is a run of strobes, read from just before the first to just before the next
+    case. The first write lands at cycle 12 of the first refresh.
+    """
+    schedule = Schedule("update", 0)
+    release(schedule)
+    cases = []
+
+    def case(strobes, codes, label, pause=UPDATE_SLOT):
+        for strobe, code in zip(strobes, codes):
+            schedule.write(strobe, code)
+        cases.append({"strobes": strobes, "codes": codes, "case": label,
+                      "end": strobes[-1] + pause})
+        return strobes[-1] + pause
+
+    cycle = REFRESH_START + 12
+    cycle = case([cycle], [1023], "0 to 1023 during a refresh")
+    for code in (0, 512, 1020, 0, 8):
+        cycle = case([cycle], [code], f"to {code}")
+    cycle = case([cycle, cycle + 6, cycle + 12], [101, 902, 203], "stream every 6 cycles")
+    cycle = case([cycle, cycle + 28, cycle + 56], [51, 953, 402],
+                 "stream every 28 cycles, each in the pulse window")
+    schedule.reads = cases
+    schedule.cycles = cycle + 2
     return schedule
 
 
@@ -202,7 +238,7 @@ def fine():
 
 
 SCHEDULES = {"func": func, "settle": settle, "hold": hold, "wake": wake,
-             "current": current, "fine": fine}
+             "current": current, "fine": fine, "update": update}
 
 
 def spice(schedule):

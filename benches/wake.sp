@@ -8,6 +8,8 @@ Katri whole circuit: power-down release to within 1 LSB
 .control
 set num_threads=1
 save v(vout)
+* XSPICE lowers trtol to 1 for the whole run; this restores the usual 7
+set xtrtol=7
 run
 rusage cputime
 set wr_singlescale

@@ -1,0 +1,19 @@
+Katri whole circuit: updates that leave the converting capacitor far away, and write streams
+.include $ROOT/netlist/katri_pulsegen.spice
+.include $ROOT/netlist/katri_top.spice
+.include $ROOT/netlist/katri_seq_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/build/stim/update.spice
+
+.control
+set num_threads=1
+save v(vout) v(xdut.h)
+* XSPICE lowers trtol to 1 for the whole run; this restores the usual 7
+set xtrtol=7
+run
+rusage cputime
+set wr_singlescale
+set wr_vecnames
+wrdata update.dat v(vout) v(xdut.h)
+.endc
+.end
