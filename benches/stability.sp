@@ -20,9 +20,29 @@ cva va 0 0.5p
 xsbuf vdda vssa en ib_sbuf va sout katri_sbuf
 xrint x sout vssa sky130_fd_pr__res_high_po W=1.41 L=95
 cx x 0 0.3p
-ch x 0 0.1p
 xstop x vdda top vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xcint top vssa sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1
+
+* H ON VB THROUGH TRK
+* From cycle 8 to 22 of an update TRK joins H to the string buffer's output, so H, the open
+* S_out, dummy and clamp devices on it, and a second output buffer's input load sout as well.
+xtrk sout vdda htrk vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xtrkd htrk vssa htrk vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xouta held_a vssa htrk vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xoutb held_b vssa htrk vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xclamp htrk vssa vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69047619047619 nrs=0.69047619047619 sa=0 sb=0 sd=0
+cheld_a held_a 0 4p
+cheld_b held_b 0 4p
+cwire_h htrk 0 30f
+ibias_h vdda ibias_h 10u
+xbias_h vdda vssa ibias_h en ib_sbuf_h ib_obuf_h ib_cmp0_h ib_cmp1_h ib_cmp2_h ib_cmp3_h katri_bias
+vsbuf_h ib_sbuf_h vdda 0
+vcmp0_h ib_cmp0_h vdda 0
+vcmp1_h ib_cmp1_h vdda 0
+vcmp2_h ib_cmp2_h vdda 0
+vcmp3_h ib_cmp3_h vdda 0
+xobuf_h vdda vssa en ib_obuf_h htrk oout_h katri_obuf
+cload_h oout_h 0 5p
 
 * OUTPUT BUFFER
 vhold hs 0 dc {vlevel} ac 1

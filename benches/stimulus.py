@@ -148,10 +148,10 @@ def wake():
     """Power-up to code 0, then power-down releases, the first onto a capacitor at 0 V."""
     schedule = Schedule("wake", 0)
     release(schedule)
-    cases = [{"release": POWER_UP, "code": 0, "case": "power-up", "end": POWER_UP + 64}]
+    episode = POWER_UP + 80
+    cases = [{"release": POWER_UP, "code": 0, "case": "power-up", "end": episode - 17}]
 
     # C_B has not converted yet, so the first wake converts on a capacitor at 0 V
-    episode = POWER_UP + 80
     schedule.set(episode - 16, "PD", 1)
     schedule.write(episode - 8, 1020)
     schedule.set(episode, "PD", 0)

@@ -7,13 +7,13 @@ Katri whole circuit: power-down release to within 1 LSB
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(xdut.h)
 * XSPICE lowers trtol to 1 for the whole run; this restores the usual 7
 set xtrtol=7
 run
 rusage cputime
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(vout)
+wrdata wake.dat v(vout) v(xdut.h)
 .endc
 .end
