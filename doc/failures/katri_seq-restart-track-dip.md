@@ -1,0 +1,28 @@
+# A restart past cycle 8 lets H follow a dip of vb
+
+**Case.** update bench at tt (`signoff sim signoff/katri.toml update --corner tt`, work tree,
+schematic), the stream of writes 51, 953 and 402 every 28 cycles, so that each write restarts
+the update before it in cycle 27. At the restart that writes 953, H falls from 0.149 V to
+0.020 V within 20 ns and comes back only after about 130 ns, and VOUT falls to 0.181 V. The
+band of that stream starts at the level of code 51 (0.297 V), so VOUT leaves it by 117 LSB,
+the worst case of update.band_lsb.
+
+**Cause.** A restart past cycle 8 of an update keeps TRK closed from cycle 0, so H is joined to
+vb at the moment the taps move to the new code and C_X starts to precharge from the level of
+code 51. H shows that vb falls well below both codes before the string buffer recovers. On
+every other update TRK is open at cycle 0, and the same transient of vb never reaches H. That
+the dip is the string buffer's large-signal response to the tap step under the precharge
+current is our reading; vb itself was not saved.
+
+**Attempt 1.** TRK closes at cycle 8 on every update, restarts included, so after a restart
+past cycle 8 H floats at its last tracked level from cycle 0 to 7 (a copy of the work tree,
+not committed, run as `signoff sim signoff/katri.toml update --corner tt` from that copy). In
+the same stream H stays at 0.144 V or above and VOUT at 0.297 V or above, and the stream's
+band figure falls from 117 to 54.9 LSB. The rest is the overshoot of katri_obuf on the way up
+to code 953 (VOUT 1.233 V, doc/failures/katri_obuf-slew-overshoot.md).
+
+**Fix.** Not made. Attempt 1 leaves H undriven for up to 8 cycles after such a restart, besides
+cycles 23 to 32, and the plan requires H to be driven outside cycles 23 to 32 of an update. The
+rule or the restart sequence has to change. A float of 8 cycles (0.5 us) is short against the
+leakage on H: at 26 pA, the most that the plan allows on a held node at ff_hot, on about
+0.1 pF, H would droop 0.13 mV, about 0.27 LSB at VOUT, and H is tracked again at cycle 8. The item stays in signoff/pending as the row update_band.
