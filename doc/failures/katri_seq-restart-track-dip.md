@@ -5,7 +5,8 @@ schematic), the stream of writes 51, 953 and 402 every 28 cycles, so that each w
 the update before it in cycle 27. At the restart that writes 953, H falls from 0.149 V to
 0.020 V within 20 ns and comes back only after about 130 ns, and VOUT falls to 0.181 V. The
 band of that stream starts at the level of code 51 (0.297 V), so VOUT leaves it by 117 LSB,
-the worst case of update.band_lsb.
+the worst case of update.band_lsb. At ss_hot the same restart takes H to 0.031 V and VOUT to
+0.211 V, 87 LSB below the band (`signoff sim signoff/katri.toml update --corner ss_hot`).
 
 **Cause.** A restart past cycle 8 of an update keeps TRK closed from cycle 0, so H is joined to
 vb at the moment the taps move to the new code and C_X starts to precharge from the level of

@@ -33,4 +33,5 @@ update.band_lsb is still 117 LSB, from two other failures:
   TRK is closed while the taps change, and H follows a dip of vb to 0.02 V
   (doc/failures/katri_seq-restart-track-dip.md)
 
+At ss_hot the same bench gives 86.8 LSB, again from the restart in the stream.
 The item stays in signoff/pending as the row update_band.
