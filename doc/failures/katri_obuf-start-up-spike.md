@@ -15,9 +15,9 @@ the output nfet M8 low. Our reading, which no run with the inner nodes saved has
 that when EN rises both let go while the bias of the pfet source M9 is already coming up, so M9
 lifts OUT until the first stage pulls M8's gate back up.
 
-On katri_obuf alone, in a hand-run deck built on the header and cells of the stability run at
-tt (katri_obuf with 5 pF, its input held at 0 V, EN rising through 1 kOhm), VOUT peaks at
-0.444 V, the same pulse as in the whole circuit.
+On katri_obuf alone, in the hand-run deck of doc/failures/katri_obuf-slew-overshoot.md (its
+input held at 0 V, EN rising through 1 kOhm), VOUT peaks at 0.444 V, the same pulse as in the
+whole circuit. In the wake run H stays below 1 mV until TRK takes it.
 
 **Attempt 1.** The H clamp (HCLR, MHL in katri_core) from reset and PD until TRK first takes H.
 It removes the float of H that gave 0.6 V on the power-up to code 0 in the first cut, and leaves
