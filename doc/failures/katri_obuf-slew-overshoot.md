@@ -11,9 +11,9 @@ at cycle 8. Both rows, update_band and wake_overshoot, allow 2 LSB.
 
 **Cause.** The output stage of katri_obuf is class A: the nfet M8 pulls down, and the pfet
 current source M9 alone pulls up. On a large rising step the first stage saturates and VOUT
-slews, and VOUT passes its final value before the loop takes over again. That the Miller node
-winds up while M8 is cut off is our reading; no run has saved the inner nodes yet. The first
-cut hid the overshoot, because H then followed X, which moved with the RC of the precharge.
+slews, and VOUT passes its final value before the loop takes over again. Attempt 1 below shows
+that the pull-up current of M9 sets it. The first cut hid the overshoot, because H then
+followed X, which moved with the RC of the precharge.
 
 We checked this on katri_obuf alone, in a deck run by hand in plain ngspice on the header and
 cells of the stability run at tt: katri_obuf with 5 pF, its input driven through 2 kOhm with
@@ -31,12 +31,25 @@ times from 1 ns to 400 ns.
 The overshoot is the buffer's own, so no order of the sequencer's switches removes it: every
 driver of H that reaches the new level does so in nanoseconds.
 
-**Fix.** Not made, because katri_obuf is outside the sequencer work. One of these is needed:
+**Attempt 1.** On katri_obuf alone, in the same hand-run deck with the header of each corner,
+we doubled M9 (W 4 um instead of 2 um, L 4 um) in a copy of the cell's netlist. The schematic
+was not changed. The buffer then draws 80 uA at tt instead of 54 uA (the plan's budget for it
+is 80 uA), and its phase margin in the stability deck's load rises from 71.6 to 75.7 deg at tt
+and from 69.1 to 73.9 deg at ff_hot. A full-scale step with a 1 ns edge then overshoots by:
 
-- an output stage that can source more than its quiescent current (class AB), or clamping of
-  the Miller node, so that VOUT does not pass its final value after slewing
-- a slower edge at H, from TRK's gate or a series resistance in the core, although the table
-  shows that even a 400 ns edge leaves 5.8 LSB on a full-scale step, and a slower one eats
-  into the 2.5 us of the settle row
+| Corner | M9 W 2 um (LSB) | M9 W 4 um (LSB) |
+|---|---|---|
+| tt | 73.7 | 0.27 |
+| ss_cold | 38.5 | 0.19 |
+| ss_hot | 24.1 | 0.10 |
+| ff_hot | 119.7 | 1.52 |
+
+That points at the pull-up current of the class-A output stage, and not at the Miller node.
+
+**Fix.** Not made, because katri_obuf is outside the sequencer work. A larger M9, as in
+attempt 1, is the first candidate. It has to be checked in the whole circuit (update, wake,
+i_active and the stability rows), and at ff_hot it leaves little of the 2 LSB. A slower edge at
+H instead, from TRK's gate or a series resistance in the core, would have to be well over
+400 ns to help, which eats into the 2.5 us of the settle row.
 
 The item stays in signoff/pending as the rows update_band and wake_overshoot.
