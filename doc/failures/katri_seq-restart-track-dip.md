@@ -9,11 +9,15 @@ the worst case of update.band_lsb. At ss_hot the same restart takes H to 0.031 V
 0.211 V, 87 LSB below the band (`signoff sim signoff/katri.toml update --corner ss_hot`).
 
 **Cause.** A restart past cycle 8 of an update keeps TRK closed from cycle 0, so H is joined to
-vb at the moment the taps move to the new code and C_X starts to precharge from the level of
-code 51. H shows that vb falls well below both codes before the string buffer recovers. On
-every other update TRK is open at cycle 0, and the same transient of vb never reaches H. That
-the dip is the string buffer's large-signal response to the tap step under the precharge
-current is our reading; vb itself was not saved.
+vb at the moment the taps move to the new code. katri_sbuf answers a large rising step on VA
+with a dip of its output: in a debug run (a copy of the work tree whose update schedule was cut
+to one write of 203 and the same stream, with VA, vb, X and C_A's plates saved, at tt), VA
+reaches 0.59 V within 10 ns of the restart edge while vb falls from 0.150 V to 0.020 V in 20 ns,
+stays below 0.15 V for about 65 ns, overshoots to 0.82 V at 140 ns and settles at its new level
+after about 220 ns. X and the top plate of C_X stay above vb throughout (X falls only to 0.110
+V), so the current flows out of C_X into the string buffer, and the dip is the buffer's own. H
+follows vb through TRK. On every other update TRK is open at cycle 0, and the same dip never
+reaches H.
 
 **Attempt 1.** TRK closes at cycle 8 on every update, restarts included, so after a restart
 past cycle 8 H floats at its last tracked level from cycle 0 to 7 (a copy of the work tree,
@@ -22,8 +26,11 @@ the same stream H stays at 0.144 V or above and VOUT at 0.297 V or above, and th
 band figure falls from 117 to 54.9 LSB. The rest is the overshoot of katri_obuf on the way up
 to code 953 (VOUT 1.233 V, doc/failures/katri_obuf-slew-overshoot.md).
 
-**Fix.** Not made. Attempt 1 leaves H undriven for up to 8 cycles after such a restart, besides
-cycles 23 to 32, and the plan requires H to be driven outside cycles 23 to 32 of an update. The
-rule or the restart sequence has to change. A float of 8 cycles (0.5 us) is short against the
-leakage on H: at 26 pA, the most that the plan allows on a held node at ff_hot, on about
-0.1 pF, H would droop 0.13 mV, about 0.27 LSB at VOUT, and H is tracked again at cycle 8. The item stays in signoff/pending as the row update_band.
+**Fix.** Not made. Either the string buffer loses the dip, which is for its owner (no run has
+shown that the plan's sequence then holds), or the restart sequence changes as in attempt 1.
+Attempt 1 leaves H undriven for up to 8 cycles after such a restart, besides cycles 23 to 32,
+and the plan requires H to be driven outside cycles 23 to 32 of an update, so the rule would
+have to change with it. A float of 8 cycles (0.5 us) is short against the leakage on H: at 26
+pA, the most that the plan allows on a held node at ff_hot, on about 0.1 pF, H would droop 0.13
+mV, about 0.27 LSB at VOUT, and H is tracked again at cycle 8. The item stays in signoff/pending
+as the row update_band.
