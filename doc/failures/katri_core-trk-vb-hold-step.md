@@ -16,9 +16,9 @@ split. No run has separated the two changes or saved the core's inner nodes yet.
 
 The sequencer's new timing is not the cause. With the sequencer of commit a1cf3bc, which closes
 TRK from cycle 1 of an update, on the same core and benches (a copy of the work tree, run as
-`signoff sim signoff/katri.toml hold --corner tt` from that copy), hold.drift_lsb is 0.488 LSB
-at tt, and the VOUT samples before and after each swap agree with the new sequencer's to
-0.001 LSB.
+`signoff sim signoff/katri.toml hold --corner tt` and `--corner ff_hot` from that copy),
+hold.drift_lsb is 0.488 LSB at tt and 0.626 LSB at ff_hot, and at tt the VOUT samples before and
+after each swap agree with the new sequencer's to 0.001 LSB.
 
 **Fix.** Not made, because it lies in katri_core. The update swap and the refresh swap have to
 leave H at the same level again, for example with the dummy on H matched to the charge that
