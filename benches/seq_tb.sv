@@ -21,9 +21,9 @@ module seq_tb;
   // release edge of the wake-up order is the edge after that.
   localparam int RESET_SYNC = 2;
 
-  // How a conversion hands H over: a refresh keeps the old S_out to the swap, an update holds
-  // it to cycle 8 and then tracks, a restart past cycle 8 tracks at once, and the first
-  // conversion after a release keeps the clamp to cycle 8 and then tracks.
+  // How a conversion hands H over: a refresh keeps the old S_out to the swap, an update or a
+  // restart holds it to cycle 8 and then tracks, and a conversion before the first swap after a
+  // release, restarts included, keeps the clamp to cycle 8 and then tracks.
   typedef enum {REFRESH, UPDATE, RESTART, WAKE} kind_t;
 
   int  failures = 0;
@@ -76,8 +76,8 @@ module seq_tb;
     bot_x      = k <= 23 || k >= 31;
     out_x      = k >= 32;
     // TRK opens at cycle 23 and H keeps V_REF(n) until S_out of X closes
-    out_y      = (kind == REFRESH && k <= 31) || (kind == UPDATE && k <= 7);
-    trk_want   = (kind == RESTART || ((kind == UPDATE || kind == WAKE) && k >= 8)) && k <= 22;
+    out_y      = (kind == REFRESH && k <= 31) || ((kind == UPDATE || kind == RESTART) && k <= 7);
+    trk_want   = kind != REFRESH && k >= 8 && k <= 22;
     hclr_want  = kind == WAKE && k <= 7;
     pulse_want = m != 0 && k >= 26 && k <= 29;
     selb_want  = (k >= 31) ? !x_is_b : x_is_b;
@@ -142,7 +142,8 @@ module seq_tb;
     if (outa && outb) fail("outa and outb both closed");
     if (trk && (outa || outb)) fail("trk closed with an output switch");
     if (hclr && (outa || outb)) fail("hclr high with an output switch closed");
-    if (hclr && !last_hclr && !forced) fail("hclr rose without PD or reset");
+    if (hclr && !last_hclr && !forced && !(last_trk && !trk))
+      fail("hclr rose without PD, reset or a restart that opened TRK");
     if (!hclr && last_hclr && !(trk && !last_trk)) fail("hclr fell on an edge where TRK did not close");
     if ((topa && outa) || (topb && outb)) fail("top and out switch of one capacitor both closed");
     if (topa && topb) fail("topa and topb both closed");
@@ -288,7 +289,7 @@ module seq_tb;
     run_conversion({8'd255, 2'd2}, REFRESH, 10, 31, "refresh after held code write");
     run_hold({8'd255, 2'd2}, 32, 70, 1'b0, "refresh after held code write hold");
 
-    // Restart in cycle 7 keeps the old S_out on H; in cycle 8, or of a restart, TRK holds H from cycle 0
+    // A restart keeps the old S_out on H to cycle 8; past cycle 8 it hands H back from TRK
     write_code(10'd40);
     run_conversion(10'd40, UPDATE, 0, 7, "update before a restart in cycle 7");
     write_code(10'd41);
@@ -352,7 +353,7 @@ module seq_tb;
     run_conversion(held, WAKE, 0, 8, "restart in cycle 3 of a wake-up");
     write_code(10'd652);
     held = 10'd652;
-    run_conversion(held, RESTART, 0, 31, "restart in cycle 8 of a wake-up");
+    run_conversion(held, WAKE, 0, 31, "restart in cycle 8 of a wake-up");
     run_hold(held, 32, 50, 1'b1, "restart in cycle 8 of a wake-up hold");
 
     plan_late(1, 702, 4, 703, 8, 1023);

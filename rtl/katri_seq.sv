@@ -51,12 +51,12 @@ module katri_seq (
   logic       running;       // past the wake-up wait
   logic       refresh;       // current conversion is a refresh
   logic       convert_b;     // C_B converts next or now
-  logic       early;         // TRK takes H from cycle 0 of this conversion
+  logic       holder;        // a capacitor has held H since the release
   logic [3:0] ready_count;
 
   logic [9:0] code_next;
   logic [6:0] cycle_next;
-  logic       awake_next, running_next, refresh_next, convert_b_next, early_next;
+  logic       awake_next, running_next, refresh_next, convert_b_next, holder_next;
   logic [3:0] ready_count_next;
   logic [1:0] m_next;
   logic       write;
@@ -71,7 +71,7 @@ module katri_seq (
     cycle_next       = cycle + 7'd1;
     refresh_next     = refresh;
     convert_b_next   = convert_b;
-    early_next       = early;
+    holder_next      = holder;
     ready_count_next = ready_count;
 
     if (PD) begin
@@ -79,7 +79,7 @@ module katri_seq (
       running_next     = 1'b0;
       cycle_next       = '0;
       refresh_next     = 1'b0;
-      early_next       = 1'b0;
+      holder_next      = 1'b0;
       ready_count_next = '0;
     end else if (!awake) begin
       cycle_next = '0;
@@ -87,22 +87,18 @@ module katri_seq (
       if (cycle == WAKE) begin
         running_next = 1'b1;
         cycle_next   = '0;
-        early_next   = 1'b0;
+        holder_next  = 1'b0;
       end
     end else if (write) begin
-      // Restart on the same capacitor. Past cycle 8 of an update the old S_out has opened and
-      // C_X already holds a newer code, so TRK stays on H. convert_b turns at cycle 31, so a
-      // restart in that cycle turns it back.
+      // Restart on the same capacitor. convert_b turns at cycle 31, so a restart in that cycle
+      // turns it back.
       cycle_next   = '0;
       refresh_next = 1'b0;
-      early_next   = !refresh && cycle <= SWAP && (early || cycle >= RELEASE);
       if (cycle == SWAP) convert_b_next = !convert_b;
     end else begin
       if (cycle_next == SWAP) convert_b_next = !convert_b;
-      if (cycle_next == '0) begin
-        refresh_next = 1'b1;
-        early_next   = 1'b0;
-      end
+      if (cycle_next == '0)     refresh_next = 1'b1;
+      if (cycle_next == CONNECT) holder_next  = 1'b1;
     end
 
     if (!PD) begin
@@ -125,21 +121,20 @@ module katri_seq (
     // bottom plate is still coming down from the float level of cycles 30 and 31.
     // On a refresh the old S_out stays closed until that same edge, and the core's drivers
     // open it before S_outX closes, so H is held by a capacitor throughout.
-    // On an update the old S_out also holds H until cycle 8, while the precharge current of
-    // C_X, which still holds an older code, pulls vb toward that code. After a release no
-    // capacitor holds H, and the clamp keeps it at VSSA instead.
+    // On an update, restarts included, the old S_out holds H until cycle 8, while the precharge
+    // current of C_X and the string buffer's answer to the new taps move vb. A restart past
+    // cycle 8 hands H back to it from TRK on the restart edge, because that answer is a dip of
+    // over 100 mV below both codes (doc/failures/katri_seq-restart-track-dip.md). Before the
+    // first swap after a release no capacitor holds H, and the clamp keeps it at VSSA instead.
     hold_out   = running_next && (cycle_next >= CONNECT || (refresh_next && cycle_next < SWAP)
-                 || (!refresh_next && !early_next && !clamp_q && cycle_next < RELEASE));
+                 || (!refresh_next && holder_next && cycle_next < RELEASE));
     hold_late  = running_next && refresh_next && cycle_next == SWAP;
-    // On an update TRK joins H to vb from cycle 8 and opens at cycle 23, when nothing else
-    // switches, and H keeps the precharged V_REF(n) until S_outX closes. Were H to follow X to
-    // V_REF(n+1), the obuf input capacitance on H would share charge from a level up to 3 mV
-    // away at the swap, which no refresh swap does, and the first refresh after an update
-    // would step VOUT (hold row).
-    track      = running_next && !refresh_next && cycle_next < TRK_OPEN
-                 && (early_next || cycle_next >= RELEASE);
-    // H clamp from reset or PD until TRK first takes H, on the edge that closes TRK
-    clamp      = PD || (clamp_q && !track);
+    // TRK joins H to vb from cycle 8 and opens at cycle 23, when nothing else switches, and H
+    // keeps the precharged V_REF(n) until S_outX closes. Were H to follow X to V_REF(n+1), the
+    // obuf input capacitance on H would share charge from a level up to 3 mV away at the swap,
+    // which no refresh swap does, and the first refresh after an update would step VOUT.
+    track      = running_next && !refresh_next && cycle_next >= RELEASE && cycle_next < TRK_OPEN;
+    clamp      = PD || !running_next || (!holder_next && cycle_next < RELEASE);
     pulse      = running_next && cycle_next >= PULSE && cycle_next < TOP_OPEN && m_next != 2'd0;
     fine       = running_next && cycle_next >= FREEZE && m_next != 2'd0;
   end
@@ -155,7 +150,7 @@ module katri_seq (
       running     <= 1'b0;
       refresh     <= 1'b0;
       convert_b   <= 1'b0;
-      early       <= 1'b0;
+      holder      <= 1'b0;
       ready_count <= '0;
       top_a_q     <= 1'b0;
       top_b_q     <= 1'b0;
@@ -175,7 +170,7 @@ module katri_seq (
       running     <= running_next;
       refresh     <= refresh_next;
       convert_b   <= convert_b_next;
-      early       <= early_next;
+      holder      <= holder_next;
       ready_count <= ready_count_next;
       top_a_q     <= top && !convert_b_next;
       top_b_q     <= top && convert_b_next;
