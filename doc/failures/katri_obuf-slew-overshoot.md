@@ -46,10 +46,18 @@ and from 69.1 to 73.9 deg at ff_hot. A full-scale step with a 1 ns edge then ove
 
 That points at the pull-up current of the class-A output stage, and not at the Miller node.
 
-**Fix.** Not made, because katri_obuf is outside the sequencer work. A larger M9, as in
-attempt 1, is the first candidate. It has to be checked in the whole circuit (update, wake,
-i_active and the stability rows), and at ff_hot it leaves little of the 2 LSB. A slower edge at
-H instead, from TRK's gate or a series resistance in the core, would have to be well over
-400 ns to help, which eats into the 2.5 us of the settle row.
+**Attempt 2.** The Miller capacitor from 1.15 to 1.73 pF (C1 24 x 24 um to 29.4 x 29.4 um),
+M9 unchanged, so that the first stage, with 8 uA of tail current, slews at 4.6 V/us and the
+output stage, with 40 uA into 5 pF and C1, can follow at 6 V/us. On the same kind of deck,
+now committed as benches/obuf_step.sp (H driven through 2 kOhm with 30 fF, full-scale steps
+both ways and a half-scale step up), a full-scale step overshoots by 0, 0, 0 and 0.001 LSB at
+tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/katri.toml obuf_step --corner C`,
+commit aee2793, schematic). It settles to 0.5 LSB in 0.61 us at tt and 0.80 us at ss_hot, where
+the first cut needed 0.46 us and 0.25 us but overshot, and the phase margin into 5 pF rises to
+79.2, 80.5, 80.7 and 77.3 deg at the four corners (stability, same commit).
 
-The item stays in signoff/pending as the rows update_band and wake_overshoot.
+**Fix.** Attempt 2, which keeps the buffer's current. The own row obuf_overshoot (at most 1 LSB,
+every corner) holds it on the block bench, and the planted fault obuf_half_miller, which draws
+C1 at half its area, is now aimed at that row: it overshoots by 229 LSB at tt and 266 LSB at
+ff_hot, while its phase margin (60.7 deg at ff_hot) would no longer fail stab_obuf. Attempt 1
+would have cost 26 uA more at tt.

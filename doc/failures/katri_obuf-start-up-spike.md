@@ -23,7 +23,11 @@ whole circuit. In the wake run H stays below 1 mV until TRK takes it.
 It removes the float of H that gave 0.6 V on the power-up to code 0 in the first cut, and leaves
 the 0.45 V pulse above.
 
-**Fix.** Not made, because katri_obuf is outside the sequencer work. The output stage has to
-stay off until its first stage is biased, for example with M8's gate released only after a
-delay or with M9's gate held high until the bias has settled. The item stays in
-signoff/pending as the row wake_overshoot.
+**Attempt 2.** M11 becomes a pfet from N1 to VDDA with EN on its gate, so in power-down the
+output nfet M8 is held fully on rather than off. M9 is off with its bias, so nothing flows,
+and when EN rises the output stage starts by pulling VOUT low, until the first stage takes N1
+down to its operating point. On obuf_step, whose input is held at 0 V while EN rises, VOUT
+now peaks at 17, 8, 25 and 33 mV at tt, ss_cold, ss_hot and ff_hot (commit aee2793,
+schematic), against 443 mV before.
+
+**Fix.** Attempt 2. The whole-circuit figure is wake.overshoot_lsb in the README.
