@@ -5,7 +5,8 @@ schematic). At cycle 8 of an update TRK joins H to vb, and H moves to the new V_
 few nanoseconds. On the way up VOUT overshoots its new value by 66 mV from code 0 to 1023,
 24 mV from 512 to 1020 and 19 mV from 0 to 512, and settles within about 0.3 us. Falling steps
 do not undershoot. At ss_hot the overshoot is smaller, 18 mV from 0 to 1023 and 6.6 mV from
-512 to 1020 (`signoff sim signoff/katri.toml update --corner ss_hot`). The wake bench at tt
+512 to 1020 (`signoff sim signoff/katri.toml update --corner ss_hot`), and at ff_hot larger,
+112 mV from 0 to 1023 (`--corner ff_hot`). The wake bench at tt
 shows the same 80 mV (82 LSB) on each wake to code 1020, where H leaves the clamp at 0 V for vb
 at cycle 8. Both rows, update_band and wake_overshoot, allow 2 LSB.
 

@@ -33,5 +33,14 @@ update.band_lsb is still 117 LSB, from two other failures:
   TRK is closed while the taps change, and H follows a dip of vb to 0.02 V
   (doc/failures/katri_seq-restart-track-dip.md)
 
-At ss_hot the same bench gives 86.8 LSB, again from the restart in the stream.
+At ss_hot the same bench gives 86.8 LSB, again from the restart in the stream, and at ff_hot
+112.6 LSB, from the overshoot from 0 to 1023 (`signoff sim signoff/katri.toml update --corner
+ss_hot` and `--corner ff_hot`).
+
+A third cause shows at ff_hot, where the injection of S_topX is larger. From 0 to 8 VOUT tracks
+0.2585 V and settles at 0.2543 V after the swap, 4.2 mV lower, so it leaves the band by 2.25 LSB
+with no overshoot at all. Any small upward update does the same, because H tracks V_REF(n)
+without the injection that the held value carries. This one lies in the core (injection of the
+top switch, or a compensation of it) and not in the sequence.
+
 The item stays in signoff/pending as the row update_band.
