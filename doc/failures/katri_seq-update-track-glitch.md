@@ -37,10 +37,10 @@ At ss_hot the same bench gives 86.8 LSB, again from the restart in the stream, a
 112.6 LSB, from the overshoot from 0 to 1023 (`signoff sim signoff/katri.toml update --corner
 ss_hot` and `--corner ff_hot`).
 
-A third cause shows at ff_hot, where the injection of S_topX is larger. From 0 to 8 VOUT tracks
-0.2585 V and settles at 0.2543 V after the swap, 4.2 mV lower, so it leaves the band by 2.25 LSB
-with no overshoot at all. Any small upward update does the same, because H tracks V_REF(n)
-without the injection that the held value carries. This one lies in the core (injection of the
-top switch, or a compensation of it) and not in the sequence.
+A third cause shows at ff_hot. From 0 to 8 VOUT tracks 0.2585 V and settles at 0.2543 V after
+the swap, 4.2 mV lower (3.3 mV at tt), so it leaves the band by 2.25 LSB with no overshoot at
+all. Any small upward update does the same, because H tracks V_REF(n) without the offset that
+the held value carries, which the plan puts down to the injection of S_topX. This one lies in
+the core (that injection, or a compensation of it) and not in the sequence.
 
 The item stays in signoff/pending as the row update_band.
