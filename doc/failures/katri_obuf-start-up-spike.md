@@ -4,7 +4,9 @@
 schematic). After every release VOUT rises from its pulled-low level to about 0.45 V within
 0.5 us and falls back to near 0 V, before the first conversion has touched H. On the power-up
 to code 0 it reaches 0.443 V against a final 0.247 V (200 LSB over), and on the wakes to code 0
-it reaches 0.453 V (210 LSB over). On the wakes to 1020 the pulse stays below the final value
+it reaches 0.453 V (210 LSB over). wake.overshoot_lsb is 246 at ss_cold, 206 at ss_hot and 171
+at ff_hot, always on a wake to code 0 (`signoff sim signoff/katri.toml wake --corner ...`, work
+tree). wake.t_us stays between 2.56 and 2.59 us at the four corners, within its 4 us. On the wakes to 1020 the pulse stays below the final value
 and only the overshoot of doc/failures/katri_obuf-slew-overshoot.md remains. The row
 wake_overshoot allows 2 LSB.
 
