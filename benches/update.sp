@@ -8,8 +8,9 @@ Katri whole circuit: updates that leave the converting capacitor far away, and w
 .control
 set num_threads=1
 save v(vout) v(xdut.h)
-* XSPICE lowers trtol to 1 for the whole run; this restores the usual 7
-set xtrtol=7
+* XSPICE lowers trtol to 1 for the whole run. 6 moved fine.err_lsb by 0.007 LSB on one part
+* at tt and saved a third of the time; 7 moved it by 0.022 (README, CI note).
+set xtrtol=6
 run
 rusage cputime
 set wr_singlescale
