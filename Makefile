@@ -51,7 +51,9 @@ $(STIMULI) &: benches/stimulus.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core first: its DRC, LVS and extraction take a minute, the whole circuit most of an hour
 signoff: all
+	signoff run signoff/katri_core.toml
 	signoff run signoff/katri.toml
 
 check: all test signoff
