@@ -26,11 +26,16 @@ the same stream H stays at 0.144 V or above and VOUT at 0.297 V or above, and th
 band figure falls from 117 to 54.9 LSB. The rest is the overshoot of katri_obuf on the way up
 to code 953 (VOUT 1.233 V, doc/failures/katri_obuf-slew-overshoot.md).
 
-**Fix.** Not made. Either the string buffer loses the dip, which is for its owner (no run has
-shown that the plan's sequence then holds), or the restart sequence changes as in attempt 1.
-Attempt 1 leaves H undriven for up to 8 cycles after such a restart, besides cycles 23 to 32,
-and the plan requires H to be driven outside cycles 23 to 32 of an update, so the rule would
-have to change with it. A float of 8 cycles (0.5 us) is short against the leakage on H: at 26
-pA, the most that the plan allows on a held node at ff_hot, on about 0.1 pF, H would droop 0.13
-mV, about 0.27 LSB at VOUT, and H is tracked again at cycle 8. The item stays in signoff/pending
-as the row update_band.
+**Attempt 2.** On a restart past cycle 8, TRK opens on the restart edge and H goes back to
+the capacitor that held it before the first write of the stream, or to the clamp when no swap
+has happened since the release, until cycle 8 of the restart (commit 6c18915). H is driven
+throughout, and VOUT returns toward the value before the stream, which is inside the band.
+That capacitor takes a little of H's charge (4.6 % of the difference), which moves it toward
+H, also inside the band, and it is precharged afresh at its next conversion. With the
+output buffer of commit aee2793, the update bench at tt on the schematic core gives
+update.band_lsb 0.39 LSB, and 0 for the stream every 28 cycles (`signoff sim
+signoff/katri.toml update --corner tt --schematic`, commit 6c18915).
+
+**Fix.** Attempt 2. It departs from the plan, which tracked vb at once after such a restart
+(doc/design_review.rst). The dip itself is still the string buffer's, and it still reaches X
+and C_X, which precharge for 24 cycles after it.
