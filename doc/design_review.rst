@@ -103,7 +103,12 @@ that covers it now. A run named as not built yet is listed in ``signoff/pending`
        (15, 63, 111, 127, 191, 223).
      - ``fine``
 
-A fault of the plan found in the whole-circuit run, not in the review:
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review and its CI was run in a clean clone, and the
+revised plan was read again by hand calculation. Cases W1 to W10 came out of it. Figures named
+here are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +120,71 @@ A fault of the plan found in the whole-circuit run, not in the review:
      - Fix, or reason for none
      - Test or run
    * - W1
-     - On an update TRK closes at cycle 1 onto C_X, which still holds an older code, so VOUT
-       first swings toward that code: from 511 to 512 it dips by 0.11 V for about 200 ns.
+     - On an update TRK joined H to C_X at cycle 1 while C_X still held an older code: VOUT
+       dipped 0.11 V from 511 to 512 and jumped about 0.3 V from 1023 to 0, for about 200 ns.
      - major
-     - Not fixed yet: TRK is to close only once C_X has precharged near V_REF(n)
-       (``doc/failures/katri_seq-update-track-glitch.md``), listed in ``signoff/pending``
-     - ``func`` (VOUT in ``doc/func_tt.png``); no row of the specification judges it
+     - The old S_out holds H until cycle 8, then TRK joins H to vb, never to X
+       (``rtl/katri_seq.sv``, ``xschem/katri_core.sch``). The output buffer no longer overshoots
+       a large step (``doc/failures/katri_obuf-slew-overshoot.md``).
+     - own row ``update_band`` on the ``update`` bench at every corner: writes 1020, 0, 8 and
+       0, 1023, 0, 512 in a row, an update during a refresh, a stream every 28 cycles that lands
+       in the pulse window, a stream every 6 cycles
+   * - W2
+     - VOUT overshot on wake: 1.3 V on a wake to code 902, 0.6 V on the power-up to code 0.
+     - major
+     - H clamp to VSSA (W7), and the output buffer's output nfet held on in power-down
+       (``doc/failures/katri_obuf-start-up-spike.md``).
+     - own row ``wake_overshoot`` on the ``wake`` bench at every corner, with a power-up to code 0
+       and wakes to 0 and 1020
+   * - W3
+     - CI took 86 minutes and the extracted core and model would pass the 120-minute limit.
+     - major
+     - ``fine`` in four parts by the locked parameter part, ``set xtrtol=6`` (checked on one
+       part at tt against no xtrtol), hold at three corners, shorter settle windows.
+     - CI wall time and CPU-seconds per simulated microsecond in the README's CI note
+   * - W4
+     - The break before the make of every swap rests on the core's driver interlock, which no
+       transistor bench showed.
+     - minor
+     - none needed in the design
+     - own row ``interlock_gap`` on the ``core_swap`` block bench at every corner: wake, refresh
+       and update handovers of S_outA, S_outB, TRK and the H clamp
+   * - W5
+     - Tracking X from cycle 14 puts H's old charge on C_X with too little time left, and VOUT
+       leaves the band on writes 1020, 0, 8.
+     - major
+     - H never meets X or C_X before the swap; it tracks vb.
+     - ``update_band``; ``hold``, ``hold_m0`` and ``hold_m3``, each started by an update
+   * - W6
+     - Tracking vb from cycle 0 lets C_X's precharge current pull vb toward the older code.
+     - major
+     - TRK joins H to vb at cycle 8. A restart past cycle 8 hands H back to the holding
+       capacitor (or the clamp) until its cycle 8, because the string buffer dips on the new
+       taps (``doc/failures/katri_seq-restart-track-dip.md``).
+     - ``update_band``; ``stab_sbuf`` with H, TRK and a second obuf input on vb
+   * - W7
+     - Neither tracking option drove H during wake-up.
+     - major
+     - Clamp MHL on H through power-down and reset, released on the edge where TRK first takes
+       H; the first conversion after a release tracks like an update.
+     - ``wake_overshoot``; ``seq`` checks the clamp and that H is driven outside cycles 23 to 32
+   * - W8
+     - A planted replica fault cannot move agree once the core is extracted.
+     - major
+     - The fault moves to katri_ladder, which stays schematic and which the model reads.
+     - not built yet: it comes with the model (``signoff/pending``)
+   * - W9
+     - agree on the whole circuit would cost as much as fine again.
+     - major
+     - agree runs the core-level chain without the sequencer's cosim or the output buffer.
+     - not built yet: it comes with the model (``signoff/pending``)
+   * - W10
+     - Letting every update restart the conversion could leave H undriven under a stream of
+       writes.
+     - minor
+     - VOUT holds the old code until cycle 8 and H is driven outside cycles 23 to 32, restarts
+       included.
+     - ``update`` streams every 6 and every 28 cycles followed by a pause; ``seq``
 
 Departures from the plan
 ------------------------
@@ -150,3 +214,16 @@ Departures from the plan
   string and matrix (R2).
 - katri_bias hands every amplifier and comparator 4 uA, sunk out of the consumer's own pfet
   diode, and IBIAS is high impedance with EN low.
+- A restart past cycle 8 of an update hands H back to the capacitor that held it before the
+  first write (or to the clamp, before the first swap after a release) until its own cycle 8,
+  where the plan had TRK take H at once. The string buffer answers the new taps with a dip of
+  over 100 mV below both codes, which H then followed
+  (``doc/failures/katri_seq-restart-track-dip.md``).
+- TRK's half-size dummy on H closes only while no driver holds H (the NOR of the gates of TRK,
+  S_outA and S_outB), where the plan drove it as TRK's complement. An update swap then releases
+  the same charge onto H as a refresh swap, which cut hold at ff_hot from 0.63 to 0.12 LSB on
+  the schematic (``doc/failures/katri_core-update-swap-step.md``).
+- The output buffer's Miller capacitor is 1.73 pF, so that its first stage slews before its
+  class-A output stage does and no step overshoots. The planted fault that halves it is caught
+  by the own row ``obuf_overshoot``, since the phase margin with half of it (60.7 deg at
+  ff_hot) no longer fails ``stab_obuf``.
