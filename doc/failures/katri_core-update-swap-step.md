@@ -3,7 +3,9 @@
 **Case.** hold bench at ff_hot, code 513 written by an update, then three refresh swaps. With
 TRK joined to vb instead of X (commit a1cf3bc, old sequencer timing, HCLR tied low),
 hold.drift_lsb was 0.626 LSB against 0.5 (`signoff sim signoff/katri.toml hold --corner
-ff_hot`, schematic). The clean-clone run of the first cut had 0.448 at the same corner.
+ff_hot`, schematic), and 0.487 at tt. The clean-clone run of the first cut had 0.448 and 0.325.
+The new sequencer (old S_out to cycle 8, TRK from 8) gives the same figures to 0.001 LSB, so
+the step comes from the core.
 
 **Cause.** A copy of the hold deck with H, both top plates, X and vb saved shows every
 conversion freezing the same level on its capacitor (373.166 mV, to 1 uV), and the step made
