@@ -330,7 +330,7 @@ set rows(resistors) [list $by1 $by2]
 # Rows from the bottom. C_A and C_B share their centroid with C', which fills the middle row,
 # so a gradient in either direction moves tau' with tau. Dummies (d) close the ring.
 # The two 7.16 um trim units sit side by side under the ring on the array's vertical axis:
-# a vertical gradient moves both alike, and a horizontal one only through their 12 um spacing,
+# a vertical gradient moves both alike, and a horizontal one only through their 24 um spacing,
 # while the ring stays whole around the units that set the ratio.
 set pattern {
     {d d d d d d}
@@ -344,8 +344,17 @@ set unit [generate sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2 nx 1 ny 1 m 1}]
 set trim [generate sky130_fd_pr__cap_mim_m3_1 {w 7.16 l 7.16 nx 1 ny 1 m 1}]
 lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
 set pitch [expr {$ux2 - $ux1 + 2.0}]
+set split 10.0
 set columns [llength [lindex $pattern 0]]
-set axis [expr {($columns - 1) * $pitch / 2.0 - $ux1}]
+set axis [expr {(($columns - 1) * $pitch + 2 * $split) / 2.0 - $ux1}]
+
+# Columns 1|2 and 3|4 are where a plate of C_A meets one of C_B in both rows. The extra
+# space there cuts the fringe from one top plate into the other pair's plates, and it is
+# symmetric about the axis, so the centroids stay put.
+proc column_x {column} {
+    global pitch split ux1
+    return [expr {$column * $pitch + $split * (($column >= 2) + ($column >= 4)) - $ux1}]
+}
 
 proc capacitor {info name x row net_top net_bottom dummy} {
     global bridges
@@ -357,14 +366,14 @@ proc capacitor {info name x row net_top net_bottom dummy} {
     if {$dummy} {
         lappend bridges [list $row [expr {$x + $c - 0.3}] [expr {$x + $bx2 - 0.4}] $b $d]
     } else {
-        terminal top$index $net_top [expr {$middle - 1.0}] [expr {$middle + 1.0}] [expr {$d - 1.0}]
+        terminal top$index $net_top [expr {$middle - 0.4}] [expr {$middle + 0.4}] [expr {$d - 1.0}]
     }
-    terminal bottom$index $net_bottom [expr {$middle - 1.0}] [expr {$middle + 1.0}] [expr {$by1 + 1.0}]
+    terminal bottom$index $net_bottom [expr {$middle - 0.4}] [expr {$middle + 0.4}] [expr {$by1 + 1.0}]
 }
 
 set bridges {}
-capacitor $trim CTA [expr {$axis - 6.0}] cap0 ta ba 0
-capacitor $trim CTB [expr {$axis + 6.0}] cap0 tb bb 0
+capacitor $trim CTA [expr {$axis - 12.0}] cap0 ta ba 0
+capacitor $trim CTB [expr {$axis + 12.0}] cap0 tb bb 0
 set rows(cap0) [list [lindex [dict get $trim bbox] 1] [lindex [dict get $trim bbox] 3]]
 set count [dict create]
 set index 0
@@ -375,7 +384,7 @@ foreach line $pattern {
         dict incr count $kind
         lassign [dict get $plates $kind] net_top net_bottom
         set name C[string toupper $kind][dict get $count $kind]
-        capacitor $unit $name [expr {$column * $pitch - $ux1}] cap$index $net_top $net_bottom \
+        capacitor $unit $name [column_x $column] cap$index $net_top $net_bottom \
             [expr {$kind eq "d"}]
         incr column
     }
@@ -415,7 +424,7 @@ foreach {channel row side stub track cut} $channels {
 # The plates, X, H, VB, the replica's capacitor and the nodes inside R are guarded: each of their
 # lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
 # S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
-set guarded {ta tb ba bb D db x H VB r_0 r_1 r_2 r_3}
+set guarded {ta tb H x VB ba bb D db r_0 r_1 r_2 r_3}
 set lanes [dict create]
 set lanepitch 2.0
 set order {}
