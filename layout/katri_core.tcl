@@ -84,11 +84,12 @@ proc place {info instance x row} {
     lappend places [list [dict get $info name] $instance $x $row [dict get $info fixed]]
 }
 
-# Terminals by channel: {net x1 x2 ytip} with ytip relative to the row
+# Terminals by channel: {net x1 x2 ytip shift} with ytip relative to the row. A stub with a
+# shift steps sideways by that much just outside its row.
 set terminals [dict create]
-proc terminal {channel net x1 x2 ytip} {
+proc terminal {channel net x1 x2 ytip {shift 0.0}} {
     global terminals
-    dict lappend terminals $channel [list $net $x1 $x2 $ytip]
+    dict lappend terminals $channel [list $net $x1 $x2 $ytip $shift]
 }
 
 # TRANSISTOR ROW
@@ -203,6 +204,12 @@ set transistors {
     {MNIHL2 n 0.65 1 hl_y ghl VSSA}
 }
 
+# Switches of the held plates and H
+# The drain stub steps right, away from the source stub, as soon as it leaves the row. The
+# 4 um fingers of MTA and MTB keep their metal1 to the lower quarter of each contact.
+set switches {MTA MTB MOA MOB MTRK}
+set short {MTA MTB}
+
 set x 0.0
 set gap 1.5
 set low 0.0
@@ -212,7 +219,9 @@ foreach transistor $transistors {
     set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set body [expr {$type eq "p" ? "VDDA" : "VSSA"}]
     set finger_width [expr {$width / double($fingers)}]
-    set info [generate $device [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]]
+    set params [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]
+    if {$name in $short} {lappend params viasrc 25 viadrn 25}
+    set info [generate $device $params]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set low [expr {min($low, $by1)}]
     set high [expr {max($high, $by2)}]
@@ -234,9 +243,10 @@ foreach transistor $transistors {
         place $info ${name}_$f $origin devices
         lassign $gatecut a b c d
         terminal gates $gate [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $b
-        foreach cut $contacts net [list $source $drain] {
+        foreach cut $contacts net [list $source $drain] shift {0.0 1.0} {
             lassign $cut a b c d
-            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d
+            if {$name ni $switches} {set shift 0.0}
+            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d $shift
         }
         lassign [lindex [lsort -real -index 1 $guard] 0] a b c d
         terminal drains $body [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d
@@ -424,7 +434,11 @@ foreach {channel row side stub track cut} $channels {
 # The plates, X, H, VB, the replica's capacitor and the nodes inside R are guarded: each of their
 # lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
 # S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
-set guarded {ta tb H x VB ba bb D db r_0 r_1 r_2 r_3}
+# Nets grouped in braces share one track: their spans along the channel never meet. Every
+# switch on the held side has one terminal on the first track, so its source and drain
+# stubs run side by side only as far as that track.
+set groups {{x H} ta tb VB ba bb D db r_0 r_1 r_2 r_3}
+set guarded [concat {*}$groups]
 set lanes [dict create]
 set lanepitch 2.0
 set order {}
@@ -450,7 +464,9 @@ set tracks [dict create]
 foreach {channel row side stub track cut} $channels {
     set spans [dict create]
     foreach term [dict get $terminals $channel] {
-        lassign $term net x1 x2
+        lassign $term net x1 x2 tip shift
+        set x1 [expr {$x1 + $shift}]
+        set x2 [expr {$x2 + $shift}]
         if {[dict exists $lanes $net]} {
             set x1 [expr {min($x1, [tcl::mathfunc::min {*}[dict get $lanes $net]] - 0.5)}]
         }
@@ -464,12 +480,23 @@ foreach {channel row side stub track cut} $channels {
     set assigned {}
     set first 0
     set right {}
-    foreach net $guarded {
-        if {![dict exists $spans $net]} continue
-        lassign [dict get $spans $net] x1 x2
-        lappend right [expr {$x2 + 1.0}]
-        lappend assigned [list $net [expr {$first + 1}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
-        dict unset spans $net
+    foreach group $groups {
+        set members [lmap net $group {expr {[dict exists $spans $net] ? $net : [continue]}}]
+        if {![llength $members]} continue
+        set edges {}
+        foreach net $members {
+            lassign [dict get $spans $net] x1 x2
+            lappend edges [list [expr {min($x1, $x2 - 2.0)}] $x2]
+            lappend assigned [list $net [expr {$first + 1}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
+            dict unset spans $net
+        }
+        set edges [lsort -real -index 0 $edges]
+        for {set e 1} {$e < [llength $edges]} {incr e} {
+            if {[lindex $edges $e 0] - [lindex $edges [expr {$e - 1}] 1] < 2.0} {
+                error "nets $members overlap on one track of $channel"
+            }
+        }
+        lappend right [expr {[tcl::mathfunc::max {*}[lmap edge $edges {lindex $edge 1}]] + 1.0}]
         incr first 2
     }
     if {$first > 0} {
@@ -539,6 +566,8 @@ foreach bridge $bridges {
 # the stubs that cross them from below couple less. Their shields are drawn on both metals.
 set points [dict create]
 set labelled [dict create]
+set segments {}
+set crossers {}
 foreach {channel row side stub track cut} $channels {
     lassign [dict get $tracks $channel] count assigned
     set y0 [dict get $base $channel]
@@ -553,6 +582,7 @@ foreach {channel row side stub track cut} $channels {
         set layer $track
         if {$role eq "track"} {
             dict set level $net $y
+            if {$net in $guarded} {lappend segments [list $net $y $x1 $x2 $pitch $cut]}
             if {$cut eq "via1" && $net in $guarded} {
                 set layer metal3
                 dict set raised $net 1
@@ -580,15 +610,24 @@ foreach {channel row side stub track cut} $channels {
     }
     set rowbase [dict get $base $row]
     foreach term [dict get $terminals $channel] {
-        lassign $term net x1 x2 tip
+        lassign $term net x1 x2 tip shift
         set y [dict get $level $net]
-        set middle [expr {($x1 + $x2) / 2.0}]
         set tip [expr {$rowbase + $tip}]
+        if {$shift != 0.0} {
+            set knee [expr {$rowbase + [lindex $rows($row) 0] - 0.6}]
+            rect $stub $x1 [expr {$knee - 0.12}] $x2 $tip
+            rect $stub $x1 [expr {$knee - 0.12}] [expr {$x2 + $shift}] [expr {$knee + 0.12}]
+            set x1 [expr {$x1 + $shift}]
+            set x2 [expr {$x2 + $shift}]
+            set tip [expr {$knee + 0.12}]
+        }
+        set middle [expr {($x1 + $x2) / 2.0}]
         set reach [expr {[dict exists $raised $net] ? 0.6 : 0.2}]
         if {$side eq "below"} {
             rect $stub $x1 [expr {$y - $reach}] $x2 $tip
         } else {
             rect $stub $x1 $tip $x2 [expr {$y + 0.2}]
+            if {$stub eq "metal4" && $net in $guarded} {lappend crossers [list $net $x1 $x2 $tip $y]}
         }
         if {[dict exists $raised $net]} {
             via via1 $middle [expr {$y - 0.4}]
@@ -602,7 +641,8 @@ foreach {channel row side stub track cut} $channels {
     # Close stubs of one net are joined at their via, or their pads would sit too near
     set previous {}
     foreach term [lsort -real -index 1 [dict get $terminals $channel]] {
-        lassign $term net x1 x2
+        lassign $term net x1 x2 tip shift
+        if {$shift != 0.0} {set previous {}; continue}
         if {[llength $previous] && [lindex $previous 0] eq $net && $x1 - [lindex $previous 2] < 0.8} {
             set y [dict get $level $net]
             if {[dict exists $raised $net]} {set y [expr {$y - 0.4}]}
@@ -618,10 +658,40 @@ dict for {net list} $lanes {
         set levels [lsort -real [dict get $points $net,$lane]]
         rect metal4 [expr {$lane - 0.4}] [expr {[lindex $levels 0] - 0.4}] \
             [expr {$lane + 0.4}] [expr {[lindex $levels end] + 0.4}]
+        if {$net in $guarded} {lappend crossers [list $net [expr {$lane - 0.4}] [expr {$lane + 0.4}] \
+            [expr {[lindex $levels 0] - 0.4}] [expr {[lindex $levels end] + 0.4}]]}
     }
     set lane [lindex $list 0]
     set levels [lsort -real [dict get $points $net,$lane]]
     dict set labelled $net [list metal4 $lane [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]]
+}
+
+# BRIDGES
+# Where a metal4 lane or plate stub of one guarded net crosses the track of another, a VSSA
+# patch on metal3 joins the shields on either side of the track over the crossing. A metal3
+# track drops to metal2 beneath the patch, a metal2 track runs under it as it is.
+foreach segment $segments {
+    lassign $segment net y x1 x2 pitch cut
+    foreach crosser $crossers {
+        lassign $crosser other c1 c2 low high
+        if {$other eq $net || $y < $low || $y > $high} continue
+        if {$c2 < $x1 - 0.3 || $c1 > $x2 + 0.3} continue
+        if {$c1 - 1.05 < $x1 - 0.3 || $c2 + 1.05 > $x2 + 0.3} {
+            puts "no bridge for $net under $other at $c1"
+            continue
+        }
+        if {$cut eq "via2"} {
+            via via2 [expr {($c1 + $c2) / 2.0}] [expr {$y - $pitch}]
+            via via2 [expr {($c1 + $c2) / 2.0}] [expr {$y + $pitch}]
+        } else {
+            setbox [expr {$c1 - 0.7}] [expr {$y - 0.3}] [expr {$c2 + 0.7}] [expr {$y + 0.3}]
+            erase metal3
+            rect metal2 [expr {$c1 - 1.05}] [expr {$y - 0.2}] [expr {$c2 + 1.05}] [expr {$y + 0.2}]
+            via via2 [expr {$c1 - 0.85}] $y
+            via via2 [expr {$c2 + 0.85}] $y
+        }
+        rect metal3 [expr {$c1 - 0.2}] [expr {$y - $pitch}] [expr {$c2 + 0.2}] [expr {$y + $pitch}]
+    }
 }
 
 # PORTS
