@@ -84,12 +84,12 @@ proc place {info instance x row} {
     lappend places [list [dict get $info name] $instance $x $row [dict get $info fixed]]
 }
 
-# Terminals by channel: {net x1 x2 ytip shift} with ytip relative to the row. A stub with a
-# shift steps sideways by that much just outside its row.
+# Terminals by channel: {net x1 x2 ytip shift yknee} with ytip and yknee relative to the row.
+# A stub with a shift steps sideways by that much at yknee, just below its device.
 set terminals [dict create]
-proc terminal {channel net x1 x2 ytip {shift 0.0}} {
+proc terminal {channel net x1 x2 ytip {shift 0.0} {yknee 0.0}} {
     global terminals
-    dict lappend terminals $channel [list $net $x1 $x2 $ytip $shift]
+    dict lappend terminals $channel [list $net $x1 $x2 $ytip $shift $yknee]
 }
 
 # TRANSISTOR ROW
@@ -206,9 +206,10 @@ set transistors {
 
 # Switches of the held plates and H
 # The drain stub steps right, away from the source stub, as soon as it leaves the row. The
-# 4 um fingers of MTA and MTB keep their metal1 to the lower quarter of each contact.
+# 4 um fingers of MTA and MTB have vias on the middle quarter of each contact only, so the
+# metal1 of source and drain faces across half the finger and li carries the rest.
 set switches {MTA MTB MOA MOB MTRK}
-set short {MTA MTB}
+set sparse {MTA MTB}
 
 set x 0.0
 set gap 1.5
@@ -220,7 +221,7 @@ foreach transistor $transistors {
     set body [expr {$type eq "p" ? "VDDA" : "VSSA"}]
     set finger_width [expr {$width / double($fingers)}]
     set params [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]
-    if {$name in $short} {lappend params viasrc 25 viadrn 25}
+    if {$name in $sparse} {lappend params viasrc 25 viadrn 25}
     set info [generate $device $params]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set low [expr {min($low, $by1)}]
@@ -246,7 +247,8 @@ foreach transistor $transistors {
         foreach cut $contacts net [list $source $drain] shift {0.0 1.0} {
             lassign $cut a b c d
             if {$name ni $switches} {set shift 0.0}
-            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d $shift
+            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d $shift \
+                [expr {$by1 - 0.6}]
         }
         lassign [lindex [lsort -real -index 1 $guard] 0] a b c d
         terminal drains $body [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d
@@ -610,11 +612,11 @@ foreach {channel row side stub track cut} $channels {
     }
     set rowbase [dict get $base $row]
     foreach term [dict get $terminals $channel] {
-        lassign $term net x1 x2 tip shift
+        lassign $term net x1 x2 tip shift knee
         set y [dict get $level $net]
         set tip [expr {$rowbase + $tip}]
         if {$shift != 0.0} {
-            set knee [expr {$rowbase + [lindex $rows($row) 0] - 0.6}]
+            set knee [expr {$rowbase + $knee}]
             rect $stub $x1 [expr {$knee - 0.12}] $x2 $tip
             rect $stub $x1 [expr {$knee - 0.12}] [expr {$x2 + $shift}] [expr {$knee + 0.12}]
             set x1 [expr {$x1 + $shift}]
@@ -666,7 +668,7 @@ dict for {net list} $lanes {
     dict set labelled $net [list metal4 $lane [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]]
 }
 
-# BRIDGES
+# CROSSINGS
 # Where a metal4 lane or plate stub of one guarded net crosses the track of another, a VSSA
 # patch on metal3 joins the shields on either side of the track over the crossing. A metal3
 # track drops to metal2 beneath the patch, a metal2 track runs under it as it is.
