@@ -62,7 +62,7 @@ on every stub, track and lane) placed the couplings:
 
 - Plates of C_A and C_B side by side in the array, 2 um apart, gave ta-bb and tb-ba.
 - Source and drain stubs of MTA, MTB, MOA, MOB and MTRK ran 0.2 um apart from the row down
-  to the deeper of their two tracks, up to 17 um for MTRK (H-VB).
+  to the nearer of their two tracks, about 17 um for MTRK (H-VB).
 - The source and drain contacts of MTA and MTB themselves: a lone 4 um finger of the kit's
   nfet extracts 0.66 fF from source to drain with full vias, 0.37 fF with vias on a quarter
   of the contact, and 0.30 fF with a single via, so li alone sets a floor near 0.6 fF for
