@@ -84,11 +84,12 @@ proc place {info instance x row} {
     lappend places [list [dict get $info name] $instance $x $row [dict get $info fixed]]
 }
 
-# Terminals by channel: {net x1 x2 ytip} with ytip relative to the row
+# Terminals by channel: {net x1 x2 ytip shift yknee} with ytip and yknee relative to the row.
+# A stub with a shift steps sideways by that much at yknee, just below its device.
 set terminals [dict create]
-proc terminal {channel net x1 x2 ytip} {
+proc terminal {channel net x1 x2 ytip {shift 0.0} {yknee 0.0}} {
     global terminals
-    dict lappend terminals $channel [list $net $x1 $x2 $ytip]
+    dict lappend terminals $channel [list $net $x1 $x2 $ytip $shift $yknee]
 }
 
 # TRANSISTOR ROW
@@ -203,6 +204,13 @@ set transistors {
     {MNIHL2 n 0.65 1 hl_y ghl VSSA}
 }
 
+# Switches of the held plates and H
+# The drain stub steps right, away from the source stub, as soon as it leaves the row. The
+# 4 um fingers of MTA and MTB have vias on the middle quarter of each contact only, so the
+# metal1 of source and drain faces across half the finger and li carries the rest.
+set switches {MTA MTB MOA MOB MTRK}
+set sparse {MTA MTB}
+
 set x 0.0
 set gap 1.5
 set low 0.0
@@ -212,7 +220,9 @@ foreach transistor $transistors {
     set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set body [expr {$type eq "p" ? "VDDA" : "VSSA"}]
     set finger_width [expr {$width / double($fingers)}]
-    set info [generate $device [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]]
+    set params [list w [ongrid $finger_width] l 0.15 nf 1 m 1 topc 1 botc 0 viagl 100]
+    if {$name in $sparse} {lappend params viasrc 25 viadrn 25}
+    set info [generate $device $params]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set low [expr {min($low, $by1)}]
     set high [expr {max($high, $by2)}]
@@ -234,9 +244,11 @@ foreach transistor $transistors {
         place $info ${name}_$f $origin devices
         lassign $gatecut a b c d
         terminal gates $gate [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $b
-        foreach cut $contacts net [list $source $drain] {
+        foreach cut $contacts net [list $source $drain] shift {0.0 1.0} {
             lassign $cut a b c d
-            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d
+            if {$name ni $switches} {set shift 0.0}
+            terminal drains $net [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d $shift \
+                [expr {$by1 - 0.6}]
         }
         lassign [lindex [lsort -real -index 1 $guard] 0] a b c d
         terminal drains $body [expr {$origin + $a - 0.03}] [expr {$origin + $c + 0.03}] $d
@@ -330,7 +342,7 @@ set rows(resistors) [list $by1 $by2]
 # Rows from the bottom. C_A and C_B share their centroid with C', which fills the middle row,
 # so a gradient in either direction moves tau' with tau. Dummies (d) close the ring.
 # The two 7.16 um trim units sit side by side under the ring on the array's vertical axis:
-# a vertical gradient moves both alike, and a horizontal one only through their 12 um spacing,
+# a vertical gradient moves both alike, and a horizontal one only through their 24 um spacing,
 # while the ring stays whole around the units that set the ratio.
 set pattern {
     {d d d d d d}
@@ -344,8 +356,17 @@ set unit [generate sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2 nx 1 ny 1 m 1}]
 set trim [generate sky130_fd_pr__cap_mim_m3_1 {w 7.16 l 7.16 nx 1 ny 1 m 1}]
 lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
 set pitch [expr {$ux2 - $ux1 + 2.0}]
+set split 10.0
 set columns [llength [lindex $pattern 0]]
-set axis [expr {($columns - 1) * $pitch / 2.0 - $ux1}]
+set axis [expr {(($columns - 1) * $pitch + 2 * $split) / 2.0 - $ux1}]
+
+# Columns 1|2 and 3|4 are where a plate of C_A meets one of C_B in both rows. The extra
+# space there cuts the fringe from one top plate into the other pair's plates, and it is
+# symmetric about the axis, so the centroids stay put.
+proc column_x {column} {
+    global pitch split ux1
+    return [expr {$column * $pitch + $split * (($column >= 2) + ($column >= 4)) - $ux1}]
+}
 
 proc capacitor {info name x row net_top net_bottom dummy} {
     global bridges
@@ -357,14 +378,14 @@ proc capacitor {info name x row net_top net_bottom dummy} {
     if {$dummy} {
         lappend bridges [list $row [expr {$x + $c - 0.3}] [expr {$x + $bx2 - 0.4}] $b $d]
     } else {
-        terminal top$index $net_top [expr {$middle - 1.0}] [expr {$middle + 1.0}] [expr {$d - 1.0}]
+        terminal top$index $net_top [expr {$middle - 0.4}] [expr {$middle + 0.4}] [expr {$d - 1.0}]
     }
-    terminal bottom$index $net_bottom [expr {$middle - 1.0}] [expr {$middle + 1.0}] [expr {$by1 + 1.0}]
+    terminal bottom$index $net_bottom [expr {$middle - 0.4}] [expr {$middle + 0.4}] [expr {$by1 + 1.0}]
 }
 
 set bridges {}
-capacitor $trim CTA [expr {$axis - 6.0}] cap0 ta ba 0
-capacitor $trim CTB [expr {$axis + 6.0}] cap0 tb bb 0
+capacitor $trim CTA [expr {$axis - 12.0}] cap0 ta ba 0
+capacitor $trim CTB [expr {$axis + 12.0}] cap0 tb bb 0
 set rows(cap0) [list [lindex [dict get $trim bbox] 1] [lindex [dict get $trim bbox] 3]]
 set count [dict create]
 set index 0
@@ -375,7 +396,7 @@ foreach line $pattern {
         dict incr count $kind
         lassign [dict get $plates $kind] net_top net_bottom
         set name C[string toupper $kind][dict get $count $kind]
-        capacitor $unit $name [expr {$column * $pitch - $ux1}] cap$index $net_top $net_bottom \
+        capacitor $unit $name [column_x $column] cap$index $net_top $net_bottom \
             [expr {$kind eq "d"}]
         incr column
     }
@@ -415,7 +436,11 @@ foreach {channel row side stub track cut} $channels {
 # The plates, X, H, VB, the replica's capacitor and the nodes inside R are guarded: each of their
 # lanes and tracks has VSSA beside it and sits nearest its row. An edge coupled into R while
 # S_bot is closed for the pulse is integrated on the plate, and the replica's R' moves then.
-set guarded {ta tb ba bb D db x H VB r_0 r_1 r_2 r_3}
+# Nets grouped in braces share one track: their spans along the channel never meet. Every
+# switch on the held side has one terminal on the first track, so its source and drain
+# stubs run side by side only as far as that track.
+set groups {{x H} ta tb VB ba bb D db r_0 r_1 r_2 r_3}
+set guarded [concat {*}$groups]
 set lanes [dict create]
 set lanepitch 2.0
 set order {}
@@ -441,7 +466,9 @@ set tracks [dict create]
 foreach {channel row side stub track cut} $channels {
     set spans [dict create]
     foreach term [dict get $terminals $channel] {
-        lassign $term net x1 x2
+        lassign $term net x1 x2 tip shift
+        set x1 [expr {$x1 + $shift}]
+        set x2 [expr {$x2 + $shift}]
         if {[dict exists $lanes $net]} {
             set x1 [expr {min($x1, [tcl::mathfunc::min {*}[dict get $lanes $net]] - 0.5)}]
         }
@@ -455,12 +482,23 @@ foreach {channel row side stub track cut} $channels {
     set assigned {}
     set first 0
     set right {}
-    foreach net $guarded {
-        if {![dict exists $spans $net]} continue
-        lassign [dict get $spans $net] x1 x2
-        lappend right [expr {$x2 + 1.0}]
-        lappend assigned [list $net [expr {$first + 1}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
-        dict unset spans $net
+    foreach group $groups {
+        set members [lmap net $group {expr {[dict exists $spans $net] ? $net : [continue]}}]
+        if {![llength $members]} continue
+        set edges {}
+        foreach net $members {
+            lassign [dict get $spans $net] x1 x2
+            lappend edges [list [expr {min($x1, $x2 - 2.0)}] $x2]
+            lappend assigned [list $net [expr {$first + 1}] [expr {min($x1, $x2 - 2.0)}] $x2 track]
+            dict unset spans $net
+        }
+        set edges [lsort -real -index 0 $edges]
+        for {set e 1} {$e < [llength $edges]} {incr e} {
+            if {[lindex $edges $e 0] - [lindex $edges [expr {$e - 1}] 1] < 2.0} {
+                error "nets $members overlap on one track of $channel"
+            }
+        }
+        lappend right [expr {[tcl::mathfunc::max {*}[lmap edge $edges {lindex $edge 1}]] + 1.0}]
         incr first 2
     }
     if {$first > 0} {
@@ -530,6 +568,8 @@ foreach bridge $bridges {
 # the stubs that cross them from below couple less. Their shields are drawn on both metals.
 set points [dict create]
 set labelled [dict create]
+set segments {}
+set crossers {}
 foreach {channel row side stub track cut} $channels {
     lassign [dict get $tracks $channel] count assigned
     set y0 [dict get $base $channel]
@@ -544,6 +584,7 @@ foreach {channel row side stub track cut} $channels {
         set layer $track
         if {$role eq "track"} {
             dict set level $net $y
+            if {$net in $guarded} {lappend segments [list $net $y $x1 $x2 $pitch $cut]}
             if {$cut eq "via1" && $net in $guarded} {
                 set layer metal3
                 dict set raised $net 1
@@ -571,15 +612,24 @@ foreach {channel row side stub track cut} $channels {
     }
     set rowbase [dict get $base $row]
     foreach term [dict get $terminals $channel] {
-        lassign $term net x1 x2 tip
+        lassign $term net x1 x2 tip shift knee
         set y [dict get $level $net]
-        set middle [expr {($x1 + $x2) / 2.0}]
         set tip [expr {$rowbase + $tip}]
+        if {$shift != 0.0} {
+            set knee [expr {$rowbase + $knee}]
+            rect $stub $x1 [expr {$knee - 0.12}] $x2 $tip
+            rect $stub $x1 [expr {$knee - 0.12}] [expr {$x2 + $shift}] [expr {$knee + 0.12}]
+            set x1 [expr {$x1 + $shift}]
+            set x2 [expr {$x2 + $shift}]
+            set tip [expr {$knee + 0.12}]
+        }
+        set middle [expr {($x1 + $x2) / 2.0}]
         set reach [expr {[dict exists $raised $net] ? 0.6 : 0.2}]
         if {$side eq "below"} {
             rect $stub $x1 [expr {$y - $reach}] $x2 $tip
         } else {
             rect $stub $x1 $tip $x2 [expr {$y + 0.2}]
+            if {$stub eq "metal4" && $net in $guarded} {lappend crossers [list $net $x1 $x2 $tip $y]}
         }
         if {[dict exists $raised $net]} {
             via via1 $middle [expr {$y - 0.4}]
@@ -593,7 +643,8 @@ foreach {channel row side stub track cut} $channels {
     # Close stubs of one net are joined at their via, or their pads would sit too near
     set previous {}
     foreach term [lsort -real -index 1 [dict get $terminals $channel]] {
-        lassign $term net x1 x2
+        lassign $term net x1 x2 tip shift
+        if {$shift != 0.0} {set previous {}; continue}
         if {[llength $previous] && [lindex $previous 0] eq $net && $x1 - [lindex $previous 2] < 0.8} {
             set y [dict get $level $net]
             if {[dict exists $raised $net]} {set y [expr {$y - 0.4}]}
@@ -609,10 +660,40 @@ dict for {net list} $lanes {
         set levels [lsort -real [dict get $points $net,$lane]]
         rect metal4 [expr {$lane - 0.4}] [expr {[lindex $levels 0] - 0.4}] \
             [expr {$lane + 0.4}] [expr {[lindex $levels end] + 0.4}]
+        if {$net in $guarded} {lappend crossers [list $net [expr {$lane - 0.4}] [expr {$lane + 0.4}] \
+            [expr {[lindex $levels 0] - 0.4}] [expr {[lindex $levels end] + 0.4}]]}
     }
     set lane [lindex $list 0]
     set levels [lsort -real [dict get $points $net,$lane]]
     dict set labelled $net [list metal4 $lane [expr {([lindex $levels 0] + [lindex $levels end]) / 2.0}]]
+}
+
+# CROSSINGS
+# Where a metal4 lane or plate stub of one guarded net crosses the track of another, a VSSA
+# patch on metal3 joins the shields on either side of the track over the crossing. A metal3
+# track drops to metal2 beneath the patch, a metal2 track runs under it as it is.
+foreach segment $segments {
+    lassign $segment net y x1 x2 pitch cut
+    foreach crosser $crossers {
+        lassign $crosser other c1 c2 low high
+        if {$other eq $net || $y < $low || $y > $high} continue
+        if {$c2 < $x1 - 0.3 || $c1 > $x2 + 0.3} continue
+        if {$c1 - 1.05 < $x1 - 0.3 || $c2 + 1.05 > $x2 + 0.3} {
+            puts "no bridge for $net under $other at $c1"
+            continue
+        }
+        if {$cut eq "via2"} {
+            via via2 [expr {($c1 + $c2) / 2.0}] [expr {$y - $pitch}]
+            via via2 [expr {($c1 + $c2) / 2.0}] [expr {$y + $pitch}]
+        } else {
+            setbox [expr {$c1 - 0.7}] [expr {$y - 0.3}] [expr {$c2 + 0.7}] [expr {$y + 0.3}]
+            erase metal3
+            rect metal2 [expr {$c1 - 1.05}] [expr {$y - 0.2}] [expr {$c2 + 1.05}] [expr {$y + 0.2}]
+            via via2 [expr {$c1 - 0.85}] $y
+            via via2 [expr {$c2 + 0.85}] $y
+        }
+        rect metal3 [expr {$c1 - 0.2}] [expr {$y - $pitch}] [expr {$c2 + 0.2}] [expr {$y + $pitch}]
+    }
 }
 
 # PORTS
