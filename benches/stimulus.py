@@ -196,7 +196,7 @@ def update():
 
     cycle = REFRESH_START + 12
     cycle = case([cycle], [1023], "0 to 1023 during a refresh")
-    for code in (0, 512, 1020, 0, 8):
+    for code in (0, 512, 1020, 1019, 0, 8):
         cycle = case([cycle], [code], f"to {code}")
     cycle = case([cycle, cycle + 6, cycle + 12], [101, 902, 203], "stream every 6 cycles")
     cycle = case([cycle, cycle + 28, cycle + 56], [51, 953, 402],
@@ -238,7 +238,7 @@ def fine(part=None):
     slot = 34
     schedule = Schedule("fine", 0)
     release(schedule)
-    cycle = POWER_UP + 64
+    cycle = POWER_UP + 32              # restarts the first conversion, which keeps H clamped
     for coarse in coarse_codes:
         for m in range(5):
             code = 4 * coarse + m

@@ -102,7 +102,9 @@ set transistors {
     {MBDB n 0.42 1 gbdb bb bb}
     {MBR n 0.84 2 en_i db VSSA}
     {MTA n 8 2 gta ta x}
+    {MTAD n 2 1 gtad ta ta}
     {MTB n 8 2 gtb tb x}
+    {MTBD n 2 1 gtbd tb tb}
     {MOA n 1 1 goa ta H}
     {MOB n 1 1 gob tb H}
     {MTRK n 1 1 gtrk VB H}
@@ -120,6 +122,10 @@ set transistors {
     {MNITB1 n 0.65 1 TOPB tb_n VSSA}
     {MPITB2 p 1.3 1 tb_n gtb VDDA}
     {MNITB2 n 0.65 1 tb_n gtb VSSA}
+    {MPITAD p 1.3 1 gta gtad VDDA}
+    {MNITAD n 0.65 1 gta gtad VSSA}
+    {MPITBD p 1.3 1 gtb gtbd VDDA}
+    {MNITBD n 0.65 1 gtb gtbd VSSA}
     {MPISEL p 1.3 1 SELB selb_n VDDA}
     {MNISEL n 0.65 1 SELB selb_n VSSA}
     {MPABA0 p 2.6 1 PULSE ba_pm VDDA}
