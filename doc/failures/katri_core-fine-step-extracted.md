@@ -1,0 +1,37 @@
+# Fine steps on the extracted core: the step from m = 3 to the next coarse code is long
+
+**Case.** fine bench, whole circuit with katri_core extracted from its layout. The worst fine
+step of a part reaches 0.36 to 0.39 LSB at ss_cold against 0.35, where the schematic core gave
+0.06 to 0.12 at every corner. In almost every group of five conversions the level for m = 3
+sits low by 0.1 to 0.36 LSB (at the capacitors), so the last step (from 4n + 3 to 4n + 4) is
+long and the first three are short. The groups also scatter by about 0.1 LSB from one coarse
+code to the next, which no row-boundary pattern explains.
+
+**Cause.** Not found yet. What the runs show:
+
+- The core alone (core_nhold on the extracted core, ideal vb step) gave steps of 1.21, 0.97,
+  0.98 and 0.84 LSB on the first layout and 1.18, 0.97, 0.96 and 0.89 on the second: every
+  level with a pulse sits 0.1 to 0.2 LSB high there, the opposite sign to the whole circuit.
+- The whole circuit adds the real string, the tap matrix and the string buffer, which moves
+  from V_REF(n) to V_REF(n+1) at cycle 24, two cycles before the pulse. A charging target
+  that is still short of V_REF(n+1) when the pulse runs lowers each level by a share that
+  grows with m, which is the shape seen; the tap matrix's row change is known to need about
+  180 ns (doc/failures/katri_tapsel-row-change-settling.md). No run has saved vb during the
+  pulse window on the extracted core.
+- The core's wiring coupled the replica's ramp into the converting plate on the first layout
+  (doc/failures/katri_core-layout-coupling.md); the second layout cut those couplings to
+  0.05 fF or less.
+
+**Attempt 1.** The first drawn core (commit f348545, clean-clone run of .ci/run, killed after
+the fine runs at tt and ss_cold): fine.err_lsb by part 0.375, 0.234, 0.273, 0.267 at tt and
+0.389, 0.326, 0.147, 0.178 at ss_cold.
+
+**Attempt 2.** The core redrawn against the coupling into the held plates (layout2, commit
+f76f60b), with quarter-size dummies on the plate side of S_top (commit f4ed478), which move
+the held offset and not the steps: 0.274, 0.232, 0.323, 0.192 at tt and 0.292, 0.362, 0.264,
+0.132 at ss_cold (clean-clone run of commit 059c0e2). The README has the other corners.
+
+**Next.** Save vb, X and D over the pulse window of one part at ss_cold on the extracted core,
+and separate the string buffer's settling at cycle 24 from the pulse widths. If the widths
+are short, the start threshold's k_s is the plan's remedy; if vb is late, the wait before STEP
+has to grow. The row fine_step stays in signoff/pending with its best figure.
