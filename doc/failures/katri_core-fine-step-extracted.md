@@ -29,7 +29,8 @@ the fine runs at tt and ss_cold): fine.err_lsb by part 0.375, 0.234, 0.273, 0.26
 **Attempt 2.** The core redrawn against the coupling into the held plates (layout2, commit
 f76f60b), with quarter-size dummies on the plate side of S_top (commit f4ed478), which move
 the held offset and not the steps: 0.274, 0.232, 0.323, 0.192 at tt and 0.292, 0.362, 0.264,
-0.132 at ss_cold (clean-clone run of commit 059c0e2). The README has the other corners.
+0.132 at ss_cold, 0.201, 0.187, 0.196, 0.123 at ss_hot and 0.259, 0.336, 0.316, 0.238 at ff_hot
+(clean-clone run of commit 059c0e2). Only part 2 at ss_cold misses.
 
 **Next.** Save vb, X and D over the pulse window of one part at ss_cold on the extracted core,
 and separate the string buffer's settling at cycle 24 from the pulse widths. If the widths
