@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
     parser.add_argument("png")
-    parser.add_argument("--title", default="func bench, schematic, tt")
+    parser.add_argument("--title", default="func bench, tt")
     args = parser.parse_args()
 
     time, columns = measure.load(args.waveform)
