@@ -20,6 +20,7 @@ VREFL ─┘ katri_string  ▲ row[16:0], col[15:0]       │       └─ S_top
                        │                            └─ TRK ─┐   S_outA, S_outB
 CLK RST_N PD ─► katri_seq ─ phases, arm, step ──┐            ▼        ▼
 UPD D[9:0]                                      │            H ─► katri_obuf (x2) ─ VOUT ─ 5 pF
+                                                │            └─ clamp to VSSA (HCLR) in power-down
                                                 ▼
                katri_pulsegen: katri_ladder, 4 x katri_cmp (start, m = 1, 2, 3), katri_plogic
                replica in katri_core: STEP ─ driver ─ R' ─ D ─ C'; D feeds the comparators
@@ -28,37 +29,55 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 ## Results
 
-All figures are from the schematic (every leaf cell netlisted from its xschem schematic, the
-string and matrix from their script, the sequencer through d_cosim or as gates), made by one
-`signoff run signoff/katri.toml` in a clean clone of commit 4ae6991 on 2026-12-25 (a second
-clean-clone CI run, of commit aee416e, gave the same figures). Nothing is
-extracted yet and the model is not built. Rows not met, or not built, are listed in
-`signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 059c0e2, 2026-12-25,
+8 cores). katri.toml simulates katri_core extracted from its drawn layout (capacitance only)
+and every other block from its schematic; the sequencer runs through d_cosim (the current
+bench runs its gates). The margin is the distance to the limit at the worst corner, negative
+where the row is missed. Rows not met or not built are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| fine_step (fine.err_lsb) | 0.35 LSB | 0.064 | 0.120 | 0.073 | 0.080 | met, schematic; the core is not extracted |
-| settle (settle.t_us) | 2.5 us | 2.10 | 2.08 | 2.12 | 2.11 | met |
-| hold at 100 C (hold.drift_lsb) | 0.5 LSB | 0.325 | 0.227 | 0.227 | 0.448 | met, little margin at ff_hot |
-| wake (wake.t_us) | 4 us | 2.57 | 2.56 | 2.58 | 2.59 | met |
-| i_active (current.active_ua) | 300 uA | 196.2 | | | | met, the IBIAS pin's 10 uA included; VDDD 8.2 uA of it |
-| i_pd (current.pd_ua), reported | | 11.9 | | | | string current included |
-| function (func.err_lsb) | 1.5 LSB | 0.074 | 0.107 | 0.066 | 0.064 | met |
-| stab_sbuf (stability.sbuf_pm_deg) | 60 deg | 79.3 | 97.1 | 83.3 | 65.6 | met |
-| stab_obuf (stability.obuf_pm_deg) | 60 deg | 71.6 | 73.1 | 73.9 | 69.1 | met |
-| seq_bench, seq_reset | 0 | 0, 0 | | | | met |
-| string_sigma (own row, 30 samples) | 0.5 % | 0.396 to 0.490 | | | | met |
-| cmp_delay_spread (own row) | 1 ns | 0.038 | | | | met |
-| pulse_width (own row) | 1.5 ns | 0.62 | | | | met |
-| nhold_spread (own row) | 0.1 LSB | 0.011 | | | | met |
-| dnl, inl, agree, noise, flow | | | | | | not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.274, 0.232, 0.323, 0.192 | 0.292, 0.362, 0.264, 0.132 | 0.201, 0.187, 0.196, 0.123 | 0.259, 0.336, 0.316, 0.238 | -0.012 | missed at ss_cold part 2, pending |
+| settle (settle.t_us) | at most 2.5 us | 2.21 | 2.18 | 2.27 | 2.24 | 0.23 | met |
+| hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.181 | | 0.183 | 0.283 | 0.217 | met |
+| hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.215 | 0.285 | met |
+| hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.308 | 0.192 | met |
+| wake (wake.t_us) | at most 4 us | 2.66 | 2.64 | 2.71 | 2.69 | 1.29 | met |
+| wake_overshoot (own row) | at most 2 LSB | 7.35 | 5.85 | 6.27 | 9.19 | -7.19 | missed, pending |
+| update_band (own row) | at most 2 LSB | 5.21 | 3.54 | 4.12 | 7.01 | -5.01 | missed, pending |
+| i_active (current.active_ua) | at most 300 uA | 197.7 | | | | 102.3 | met; VDDD 8.5 uA of it |
+| i_pd (current.pd_ua), reported | | 12.4 | | | | | string current included |
+| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.177 | 0.172 | 0.156 | 0.209 | 1.29 | met |
+| stab_sbuf (stability.sbuf_pm_deg) | at least 60 deg | 78.3 | 96.0 | 82.4 | 64.4 | 4.4 | met, H on vb in the load |
+| stab_obuf (stability.obuf_pm_deg) | at least 60 deg | 79.2 | 80.5 | 80.7 | 77.3 | 17.3 | met |
+| obuf_overshoot (own row) | at most 1 LSB | 0 | 0 | 0 | 0.001 | 0.999 | met |
+| interlock_gap (own row) | at least 0.02 ns | 2.14 | 3.24 | 2.71 | 1.45 | 1.43 | met |
+| cmp_delay_spread (own row) | within 1 ns | 0.038 | -0.368 | -0.101 | 0.389 | 0.61 | met |
+| pulse_width (own row) | at most 1.5 ns | 0.630 | 0.595 | 1.408 | 0.629 | 0.092 | met, little margin at ss_hot |
+| nhold_spread (own row) | at most 0.1 LSB | 0.073 | 0.055 | 0.059 | 0.093 | 0.007 | met, little margin at ff_hot |
+| seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
+| swap_step (katri_core.toml, own row) | at most 0.1 LSB | 0.019 to 0.031 over the four corners | | | | 0.069 | met |
+| string_sigma, 30 samples at tt (own row) | at most 0.5 % | 0.396 to 0.490 | | | | 0.010 | met |
+| tau_ratio_a, 30 samples (own row) | within 3 % | -0.59 to 0.93 | | | | 2.07 | met, extracted core |
+| tau_ratio_b, 30 samples (own row) | within 3 % | -0.67 to 0.82 | | | | 2.18 | met, extracted core |
+| tau_ab, 30 samples (own row) | within 1 % | -0.62 to 0.33 | | | | 0.38 | met, extracted core |
+| pulse_match, 30 samples (own row) | at most 1.5 ns | 2.8 to 46 | | | | -44.5 | missed on every sample, pending |
+| ladder_taps, 30 samples (own row) | at most 0.2 % | 0.011 to 0.123 | | | | 0.077 | met |
+| sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 (sigma 2.6) | | | | 0.6 | reported |
+| obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 (sigma 4.1) | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
+| vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 (sigma 10.7) | | | | -8.9 | reported |
+| dnl, inl, agree, noise, flow | | | | | | | not built (model, flow) |
 
-At 100 C the corners ss_cold and ss_hot are the same, so hold reads the same at both. Offset
-at VOUT is -2.2 to -3.8 mV untrimmed, and the gain is 0.9765 mV a code (func, schematic).
-`doc/func_tt.png` is VOUT of that run's func at tt. It shows what no row judges yet: at the
-start of an update VOUT swings toward an older code for about 200 ns, by 0.11 V from 511 to
-512 (listed in `signoff/pending` as update-glitch).
+At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
+at VOUT is -1.4 to -2.1 mV untrimmed and the gain 0.9764 mV a code (func). `doc/func_tt.png` is
+VOUT of func at tt in that run: updates move from the old code to the new coarse level and
+then to the new code, with no swing toward an older one, and the write of 333 in the pulse
+window of 701 returns VOUT toward the code before it until its own cycle 8.
 
+The drawn core (`doc/katri_core.png`, made by `make layout-png`) is 513 x 391 um (0.22 mm2):
+the common-centroid capacitor array with its ring of dummies, the row of R and R' units, and
+the switches and drivers. katri_core.toml passes DRC (KLayout and Magic), LVS (199 devices,
+17 ports) and its own row, and catches its planted fault (C' one unit short) by LVS.
 
 ## Setting up and running
 
@@ -69,12 +88,18 @@ command `signoff`. Python 3 with numpy, matplotlib and pytest comes from PyPI
 
 On a fresh machine, the first command installs the Python packages, builds everything from
 source (netlists from the schematics, the generated string and tap matrix, the sequencer for
-d_cosim and as gates) and passes the tests, which end in `signoff run` on every configuration in
-`signoff/`. The second runs the main job, the whole circuit at the typical corner, and plots
+d_cosim and as gates, the drawn core from layout/katri_core.tcl in Magic) and passes the tests,
+which end in `signoff run` on both configurations in `signoff/`: katri_core.toml (the drawn
+core's DRC, LVS, extraction and its own row) and katri.toml (every row of the specification,
+with the core extracted). The second runs the main job, the whole circuit at the typical corner, and plots
 VOUT into `doc/func_tt.png`.
 
     bash .ci/run
     make main
+
+Two longer jobs are outside CI. `make crossings` runs each block's shortest bench at the four
+crossings of process, supply, temperature and passives (doc/crossings.md). `make layout-png`
+redraws doc/katri_core.png from the built layout.
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
@@ -82,11 +107,45 @@ which CI prints.
 
 ## CI note
 
-A whole `signoff run` took 86 minutes on 8 cores (the run of 2026-12-25 above). The longest runs
-are the four fine runs, 79 to 84 minutes each for 175 us of the whole circuit, which start
-first. Wall times of single runs at ss_cold in that run, each on one thread: fine 84 minutes,
-func 17, settle 13, hold 12, wake 14. The whole circuit costs about 27 CPU-seconds per simulated
-microsecond with Gear integration (fine: 175 us in 79 to 84 minutes).
+`.ci/run` in a clean clone with an empty HOME took 79 minutes on 8 cores (commit 059c0e2),
+against the 45 minutes that we hold CI to and under its 120-minute limit, so it stays open in
+`signoff/pending` as ci-time. signoff ran eight simulations at a time. Under that load one
+whole-circuit microsecond cost 21 to 24 CPU-seconds in fine and 16 to 22 in the other benches,
+and no bench was slower at ss_hot than at its other corners:
+
+| Bench | Simulated | Runs | Wall of one run, worst corner | CPU-s per us, ss_hot |
+|---|---|---|---|---|
+| fine, one part | 45.6 us | 16 | 18.0 min (tt) | 21.3 to 22.5 |
+| func | 36.6 us | 4 | 13.3 min (ff_hot) | 18.3 |
+| update | 37.3 us | 4 | 10.7 min (tt) | 15.4 |
+| wake | 34.9 us | 4 | 11.1 min (tt) | 16.9 |
+| hold, hold_m0, hold_m3 | 29.6 us | 3 + 1 + 1 | 9.1 min | 18.5 |
+| settle | 25.3 us | 4 | 8.3 min (ff_hot) | 18.7 |
+| current (sequencer as gates) | 13.6 us | 1 | 14.6 min (tt) | 64 at tt |
+| core_nhold, pulsegen (extracted core) | 20 us, 10.5 us | 4 each | 6.0 min, 5.3 min | |
+
+Each fine run takes about 18 minutes under a full load, over the 15 minutes a single run may
+take; with nothing else running the same part took 18 to 27 minutes of CPU at tt on the
+schematic core, depending on the load of the machine.
+
+`set xtrtol=6` in every deck that runs the sequencer through d_cosim restores most of the
+time step that XSPICE takes away. It was chosen on fine part 1 at tt (schematic core, commit
+a3ac0fe, three runs side by side so that they share one load):
+
+| xtrtol | fine.err_lsb | Against none | CPU time |
+|---|---|---|---|
+| none (trtol 1) | 0.1078 | | 1602 s |
+| 6 | 0.1013 | -0.0065 | 1091 s |
+| 7 | 0.1293 | +0.0215 | 1054 s |
+
+7 moved the figure by more than 0.01 LSB and 6 did not. Runs at other times gave 0.0972 for 2,
+0.0897 for 3 and 0.1101 for 5, so the figure moves by up to 0.02 LSB with any change of the
+step control. The CPU times of runs made at different times differed by up to a factor of two
+for the same deck, so only runs made side by side are compared.
+
+Further levers, not taken yet: a fine bench without the output buffer, which it does not read;
+the sequencer's output buffers as ideal bridges in the fine bench; and the core_nhold and
+pulsegen benches on the schematic core where they do not judge the layout.
 
 ## Layout of the repository
 
@@ -94,8 +153,9 @@ microsecond with Gear integration (fine: 175 us in 79 to 84 minutes).
 |---|---|
 | xschem/ | leaf schematics |
 | netlist/ | the generated string and tap matrix with their script, katri_pulsegen, katri_top, the sequencer's views |
+| layout/ | the Magic script that draws katri_core, and the script of its picture |
 | rtl/ | katri_seq.sv, its d_cosim wrapper and the synthesis script |
 | benches/ | ngspice decks, their stimulus and measurement scripts, the Icarus bench |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
-| doc/ | the design review table, design failures |
-| tests/ | tests of the measurement and stimulus code |
+| signoff/ | both configurations, the copies of the locked limits, the pending list |
+| doc/ | the design review table, design failures, mismatch and crossing figures, the core's picture |
+| tests/ | tests of the measurement and stimulus code, planted faults |
