@@ -74,7 +74,7 @@ VOUT of func at tt in that run: updates move from the old code to the new coarse
 then to the new code, with no swing toward an older one, and the write of 333 in the pulse
 window of 701 returns VOUT toward the code before it until its own cycle 8.
 
-The drawn core (`doc/katri_core.png`, made by `make layout-png`) is 513 x 391 um (0.22 mm2):
+The drawn core (`doc/katri_core.png`, made by `make layout-png`) covers 0.217 mm2 (katri_core.area_um2 of that run):
 the common-centroid capacitor array with its ring of dummies, the row of R and R' units, and
 the switches and drivers. katri_core.toml passes DRC (KLayout and Magic), LVS (199 devices,
 17 ports) and its own row, and catches its planted fault (C' one unit short) by LVS.
