@@ -34,6 +34,10 @@ Every figure below comes from one clean-clone run of `.ci/run` (commit 059c0e2, 
 and every other block from its schematic; the sequencer runs through d_cosim (the current
 bench runs its gates). The margin is the distance to the limit at the worst corner, negative
 where the row is missed. Rows not met or not built are listed in `signoff/pending`.
+That run ended in SIGNOFF FAIL on two items of the pending list: fine_step was not yet listed,
+and the row for hold was stale, since hold now passes. The pending list was then set to the
+items that run left open; the whole CI has not been run again on the commits after it, which
+change only documents, the pending list and fine's time-out.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
