@@ -102,13 +102,13 @@ set transistors {
     {MBDB n 0.42 1 gbdb bb bb}
     {MBR n 0.84 2 en_i db VSSA}
     {MTA n 8 2 gta ta x}
-    {MTAD n 2 1 gtad ta ta}
+    {MTAD n 4 1 gtad ta ta}
     {MTB n 8 2 gtb tb x}
-    {MTBD n 2 1 gtbd tb tb}
+    {MTBD n 4 1 gtbd tb tb}
     {MOA n 1 1 goa ta H}
     {MOB n 1 1 gob tb H}
     {MTRK n 1 1 gtrk VB H}
-    {MTRKD n 0.42 1 gtrkd H H}
+    {MTRKD n 0.45 1 gtrkd H H}
     {MHL n 0.42 1 ghl H VSSA}
     {MTR n 8 2 en_i D rn}
     {MPRC p 8 2 en_n rc VDDA}
