@@ -108,7 +108,7 @@ set transistors {
     {MOA n 1 1 goa ta H}
     {MOB n 1 1 gob tb H}
     {MTRK n 1 1 gtrk VB H}
-    {MTRKD n 0.45 1 gtrkd H H}
+    {MTRKD n 0.46 1 gtrkd H H}
     {MHL n 0.42 1 ghl H VSSA}
     {MTR n 8 2 en_i D rn}
     {MPRC p 8 2 en_n rc VDDA}

@@ -7,7 +7,7 @@ sits low by 0.1 to 0.36 LSB (at the capacitors), so the last step (from 4n + 3 t
 long and the first three are short. The groups also scatter by about 0.1 LSB from one coarse
 code to the next, which no row-boundary pattern explains.
 
-**Cause.** Not found yet. What the runs show:
+**First findings.** What the runs before attempt 3 showed:
 
 - The core alone (core_nhold on the extracted core, ideal vb step) gave steps of 1.21, 0.97,
   0.98 and 0.84 LSB on the first layout and 1.18, 0.97, 0.96 and 0.89 on the second: every
@@ -32,7 +32,14 @@ the held offset and not the steps: 0.274, 0.232, 0.323, 0.192 at tt and 0.292, 0
 0.132 at ss_cold, 0.201, 0.187, 0.196, 0.123 at ss_hot and 0.259, 0.336, 0.316, 0.238 at ff_hot
 (clean-clone run of commit 059c0e2). Only part 2 at ss_cold misses.
 
-**Next.** Save vb, X and D over the pulse window of one part at ss_cold on the extracted core,
-and separate the string buffer's settling at cycle 24 from the pulse widths. If the widths
-are short, the start threshold's k_s is the plan's remedy; if vb is late, the wait before STEP
-has to grow. The row fine_step stays in signoff/pending with its best figure.
+**Attempt 3.** The core's logic three times wider (commit a5e52d2), after core_swap showed
+the drawn gate nets taking 1 to 3 ns to switch where the schematic took 0.1 ns
+(doc/failures/katri_core-h-float-step.md). S_bot's gate is driven through the same logic, so
+each pulse reached the plate with its edges stretched unequally. fine part 2 at ss_cold fell
+from 0.362 to 0.226 LSB (`signoff sim`, commit a5e52d2), and part 2 at ff_hot from 0.336 to
+0.253 LSB (commit 74b2d2c, with half-size S_top dummies). The other parts and corners were
+not rerun before the clean-clone run of the README.
+
+**Cause.** Slow gate edges of the drawn core, most likely S_bot's: the figure moved with the
+drivers alone. The pulse-window waveforms were not saved, so the share of vb's settling at
+cycle 24 is not separated.
