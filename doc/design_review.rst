@@ -219,10 +219,20 @@ Departures from the plan
   where the plan had TRK take H at once. The string buffer answers the new taps with a dip of
   over 100 mV below both codes, which H then followed
   (``doc/failures/katri_seq-restart-track-dip.md``).
-- TRK's half-size dummy on H closes only while no driver holds H (the NOR of the gates of TRK,
+- TRK's dummy on H closes only while no driver holds H (the NOR of the gates of TRK,
   S_outA and S_outB), where the plan drove it as TRK's complement. An update swap then releases
   the same charge onto H as a refresh swap, which cut hold at ff_hot from 0.63 to 0.12 LSB on
   the schematic (``doc/failures/katri_core-update-swap-step.md``).
+- The core's logic is three times the minimum width (1.95/0.15 n, 3.9/0.15 p, stacks twice
+  that), because each drawn gate net carries 75 to 175 fF of wire and the minimum drivers let
+  TRK take 1 ns to open, which moved its charge split. TRK's dummy is then 0.46 um rather than
+  half of TRK, and the dummies on the plate side of S_top are half of S_top. The float step
+  when TRK opens still depends on the level of H by about 1 mV over the range
+  (``doc/failures/katri_core-h-float-step.md``).
+- On an update to a lower code with m = 3, VOUT follows V_REF(n), 3 LSB under the new level,
+  which is 1 LSB outside the update band before any injection. The held level's offset from
+  S_top's injection keeps the update band within its 2 LSB, and the same offset is what
+  wake_overshoot sees at code 0.
 - The output buffer's Miller capacitor is 1.73 pF, so that its first stage slews before its
   class-A output stage does and no step overshoots. The planted fault that halves it is caught
   by the own row ``obuf_overshoot``, since the phase margin with half of it (60.7 deg at
