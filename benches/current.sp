@@ -9,7 +9,7 @@ Katri whole circuit with the gate-level sequencer: supply currents over a refres
 set num_threads=1
 save i(vdda) i(vddd) i(vrefh) i(vrefl) i(vibias)
 run
-rusage cputime
+rusage time tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 wrdata current.dat i(vdda) i(vddd) i(vrefh) i(vrefl) i(vibias)

@@ -14,7 +14,7 @@ save v(xdut.h) v(vout)
 * at tt and saved a third of the time; 7 moved it by 0.022 (README, CI note).
 set xtrtol=6
 run
-rusage cputime
+rusage time tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 wrdata fine.dat v(xdut.h) v(vout)

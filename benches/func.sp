@@ -12,7 +12,7 @@ save v(vout) v(xdut.h)
 * at tt and saved a third of the time; 7 moved it by 0.022 (README, CI note).
 set xtrtol=6
 run
-rusage cputime
+rusage time tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 wrdata func.dat v(vout) v(xdut.h)
