@@ -27,7 +27,7 @@ build/cells/katri_string.spice build/cells/katri_tapsel.spice &: netlist/gen_str
 	$(PYTHON) netlist/gen_string_tapsel.py --out build/cells
 
 # SEQUENCER
-rtl: build/rtl/katri_seq.vvp build/rtl/katri_seq_view_gates.spice
+rtl: build/rtl/katri_seq.vvp build/rtl/katri_seq_view_gates.spice build/rtl/katri_seq_cosim_taps.spice
 
 build/rtl/katri_seq.vvp: rtl/katri_seq.sv rtl/katri_seq_cosim.sv
 	@mkdir -p build/rtl
@@ -40,6 +40,11 @@ build/rtl/katri_seq_gates.spice: rtl/katri_seq.sv rtl/synth.tcl rtl/gates_to_spi
 build/rtl/katri_seq_view_gates.spice: build/rtl/katri_seq_gates.spice netlist/seq_views.py
 	$(PYTHON) netlist/seq_views.py --gates build/rtl/seq_view_wrapper.spice
 	cat build/rtl/katri_seq_gates.spice build/rtl/seq_view_wrapper.spice > $@
+
+# The whole-circuit benches drive the tap selects straight from the bridge
+build/rtl/katri_seq_cosim_taps.spice: netlist/katri_seq_cosim.spice benches/seq_taps.py
+	@mkdir -p build/rtl
+	$(PYTHON) benches/seq_taps.py --view netlist/katri_seq_cosim.spice --out $@
 
 # BENCH STIMULI
 stimuli: $(STIMULI)

@@ -1,7 +1,8 @@
 Katri whole circuit: fine steps against a quarter coarse step at 16 coarse codes
 .include $ROOT/netlist/katri_pulsegen.spice
 .include $ROOT/netlist/katri_top.spice
-.include $ROOT/netlist/katri_seq_cosim.spice
+* tap selects without their kit buffers, a quarter less CPU time (README, CI note)
+.include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
 * four coarse codes of the 16, picked by the row's parameter part
 .param fine_part={part}

@@ -1,7 +1,8 @@
 Katri whole circuit: a held code with m = 3 across three refresh swaps
 .include $ROOT/netlist/katri_pulsegen.spice
 .include $ROOT/netlist/katri_top.spice
-.include $ROOT/netlist/katri_seq_cosim.spice
+* tap selects without their kit buffers, a quarter less CPU time (README, CI note)
+.include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/stim/hold_m3.spice
 
