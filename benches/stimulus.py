@@ -106,7 +106,8 @@ def func():
     return schedule
 
 
-WINDOW = 64                     # a step is settled against its value 4 us after the strobe
+WINDOW = 48                     # a step is settled against its value 3 us after the strobe
+GAP = 4                         # cycles between one window and the next write
 
 
 def settle():
@@ -119,13 +120,16 @@ def settle():
         schedule.write(cycle, code)
         steps.append({"strobe": cycle, "end": cycle + WINDOW, "code": code, "case": label})
 
-    first = POWER_UP + 64
-    step(first, 1023, "up")
-    step(first + 68, 0, "down")
-    schedule.write(first + 136, 512)
-    step(first + 136 + 26, 1021, "up, second strobe at cycle 26")
-    schedule.write(first + 230, 700)
-    step(first + 230 + 28, 1, "down, second strobe at cycle 28")
+    cycle = POWER_UP + 64
+    step(cycle, 1023, "up")
+    cycle += WINDOW + GAP
+    step(cycle, 0, "down")
+    cycle += WINDOW + GAP
+    schedule.write(cycle, 512)
+    step(cycle + 26, 1021, "up, second strobe at cycle 26")
+    cycle += 26 + WINDOW + GAP
+    schedule.write(cycle, 700)
+    step(cycle + 28, 1, "down, second strobe at cycle 28")
     schedule.reads = steps
     schedule.cycles = steps[-1]["end"] + 2
     return schedule
@@ -148,6 +152,9 @@ def hold(name="hold"):
     return schedule
 
 
+WAKE_WINDOW = 72                # a wake is read against its value 4.5 us after the release
+
+
 def wake():
     """Power-up to code 0, then power-down releases, the first onto a capacitor at 0 V."""
     schedule = Schedule("wake", 0)
@@ -161,13 +168,13 @@ def wake():
     schedule.set(episode, "PD", 0)
     cases.append({"release": episode, "code": 1020, "case": "capacitor at 0 V"})
     for code, delay in ((0, 1), (1020, 4), (0, 8)):
-        episode += 120
+        episode += WAKE_WINDOW + 20
         schedule.set(episode - 16, "PD", 1)
         schedule.set(episode, "PD", 0)
         schedule.write(episode + delay, code)
         cases.append({"release": episode, "code": code, "case": f"update at cycle {delay}"})
     for case in cases[1:]:
-        case["end"] = case["release"] + 100
+        case["end"] = case["release"] + WAKE_WINDOW
     schedule.reads = cases
     schedule.cycles = cases[-1]["end"] + 2
     return schedule
