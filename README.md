@@ -147,9 +147,90 @@ a3ac0fe, three runs side by side so that they share one load):
 step control. The CPU times of runs made at different times differed by up to a factor of two
 for the same deck, so only runs made side by side are compared.
 
-Further levers, not taken yet: a fine bench without the output buffer, which it does not read;
-the sequencer's output buffers as ideal bridges in the fine bench; and the core_nhold and
-pulsegen benches on the schematic core where they do not judge the layout.
+### Cost of the whole-circuit benches
+
+The whole-circuit benches that run the sequencer through d_cosim take its 33 tap selects
+(row[16:0], col[15:0]) straight from the dac_bridge. The 15 controls of the core and the pulse
+generator keep their kit buffers. `benches/seq_taps.py` writes that view of the sequencer into
+build/rtl/ from netlist/katri_seq_cosim.spice. The settle window is 3 us after the strobe (it was
+4 us) and the wake window 4.5 us after the release (it was 6.25 us). Every deck prints its
+analysis time and time points (`rusage time tranpoints traniter`), because `rusage cputime`
+names no resource of ngspice and printed nothing.
+
+Each lever was tried on fine part 1 at tt, extracted core, in the work tree at ecc0e8c, one
+change at a time. Runs in one row of the table below ran side by side; the load of the machine
+is that of the other runs on it (load average).
+
+| Lever | fine.err_lsb | Against baseline | Analysis time | Time points | Runs side by side, load |
+|---|---|---|---|---|---|
+| none (baseline) | 0.27411 | | 627 s | 47,036 | with the next row, 3 to 5 |
+| output buffer replaced by its bias diode and 83 fF at H | 0.24420 | -0.0299 | 585 s | 47,036 | with the baseline, 3 to 5 |
+| dac_bridge edges 1 ns (100 ps) | 0.28084 | +0.0067 | 637 s | 48,019 | with the next row, 5 |
+| largest step 4 ns (2 ns) | 0.17882 | -0.0953 | 554 s | 36,749 | with the row above, 5 |
+| all 48 sequencer outputs from the bridge, no kit buffers | 0.29774 | +0.0236 | 363 s | 46,903 | with settle at tt, 3 to 4 |
+| the 33 tap selects from the bridge | 0.27409 | -0.00002 | 485 s | 47,043 | with wake at tt, 5 |
+| none (baseline), again | 0.27411 | | 915 s | 47,036 | with the next row, 7 to 8 |
+| the 33 tap selects from the bridge, again | 0.27409 | -0.00002 | 659 s | 47,043 | with the baseline, 7 to 8 |
+| tap selects from the bridge, and the stimulus on the input pins without kit buffers | 0.30195 | +0.0278 | 392 s | 42,053 | with func at tt, 4 to 7 |
+
+Only the tap selects from the bridge held within 0.01 LSB; side by side they cut the analysis
+time by 28 %. The tap selects only set VA, which settles early in each conversion, and the
+figure moved by 0.00002 LSB. Every lever that changed the time points or the
+edges at the core's switches moved fine.err_lsb by 0.02 to 0.1 LSB:
+
+- The output buffer costs 7 % of the analysis time. A fixed 83 fF in its place (the closed-loop
+  input capacitance of katri_obuf at 100 kHz and tt) moved the figure by 0.03 LSB, so the bench
+  keeps the buffer.
+- Slower bridge edges added time points and saved nothing.
+- A 4 ns largest step cut the time points by 22 % and moved the figure by 0.095 LSB. 0.01 LSB
+  is 5 uV at H, and each fine level ends on a comparator crossing that falls between time
+  points, so we take it that the figure follows the time grid at this scale.
+- Without the kit buffers on the 15 controls, the edges at the gates of S_top, S_bot, S_out and
+  TRK change, and with them, we expect, the charge that these switches inject. That was not
+  separated further.
+- The stimulus straight on the input pins removed 11 % of the time points and the clock edges
+  of the input buffers, and moved the figure by 0.028 LSB.
+
+Other waits stay as they are. Each update case waits the 2.5 us that a full-scale update needs
+before the next strobe, and the first case waits for the first refresh at cycle 154. Every read
+of func lies 2.55 us after its strobe, just past the slowest settle (2.27 us at ss_hot). The hold
+rows name three refresh swaps, 8 us apart, and fine reads H one cycle after S_out connects.
+core_nhold and pulsegen stay on the extracted core: the configuration holds one view for each
+cell, and signoff has no key for one bench to take the schematic of a cell.
+
+The changed benches met their rows as before. These runs used the decks of commit 3df0ca9 in
+the work tree (fine at tt an equal copy of its deck), extracted core, next to other runs at a
+load of 4 to 8 on the 8 cores:
+
+| Bench | Corner | Simulated | Figures (clean-clone run of 059c0e2) | Analysis time | CPU-s per us |
+|---|---|---|---|---|---|
+| fine, part 1 | tt | 45.6 us | err_lsb 0.27409 (0.274) | 659 s | 14.4 |
+| fine, part 1 | ss_hot | 45.6 us | err_lsb 0.20106 (0.201) | 519 s | 11.4 |
+| fine, part 2 | ss_hot | 45.6 us | err_lsb 0.18655 (0.187) | 541 s | 11.9 |
+| func | tt | 36.6 us | err_lsb 0.17595 (0.177) | 427 s | 11.7 |
+| update | tt | 37.3 us | band_lsb 5.21 (5.21), pending | 465 s | 12.5 |
+| wake | tt | 27.9 us | t_us 2.663 (2.66), overshoot_lsb 7.35 (7.35) | 387 s | 13.9 |
+| hold | tt, 100 C | 29.6 us | drift_lsb 0.1808 (0.181) | 427 s | 14.4 |
+| settle | tt | 21.3 us | t_us 2.209 (2.21) | 281 s | 13.2 |
+
+The fine run at tt is the one side by side with the baseline above. Before the tap selects
+changed, settle and wake at tt with the new windows alone (work tree at ecc0e8c) gave the same
+figures: 2.209 us, and 2.663 us with 7.35 LSB.
+
+### Estimate of the CI time
+
+We have not run `.ci/run` since these changes. From the clean-clone run of 059c0e2, the
+whole-circuit benches cost about 481 CPU-minutes under a full load (the CPU-seconds per
+microsecond at ss_hot in the first table, times the simulated length and the runs, and 870 s
+for current). With the tap selects from the bridge (0.72 of the analysis time, side by side
+under a load of 7 to 8) and the shorter settle and wake windows, that becomes about 342
+CPU-minutes. At eight simulations at once, 140 CPU-minutes less is about 17 minutes of wall
+time, so the 79 minutes of that run become about 62 on a loaded machine. The longest single
+run is now current (14.6 minutes under a full load, unchanged); a fine part takes about 13.
+
+That does not meet the 45 minutes with the model, agree and flow benches still to come
+(about 100 CPU-minutes more, about 12 minutes of wall time). The whole-circuit benches lost
+about 29 % of their CPU time, not half.
 
 ## Layout of the repository
 
@@ -159,7 +240,7 @@ pulsegen benches on the schematic core where they do not judge the layout.
 | netlist/ | the generated string and tap matrix with their script, katri_pulsegen, katri_top, the sequencer's views |
 | layout/ | the Magic script that draws katri_core, and the script of its picture |
 | rtl/ | katri_seq.sv, its d_cosim wrapper and the synthesis script |
-| benches/ | ngspice decks, their stimulus and measurement scripts, the Icarus bench |
+| benches/ | ngspice decks, their stimulus and measurement scripts, the script of their sequencer view, the Icarus bench |
 | signoff/ | both configurations, the copies of the locked limits, the pending list |
 | doc/ | the design review table, design failures, mismatch and crossing figures, the core's picture |
 | tests/ | tests of the measurement and stimulus code, planted faults |
