@@ -212,6 +212,9 @@ load of 4 to 8 on the 8 cores:
 | wake | tt | 27.9 us | t_us 2.663 (2.66), overshoot_lsb 7.35 (7.35) | 387 s | 13.9 |
 | hold | tt, 100 C | 29.6 us | drift_lsb 0.1808 (0.181) | 427 s | 14.4 |
 | settle | tt | 21.3 us | t_us 2.209 (2.21) | 281 s | 13.2 |
+| hold_m0 | ff_hot, 100 C | 29.6 us | drift_lsb 0.2155 (0.215) | 381 s | 12.9 |
+| hold_m3 | ff_hot, 100 C | 29.6 us | drift_lsb 0.3082 (0.308) | 333 s | 11.3 |
+| current (sequencer as gates, deck unchanged but for its rusage line) | tt | 13.6 us | active_ua 197.7 (197.7), pd_ua 12.43 (12.4) | 765 s | 56.1 |
 
 The fine run at tt is the one side by side with the baseline above. Before the tap selects
 changed, settle and wake at tt with the new windows alone (work tree at ecc0e8c) gave the same
@@ -226,7 +229,8 @@ for current). With the tap selects from the bridge (0.72 of the analysis time, s
 under a load of 7 to 8) and the shorter settle and wake windows, that becomes about 342
 CPU-minutes. At eight simulations at once, 140 CPU-minutes less is about 17 minutes of wall
 time, so the 79 minutes of that run become about 62 on a loaded machine. The longest single
-run is now current (14.6 minutes under a full load, unchanged); a fine part takes about 13.
+run is now current (14.6 minutes under a full load in that run, 12.7 minutes of analysis in the
+run above), close to the 15 minutes that one run may take; a fine part takes about 13.
 
 That does not meet the 45 minutes with the model, agree and flow benches still to come
 (about 100 CPU-minutes more, about 12 minutes of wall time). The whole-circuit benches lost
