@@ -1,7 +1,8 @@
 Katri whole circuit: fine steps against a quarter coarse step at 16 coarse codes
 .include $ROOT/netlist/katri_pulsegen.spice
 .include $ROOT/netlist/katri_top.spice
-.include $ROOT/netlist/katri_seq_cosim.spice
+* tap selects without their kit buffers, a quarter less CPU time (README, CI note)
+.include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
 * four coarse codes of the 16, picked by the row's parameter part
 .param fine_part={part}
@@ -14,7 +15,7 @@ save v(xdut.h) v(vout)
 * at tt and saved a third of the time; 7 moved it by 0.022 (README, CI note).
 set xtrtol=6
 run
-rusage cputime
+rusage time tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 wrdata fine.dat v(xdut.h) v(vout)

@@ -1,7 +1,8 @@
 Katri whole circuit: a held code with m = 3 across three refresh swaps
 .include $ROOT/netlist/katri_pulsegen.spice
 .include $ROOT/netlist/katri_top.spice
-.include $ROOT/netlist/katri_seq_cosim.spice
+* tap selects without their kit buffers, a quarter less CPU time (README, CI note)
+.include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/stim/hold_m3.spice
 
@@ -12,7 +13,7 @@ save v(vout)
 * at tt and saved a third of the time; 7 moved it by 0.022 (README, CI note).
 set xtrtol=6
 run
-rusage cputime
+rusage time tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 wrdata hold_m3.dat v(vout)
