@@ -347,7 +347,7 @@ set rows(resistors) [list $by1 $by2]
 # CAPACITOR ARRAY
 # Rows from the bottom. C_A and C_B share their centroid with C', which fills the middle row,
 # so a gradient in either direction moves tau' with tau. Dummies (d) close the ring.
-# The two 7.16 um trim units sit side by side under the ring on the array's vertical axis:
+# The two 9.25 um trim units sit side by side under the ring on the array's vertical axis:
 # a vertical gradient moves both alike, and a horizontal one only through their 24 um spacing,
 # while the ring stays whole around the units that set the ratio.
 set pattern {
@@ -359,7 +359,7 @@ set pattern {
 }
 set plates {a {ta ba} b {tb bb} c {D db} d {VSSA VSSA}}
 set unit [generate sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2 nx 1 ny 1 m 1}]
-set trim [generate sky130_fd_pr__cap_mim_m3_1 {w 7.16 l 7.16 nx 1 ny 1 m 1}]
+set trim [generate sky130_fd_pr__cap_mim_m3_1 {w 9.25 l 9.25 nx 1 ny 1 m 1}]
 lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
 set pitch [expr {$ux2 - $ux1 + 2.0}]
 set split 10.0

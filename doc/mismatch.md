@@ -75,11 +75,15 @@ Under mismatch the level errors have a sigma of 0.16 to 0.21 LSB. Each comparato
 moves its level by 4 V_os / (7/8 S) LSB, 0.010 LSB a millivolt with the replica's swing
 S = 0.45 V at tt, so the figures mean an offset near 11 mV in each comparator against the
 3 mV that the DNL budget holds. doc/failures/katri_cmp-offset.md traces it to the small loads
-of the first two preamplifier stages, and it is open. Its attempt 3, a comparator of 2.8 mV,
-still gives widths off by up to 8.8 ns on the same seeds (extracted core, work tree of
-ecc0e8c), because the row's 1.5 ns takes an offset near 0.3 mV. Adjacent levels share the
-start comparator, so a fine step carries the offsets of two comparators, and DNL at 3 sigma
-from the comparators alone would be 0.5 to 0.6 LSB.
+of the first two preamplifier stages. Adjacent levels share the start comparator, so a fine
+step carries the offsets of two comparators, and DNL at 3 sigma from those comparators alone
+would be 0.5 to 0.6 LSB.
+
+katri_cmp is now the comparator of that note's attempt 3, with resistor-loaded stages and an
+offset of 2.8 mV. Its level sigmas are 0.042, 0.027 and 0.030 LSB for m = 1, 2 and 3, and its
+widths are still off by up to 8.8 ns over the same seeds (extracted core, work tree of
+ecc0e8c), because the row's 1.5 ns takes an offset near 0.3 mV. The figures above are those of
+the previous comparator.
 
 ## Ladder
 
