@@ -1,0 +1,20 @@
+# fine.err_lsb follows the time grid by up to 0.1 LSB
+
+**Case.** fine part 1 at tt on the extracted core (work tree of commit ecc0e8c), with one
+change of the bench at a time (README, CI note). Whenever the time points or the edges at the
+core's switches changed, the figure moved by 0.02 to 0.1 LSB, against the 0.35 LSB limit:
+
+| Change | fine.err_lsb | Against the deck as committed |
+|---|---|---|
+| none | 0.27411 | |
+| largest step 4 ns instead of 2 ns | 0.17882 | -0.095 |
+| dac_bridge edges 1 ns instead of 100 ps | 0.28084 | +0.007 |
+| all sequencer outputs from the bridge, no kit buffers | 0.29774 | +0.024 |
+| output buffer replaced by 83 fF on H | 0.24420 | -0.030 |
+
+**Cause.** Not separated. 0.01 LSB is 5 uV at H. Each fine level ends on a comparator crossing
+that falls between time points, and the edges at the switches set the charge they inject, so
+both the step control and the drivers' edges reach the figure at this scale.
+
+**Open.** No run with a largest step below 2 ns has been made, so the accuracy of the figure
+at 2 ns is not known. The item stays in signoff/pending as fine-accuracy.
