@@ -29,59 +29,59 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 059c0e2, 2026-12-25,
-8 cores). katri.toml simulates katri_core extracted from its drawn layout (capacitance only)
-and every other block from its schematic; the sequencer runs through d_cosim (the current
-bench runs its gates). The margin is the distance to the limit at the worst corner, negative
-where the row is missed. Rows not met or not built are listed in `signoff/pending`.
-That run ended in SIGNOFF FAIL on two items of the pending list: fine_step was not yet listed,
-and the row for hold was stale, since hold now passes. The pending list was then set to the
-items that run left open; the whole CI has not been run again on the commits after it, which
-change only documents, the pending list and fine's time-out.
+Every figure below comes from one clean-clone run of `.ci/run` (commit f5566eb, 2026-12-25,
+8 cores), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF OPEN for katri.toml:
+everything that failed is on the pending list. katri.toml simulates katri_core extracted from
+its drawn layout (capacitance only) and every other block from its schematic; the sequencer
+runs through d_cosim (the current bench runs its gates). The margin is the distance to the
+limit at the worst corner, negative where the row is missed. Rows not met or not built are
+listed in `signoff/pending`. The commits after that run change only documents and the
+pending list.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.274, 0.232, 0.323, 0.192 | 0.292, 0.362, 0.264, 0.132 | 0.201, 0.187, 0.196, 0.123 | 0.259, 0.336, 0.316, 0.238 | -0.012 | missed at ss_cold part 2, pending |
-| settle (settle.t_us) | at most 2.5 us | 2.21 | 2.18 | 2.27 | 2.24 | 0.23 | met |
-| hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.181 | | 0.183 | 0.283 | 0.217 | met |
-| hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.215 | 0.285 | met |
-| hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.308 | 0.192 | met |
-| wake (wake.t_us) | at most 4 us | 2.66 | 2.64 | 2.71 | 2.69 | 1.29 | met |
-| wake_overshoot (own row) | at most 2 LSB | 7.35 | 5.85 | 6.27 | 9.19 | -7.19 | missed, pending |
-| update_band (own row) | at most 2 LSB | 5.21 | 3.54 | 4.12 | 7.01 | -5.01 | missed, pending |
-| i_active (current.active_ua) | at most 300 uA | 197.7 | | | | 102.3 | met; VDDD 8.5 uA of it |
+| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.131, 0.226, 0.240, 0.266 | 0.259, 0.290, 0.250, 0.275 | 0.187, 0.267, 0.205, 0.217 | 0.309, 0.304, 0.247, 0.218 | 0.041 | met; the figure follows the time grid by up to 0.1 LSB (doc/failures/fine-time-grid.md) |
+| settle (settle.t_us) | at most 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | 0.29 | met |
+| hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.228 | | 0.192 | 0.268 | 0.232 | met |
+| hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.322 | 0.178 | met |
+| hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.357 | 0.143 | met |
+| wake (wake.t_us) | at most 4 us | 2.56 | 1.77 | 2.53 | 2.59 | 1.41 | met |
+| wake_overshoot (own row) | at most 2 LSB | 1.73 | 0.74 | 1.15 | 2.43 | -0.43 | missed at ff_hot, pending |
+| update_band (own row) | at most 2 LSB | 1.48 | 1.74 | 1.77 | 1.34 | 0.23 | met |
+| i_active (current.active_ua) | at most 300 uA | 268.4 | | | | 31.6 | met |
 | i_pd (current.pd_ua), reported | | 12.4 | | | | | string current included |
-| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.177 | 0.172 | 0.156 | 0.209 | 1.29 | met |
+| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.154 | 0.155 | 0.146 | 0.209 | 1.29 | met |
 | stab_sbuf (stability.sbuf_pm_deg) | at least 60 deg | 78.3 | 96.0 | 82.4 | 64.4 | 4.4 | met, H on vb in the load |
 | stab_obuf (stability.obuf_pm_deg) | at least 60 deg | 79.2 | 80.5 | 80.7 | 77.3 | 17.3 | met |
 | obuf_overshoot (own row) | at most 1 LSB | 0 | 0 | 0 | 0.001 | 0.999 | met |
-| interlock_gap (own row) | at least 0.02 ns | 2.14 | 3.24 | 2.71 | 1.45 | 1.43 | met |
-| cmp_delay_spread (own row) | within 1 ns | 0.038 | -0.368 | -0.101 | 0.389 | 0.61 | met |
-| pulse_width (own row) | at most 1.5 ns | 0.630 | 0.595 | 1.408 | 0.629 | 0.092 | met, little margin at ss_hot |
-| nhold_spread (own row) | at most 0.1 LSB | 0.073 | 0.055 | 0.059 | 0.093 | 0.007 | met, little margin at ff_hot |
+| interlock_gap (own row) | at least 0.02 ns | 1.03 | 1.54 | 1.29 | 0.73 | 0.71 | met |
+| cmp_delay_spread (own row) | within 1 ns | 0.177 | 0.507 | 0.119 | 0.009 | 0.49 | met |
+| pulse_width (own row) | at most 1.5 ns | 0.762 | 1.27 | 1.33 | 0.765 | 0.17 | met |
+| nhold_spread (own row) | at most 0.1 LSB | 0.053 | 0.048 | 0.058 | 0.067 | 0.033 | met |
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
-| swap_step (katri_core.toml, own row) | at most 0.1 LSB | 0.019 to 0.031 over the four corners | | | | 0.069 | met |
+| swap_step (katri_core.toml, own row) | at most 0.1 LSB | 0.028 | 0.032 | 0.041 | 0.034 | 0.059 | met |
 | string_sigma, 30 samples at tt (own row) | at most 0.5 % | 0.396 to 0.490 | | | | 0.010 | met |
-| tau_ratio_a, 30 samples (own row) | within 3 % | -0.59 to 0.93 | | | | 2.07 | met, extracted core |
-| tau_ratio_b, 30 samples (own row) | within 3 % | -0.67 to 0.82 | | | | 2.18 | met, extracted core |
-| tau_ab, 30 samples (own row) | within 1 % | -0.62 to 0.33 | | | | 0.38 | met, extracted core |
-| pulse_match, 30 samples (own row) | at most 1.5 ns | 2.8 to 46 | | | | -44.5 | missed on every sample, pending |
+| tau_ratio_a, 30 samples (own row) | within 3 % | -0.33 to 0.89 | | | | 2.11 | met |
+| tau_ratio_b, 30 samples (own row) | within 3 % | -0.33 to 0.64 | | | | 2.36 | met |
+| tau_ab, 30 samples (own row) | within 1 % | -0.60 to 0.23 | | | | 0.40 | met |
+| pulse_match, 30 samples (own row) | at most 1.5 ns | 0.47 to 9.08 | | | | -7.58 | missed, pending |
 | ladder_taps, 30 samples (own row) | at most 0.2 % | 0.011 to 0.123 | | | | 0.077 | met |
-| sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 (sigma 2.6) | | | | 0.6 | reported |
-| obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 (sigma 4.1) | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
-| vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 (sigma 10.7) | | | | -8.9 | reported |
+| sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 | | | | 0.6 | reported |
+| obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
+| vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 | | | | -8.9 | reported |
 | dnl, inl, agree, noise, flow | | | | | | | not built (model, flow) |
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
-at VOUT is -1.4 to -2.1 mV untrimmed and the gain 0.9764 mV a code (func). `doc/func_tt.png` is
+at VOUT is -1.06 to +0.05 mV untrimmed and the gain 0.9761 mV a code (func). `doc/func_tt.png` is
 VOUT of func at tt in that run: updates move from the old code to the new coarse level and
 then to the new code, with no swing toward an older one, and the write of 333 in the pulse
 window of 701 returns VOUT toward the code before it until its own cycle 8.
 
-The drawn core (`doc/katri_core.png`, made by `make layout-png`) covers 0.217 mm2 (katri_core.area_um2 of that run):
-the common-centroid capacitor array with its ring of dummies, the row of R and R' units, and
-the switches and drivers. katri_core.toml passes DRC (KLayout and Magic), LVS (199 devices,
-17 ports) and its own row, and catches its planted fault (C' one unit short) by LVS.
+The drawn core (`doc/katri_core.png`, made by `make layout-png`) covers 0.246 mm2
+(katri_core.area_um2 of that run): the common-centroid capacitor array with its ring of
+dummies, the row of R and R' units, and the switches and drivers. katri_core.toml passes DRC
+(KLayout and Magic), LVS (136 devices after netgen merges parallel fingers, 17 ports) and its
+own row, and catches its planted fault (C' one unit short) by LVS.
 
 ## Setting up and running
 
@@ -111,26 +111,28 @@ which CI prints.
 
 ## CI note
 
-`.ci/run` in a clean clone with an empty HOME took 79 minutes on 8 cores (commit 059c0e2),
-against the 45 minutes that we hold CI to and under its 120-minute limit, so it stays open in
-`signoff/pending` as ci-time. signoff ran eight simulations at a time. Under that load one
-whole-circuit microsecond cost 21 to 24 CPU-seconds in fine and 16 to 22 in the other benches,
-and no bench was slower at ss_hot than at its other corners:
+`.ci/run` in a clean clone with an empty HOME took 56.5 minutes on 8 cores (3392 s, commit
+f5566eb), against the 45 minutes that we hold CI to and under its 120-minute limit, so it stays
+open in `signoff/pending` as ci-time. The spec check of katri.toml took 3232 s of it. signoff
+ran up to eight simulations at a time, and the first eight fine runs shared the machine with
+each other, so they took half as long again as the eight after them. Analysis time of each
+whole-circuit run in that CI (`rusage time` in its log), extracted core:
 
-| Bench | Simulated | Runs | Wall of one run, worst corner | CPU-s per us, ss_hot |
+| Bench | Simulated | Runs | Analysis time of one run | CPU-s per us |
 |---|---|---|---|---|
-| fine, one part | 45.6 us | 16 | 18.0 min (tt) | 21.3 to 22.5 |
-| func | 36.6 us | 4 | 13.3 min (ff_hot) | 18.3 |
-| update | 37.3 us | 4 | 10.7 min (tt) | 15.4 |
-| wake | 34.9 us | 4 | 11.1 min (tt) | 16.9 |
-| hold, hold_m0, hold_m3 | 29.6 us | 3 + 1 + 1 | 9.1 min | 18.5 |
-| settle | 25.3 us | 4 | 8.3 min (ff_hot) | 18.7 |
-| current (sequencer as gates) | 13.6 us | 1 | 14.6 min (tt) | 64 at tt |
-| core_nhold, pulsegen (extracted core) | 20 us, 10.5 us | 4 each | 6.0 min, 5.3 min | |
+| fine, one part | 45.6 us | 16 | 590 to 998 s (tt part 4 the longest) | 12.9 to 21.9 |
+| func | 36.6 us | 4 | 455 to 480 s | 12.4 to 13.1 |
+| update | 37.3 us | 4 | 344 to 383 s | 9.2 to 10.3 |
+| wake | 27.9 us | 4 | 331 to 347 s | 11.9 to 12.5 |
+| hold | 29.6 us | 3 | 359 to 381 s | 12.1 to 12.9 |
+| hold_m0, hold_m3 | 29.6 us | 1 + 1 | 231 s, 206 s | 7.8, 7.0 |
+| settle | 21.3 us | 4 | 227 to 262 s | 10.7 to 12.3 |
+| current (sequencer as gates) | 13.6 us | 1 | 756 s | 55.6 |
 
-Each fine run takes about 18 minutes under a full load, over the 15 minutes a single run may
-take; with nothing else running the same part took 18 to 27 minutes of CPU at tt on the
-schematic core, depending on the load of the machine.
+The fine runs at tt and ss_cold, the first eight, took 938 to 998 s, over the 15 minutes that
+one run may take; at ss_hot and ff_hot they took 590 to 663 s. The clean-clone run of commit
+059c0e2, before the tap selects below and the shorter settle and wake windows, took
+79 minutes on a loaded machine.
 
 `set xtrtol=6` in every deck that runs the sequencer through d_cosim restores most of the
 time step that XSPICE takes away. It was chosen on fine part 1 at tt (schematic core, commit
@@ -220,21 +222,13 @@ The fine run at tt is the one side by side with the baseline above. Before the t
 changed, settle and wake at tt with the new windows alone (work tree at ecc0e8c) gave the same
 figures: 2.209 us, and 2.663 us with 7.35 LSB.
 
-### Estimate of the CI time
+### Estimate against the run
 
-We have not run `.ci/run` since these changes. From the clean-clone run of 059c0e2, the
-whole-circuit benches cost about 481 CPU-minutes under a full load (the CPU-seconds per
-microsecond at ss_hot in the first table, times the simulated length and the runs, and 870 s
-for current). With the tap selects from the bridge (0.72 of the analysis time, side by side
-under a load of 7 to 8) and the shorter settle and wake windows, that becomes about 342
-CPU-minutes. At eight simulations at once, 140 CPU-minutes less is about 17 minutes of wall
-time, so the 79 minutes of that run become about 62 on a loaded machine. The longest single
-run is now current (14.6 minutes under a full load in that run, 12.7 minutes of analysis in the
-run above), close to the 15 minutes that one run may take; a fine part takes about 13.
-
-That does not meet the 45 minutes with the model, agree and flow benches still to come
-(about 100 CPU-minutes more, about 12 minutes of wall time). The whole-circuit benches lost
-about 29 % of their CPU time, not half.
+Before the run, the figures above put the whole-circuit benches at about 342 CPU-minutes and
+CI at about 44 minutes on an idle machine. The run took 56.5 minutes: the first eight fine
+runs, started together, ran about 50 % slower than the eight after them.
+The model, agree and flow benches still to come add about 100 CPU-minutes. The whole-circuit
+benches lost about 29 % of their CPU time, not half.
 
 ## Layout of the repository
 
