@@ -17,28 +17,27 @@ because CI runs every configuration in signoff/.
 ## Results
 
 All figures are from the schematic, made by one `make crossings` (`signoff run -j 2
-benches/crossings.toml`) on commit 1b905e9, which ended in SIGNOFF PASS. No mismatch is
-applied. The core's schematic here has no estimated wire loads (the drawn core is extracted
-only in signoff/katri.toml), so tau'/tau reads about 0.4 % closer to one than with them. The
-obuf_step row was added to the configuration after that run, and its figures come from
-`signoff sim benches/crossings.toml obuf_step --corner C` at each crossing on the same tree.
+benches/crossings.toml`) on commit eff8e54, with the comparator of resistor-loaded stages and
+the core's wider logic, which ended in SIGNOFF PASS. No mismatch is applied. The core's
+schematic carries no wire capacitance (the drawn core is extracted only in
+signoff/katri.toml), so tau'/tau reads lower here than on the extracted core.
 
 | Block | Bench | Figure | Limit | ss_cold_nom | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| katri_sbuf | stability | sbuf_pm_deg | at least 60 | 86.4 | 65.6 | 74.1 | 86.1 |
+| katri_sbuf | stability | sbuf_pm_deg | at least 60 | 85.3 | 64.3 | 73.0 | 85.1 |
 | katri_obuf | stability | obuf_pm_deg | at least 60 | 78.5 | 77.4 | 76.2 | 81.2 |
 | katri_obuf | obuf_step | overshoot_lsb | at most 1 | 0.001 | 0.001 | 0.38 | 0.00 |
 | katri_sbuf, katri_obuf | offset | vout_offset_mv (stretch) | within 0.977 | -0.03 | -0.36 | -0.04 | -0.32 |
-| katri_cmp | cmp | delay_spread_ns | within 1 | -0.37 | 0.34 | -0.37 | 0.39 |
+| katri_cmp | cmp | delay_spread_ns | within 1 | 0.40 | -0.08 | 0.61 | 0.25 |
 | katri_ladder | ladder | tap_err_pct | at most 0.2 | 0.018 | 0.024 | 0.021 | 0.017 |
-| katri_pulsegen | pulsegen | width_err_ns | at most 1.5 | 0.47 | 0.71 | 0.54 | 1.05 |
-| katri_core | core_tau | ratio_a_err_pct | within 3 | -0.94 | -0.97 | -0.99 | -0.91 |
-| katri_core | core_tau | ratio_b_err_pct | within 3 | -0.94 | -0.97 | -0.99 | -0.91 |
+| katri_pulsegen | pulsegen | width_err_ns | at most 1.5 | 1.15 | 0.91 | 0.94 | 0.66 |
+| katri_core | core_tau | ratio_a_err_pct | within 3 | -0.57 | -0.75 | -0.42 | -1.03 |
+| katri_core | core_tau | ratio_b_err_pct | within 3 | -0.57 | -0.75 | -0.42 | -1.04 |
 | katri_string | string | seg_sigma_pct | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 Every block works and meets its row at every crossing, so no block was changed for them. The
-figures that no row judges come from the first `make crossings`, on commit 3faf3d5, before the
-core's estimated wire loads came out of its schematic:
+figures that no row judges come from the first `make crossings`, on commit 3faf3d5, with the
+previous comparator and before the core's estimated wire loads came out of its schematic:
 
 | Figure | ss_cold_nom | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|

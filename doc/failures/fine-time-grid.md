@@ -16,5 +16,11 @@ core's switches changed, the figure moved by 0.02 to 0.1 LSB, against the 0.35 L
 that falls between time points, and the edges at the switches set the charge they inject, so
 both the step control and the drivers' edges reach the figure at this scale.
 
-**Open.** No run with a largest step below 2 ns has been made, so the accuracy of the figure
-at 2 ns is not known. The item stays in signoff/pending as fine-accuracy.
+**Check at 1 ns.** fine part 1 at tt from the clean-clone run of commit f5566eb gave 0.1311 LSB
+at the deck's 2 ns largest step. The same run folder with the largest step at 1 ns, run by
+hand with `ngspice -b` and read by `benches/measure.py fine`, gave 0.1508 LSB (+0.020), in
+616 s of analysis against 964 s. So the figure at 2 ns is within about 0.02 LSB of a finer
+grid, not within the 0.01 LSB that the levers of the CI note were held to.
+
+**Open.** A run at 0.5 ns has not been made. The item stays in signoff/pending as
+fine-accuracy.
