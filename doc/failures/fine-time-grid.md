@@ -18,8 +18,8 @@ both the step control and the drivers' edges reach the figure at this scale.
 
 **Check at 1 ns.** fine part 1 at tt from the clean-clone run of commit f5566eb gave 0.1311 LSB
 at the deck's 2 ns largest step. The same run folder with the largest step at 1 ns, run by
-hand with `ngspice -b` and read by `benches/measure.py fine`, gave 0.1508 LSB (+0.020), in
-616 s of analysis against 964 s. So the figure at 2 ns is within about 0.02 LSB of a finer
+hand with `ngspice -b` and read by `benches/measure.py fine`, gave 0.1508 LSB (+0.020). The
+two ran under different loads, so their times are not compared. So the figure at 2 ns is within about 0.02 LSB of a finer
 grid, not within the 0.01 LSB that the levers of the CI note were held to.
 
 **Open.** A run at 0.5 ns has not been made. The item stays in signoff/pending as
