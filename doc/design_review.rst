@@ -229,6 +229,10 @@ Departures from the plan
   half of TRK, and the dummies on the plate side of S_top are half of S_top. The float step
   when TRK opens still depends on the level of H by about 1 mV over the range
   (``doc/failures/katri_core-h-float-step.md``).
+- katri_cmp has a pfet_01v8 input pair (20/0.5, four fingers) and three resistor-loaded stages,
+  and draws 29.5 uA where the plan had a pfet_01v8_lvt pair and 12 uA. Its offset is 2.8 mV
+  sigma against 17 mV for the first cut, which the plan's 3 mV budget needed. It adds 75 fF to
+  D, so the trims on C_A and C_B grew from 107 to 178 fF (``doc/failures/katri_cmp-offset.md``).
 - On an update to a lower code with m = 3, VOUT follows V_REF(n), 3 LSB under the new level,
   which is 1 LSB outside the update band before any injection. The held level's offset from
   S_top's injection keeps the update band within its 2 LSB, and the same offset is what
