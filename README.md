@@ -130,7 +130,10 @@ whole-circuit run in that CI (`rusage time` in its log), extracted core:
 | current (sequencer as gates) | 13.6 us | 1 | 756 s | 55.6 |
 
 The fine runs at tt and ss_cold, the first eight, took 938 to 998 s, over the 15 minutes that
-one run may take; at ss_hot and ff_hot they took 590 to 663 s. The clean-clone run of commit
+one run may take; at ss_hot and ff_hot they took 590 to 663 s. A second clean-clone run, of
+commit 3e1c178 (documents and the pending list changed), gave the same figures and took
+44.3 minutes (2656 s), with no single run over 704 s. For part of it a `make crossings` and one
+fine run shared the machine. The two runs bracket CI at 44 to 57 minutes on this machine. The clean-clone run of commit
 059c0e2, before the tap selects below and the shorter settle and wake windows, took
 79 minutes on a loaded machine.
 
