@@ -23,21 +23,11 @@ xmref iref iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.
 xmout ibias_src iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 vibias ibias_src ibias 0
 
-* INPUT DRIVERS
-xdrv_clk clk_src vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
-xdrv_rst_n rst_n_src vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2
-xdrv_pd pd_src vssd vssd vddd vddd pd sky130_fd_sc_hd__buf_2
-xdrv_upd upd_src vssd vssd vddd vddd upd sky130_fd_sc_hd__buf_2
-xdrv_d0 d0_src vssd vssd vddd vddd d0 sky130_fd_sc_hd__buf_2
-xdrv_d1 d1_src vssd vssd vddd vddd d1 sky130_fd_sc_hd__buf_2
-xdrv_d2 d2_src vssd vssd vddd vddd d2 sky130_fd_sc_hd__buf_2
-xdrv_d3 d3_src vssd vssd vddd vddd d3 sky130_fd_sc_hd__buf_2
-xdrv_d4 d4_src vssd vssd vddd vddd d4 sky130_fd_sc_hd__buf_2
-xdrv_d5 d5_src vssd vssd vddd vddd d5 sky130_fd_sc_hd__buf_2
-xdrv_d6 d6_src vssd vssd vddd vddd d6 sky130_fd_sc_hd__buf_2
-xdrv_d7 d7_src vssd vssd vddd vddd d7 sky130_fd_sc_hd__buf_2
-xdrv_d8 d8_src vssd vssd vddd vddd d8 sky130_fd_sc_hd__buf_2
-xdrv_d9 d9_src vssd vssd vddd vddd d9 sky130_fd_sc_hd__buf_2
+* INPUT PINS
+* The stimulus's sources drive the digital input pins straight (benches/stimulus.py). In the
+* d_cosim benches the pins end in adc_bridge, which loads nothing; in current they drive the
+* gate-level sequencer. Kit buffers here drew their own current from vddd, and their edges
+* left the fine figure 0.07 LSB off its value at a 0.5 ns step (README, CI note).
 
 * DEVICE AND LOAD
 xdut vdda vssa vddd vssd vrefl vrefh ibias clk rst_n pd upd
