@@ -3,6 +3,7 @@ Katri whole circuit with the gate-level sequencer: supply currents over a refres
 .include $ROOT/netlist/katri_top.spice
 .include $ROOT/build/rtl/katri_seq_view_gates.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/drivers.spice
 .include $ROOT/build/stim/current.spice
 
 .control

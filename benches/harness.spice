@@ -24,10 +24,10 @@ xmout ibias_src iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 
 vibias ibias_src ibias 0
 
 * INPUT PINS
-* The stimulus's sources drive the digital input pins straight (benches/stimulus.py). In the
-* d_cosim benches the pins end in adc_bridge, which loads nothing; in current they drive the
-* gate-level sequencer. Kit buffers here drew their own current from vddd, and their edges
-* left the fine figure 0.07 LSB off its value at a 0.5 ns step (README, CI note).
+* In the d_cosim benches the stimulus drives the digital input pins straight, since they end
+* in adc_bridge, which loads nothing. Kit buffers here left the fine figure 0.07 LSB off its
+* value at a 0.5 ns step (doc/failures/fine-time-grid.md). The current bench adds them back
+* from benches/drivers.spice.
 
 * DEVICE AND LOAD
 xdut vdda vssa vddd vssd vrefl vrefh ibias clk rst_n pd upd
