@@ -140,7 +140,9 @@ here are in the README's results table, with the run that made them.
      - CI took 86 minutes and the extracted core and model would pass the 120-minute limit.
      - major
      - ``fine`` in four parts by the locked parameter part, ``set xtrtol=6`` (checked on one
-       part at tt against no xtrtol), hold at three corners, shorter settle windows.
+       part at tt against no xtrtol), hold at three corners, shorter settle and wake windows,
+       tap selects from the bridge, input pins driven straight in the d_cosim benches. CI took
+       25.2 minutes (clean-clone run of 3e13a41).
      - CI wall time and CPU-seconds per simulated microsecond in the README's CI note
    * - W4
      - The break before the make of every swap rests on the core's driver interlock, which no

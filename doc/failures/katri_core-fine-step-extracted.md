@@ -43,3 +43,8 @@ not rerun before the clean-clone run of the README.
 **Cause.** Slow gate edges of the drawn core, most likely S_bot's: the figure moved with the
 drivers alone. The pulse-window waveforms were not saved, so the share of vb's settling at
 cycle 24 is not separated.
+
+**Later.** Every figure above came from decks with kit buffers on the digital input pins,
+which read fine part 1 at tt 0.07 LSB low against a 0.5 ns step
+(doc/failures/fine-time-grid.md). With the pins driven straight, the clean-clone run of commit
+3e13a41 gave 0.168 to 0.328 LSB over all parts and corners, ff_hot part 1 the largest.
