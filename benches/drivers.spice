@@ -1,5 +1,5 @@
 * INPUT DRIVERS
-* Kit buffers give the gate-level sequencer's input pins the edges of a real driver. They run
+* Kit buffers give the gate-level sequencer's input pins a real driver's edges. They run
 * from their own supply, so i(vddd) holds only Katri's current.
 vdrv vdrv 0 {vdd}
 xdrv_clk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2

@@ -4,6 +4,7 @@ Katri whole circuit: fine steps against a quarter coarse step at 16 coarse codes
 * tap selects without their kit buffers, a quarter less CPU time (README, CI note)
 .include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/pins.spice
 * four coarse codes of the 16, picked by the row's parameter part
 .param fine_part={part}
 .include $ROOT/build/stim/fine.spice

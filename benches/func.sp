@@ -4,6 +4,7 @@ Katri whole circuit: codes written through UPD, largest error from the endpoint 
 * tap selects without their kit buffers, a quarter less CPU time (README, CI note)
 .include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/pins.spice
 .include $ROOT/build/stim/func.spice
 
 .control

@@ -24,10 +24,8 @@ xmout ibias_src iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 
 vibias ibias_src ibias 0
 
 * INPUT PINS
-* In the d_cosim benches the stimulus drives the digital input pins straight, since they end
-* in adc_bridge, which loads nothing. Kit buffers here left the fine figure 0.07 LSB off its
-* value at a 0.5 ns step (doc/failures/fine-time-grid.md). The current bench adds them back
-* from benches/drivers.spice.
+* The stimulus drives PIN_src. The d_cosim benches reach the pins through benches/pins.spice,
+* the current bench through the kit drivers of benches/drivers.spice.
 
 * DEVICE AND LOAD
 xdut vdda vssa vddd vssd vrefl vrefh ibias clk rst_n pd upd

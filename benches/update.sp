@@ -4,6 +4,7 @@ Katri whole circuit: updates that leave the converting capacitor far away, and w
 * tap selects without their kit buffers, a quarter less CPU time (README, CI note)
 .include $ROOT/build/rtl/katri_seq_cosim_taps.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/pins.spice
 .include $ROOT/build/stim/update.spice
 
 .control
