@@ -9,7 +9,7 @@ GENERATED := katri_string katri_tapsel
 CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
 STIMULI := $(foreach bench,func settle hold hold_m0 hold_m3 wake current fine,build/stim/$(bench).spice)
 
-.PHONY: all cells rtl stimuli check test signoff main crossings clean
+.PHONY: all cells rtl stimuli check test signoff main crossings datasheet-plots clean
 .DELETE_ON_ERROR:
 
 all: cells rtl stimuli
@@ -56,7 +56,7 @@ $(STIMULI) &: benches/stimulus.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first: its DRC, LVS and extraction take a minute, the whole circuit most of an hour
+# The drawn core first: its DRC, LVS and extraction take a minute, the whole circuit 25 minutes
 signoff: all
 	signoff run signoff/katri_core.toml
 	signoff run signoff/katri.toml
@@ -69,6 +69,11 @@ check: all test signoff
 main: all
 	signoff sim signoff/katri.toml func --corner tt
 	$(PYTHON) benches/plot_func.py build/signoff/katri.sim.func/spec/func/tt/func.dat doc/func_tt.png
+
+# DATASHEET CURVES
+# From the waveforms of the last `make signoff`, which must have run katri.toml whole
+datasheet-plots:
+	$(PYTHON) benches/plot_datasheet.py --spec build/signoff/katri/spec --out doc
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of process, supply, temperature and passives,

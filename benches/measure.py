@@ -122,19 +122,23 @@ def drift(time, wave, settled, start, end):
     return float(np.max(np.abs(v - reference)) / LSB)
 
 
-def fine_error(reads, volts, lsb):
-    """Largest fine step against a quarter of its coarse step, in LSB."""
+def fine_steps(reads, volts, lsb):
+    """Each fine step against a quarter of its coarse step, in LSB, by coarse code."""
     groups = {}
     for read, volt in zip(reads, volts):
         groups.setdefault(read["coarse"], {})[read["m"]] = volt
-    worst = 0.0
+    steps = {}
     for coarse, levels in groups.items():
         if sorted(levels) != [0, 1, 2, 3, 4]:
             raise MeasureError(f"coarse code {coarse} lacks a conversion (has m = {sorted(levels)})")
         quarter = (levels[4] - levels[0]) / 4
-        for m in range(1, 5):
-            worst = max(worst, abs(levels[m] - levels[m - 1] - quarter) / lsb)
-    return worst
+        steps[coarse] = [(levels[m] - levels[m - 1] - quarter) / lsb for m in range(1, 5)]
+    return steps
+
+
+def fine_error(reads, volts, lsb):
+    """Largest fine step against a quarter of its coarse step, in LSB."""
+    return max(abs(error) for errors in fine_steps(reads, volts, lsb).values() for error in errors)
 
 
 def average(time, wave, start, end):

@@ -219,3 +219,11 @@ def test_fine_bench_needs_a_valid_part(monkeypatch, text):
     time = np.linspace(0, 50e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.bench_fine(time, {"v(xdut.h)": np.zeros_like(time)})
+
+
+def test_fine_steps_keep_their_sign_and_order():
+    reads = [{"coarse": 7, "m": m} for m in range(5)]
+    volts = [0.0, 0.4 * measure.LSB_CAP, 0.5 * measure.LSB_CAP, 0.75 * measure.LSB_CAP,
+             1.0 * measure.LSB_CAP]
+    steps = measure.fine_steps(reads, volts, measure.LSB_CAP)
+    assert steps[7] == pytest.approx([0.15, -0.15, 0.0, 0.0], abs=1e-9)
