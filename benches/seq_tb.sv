@@ -142,8 +142,9 @@ module seq_tb;
     if (outa && outb) fail("outa and outb both closed");
     if (trk && (outa || outb)) fail("trk closed with an output switch");
     if (hclr && (outa || outb)) fail("hclr high with an output switch closed");
-    if (hclr && !last_hclr && !forced && !(last_trk && !trk))
-      fail("hclr rose without PD, reset or a restart that opened TRK");
+    // The clamp never takes H from a capacitor: it closes only where TRK opens or H floated
+    if (hclr && !last_hclr && !forced && !(last_trk && !trk) && (last_outa || last_outb))
+      fail("hclr rose while an output switch held H, without PD or reset");
     if (!hclr && last_hclr && !(trk && !last_trk)) fail("hclr fell on an edge where TRK did not close");
     if ((topa && outa) || (topb && outb)) fail("top and out switch of one capacitor both closed");
     if (topa && topb) fail("topa and topb both closed");
@@ -355,6 +356,28 @@ module seq_tb;
     held = 10'd652;
     run_conversion(held, WAKE, 0, 31, "restart in cycle 8 of a wake-up");
     run_hold(held, 32, 50, 1'b1, "restart in cycle 8 of a wake-up hold");
+
+    // Restarts of the first conversion after TRK has opened: the clamp takes H back to cycle 8
+    plan_late(-1, 0, -1, 0, -1, 0);
+    power_cycle(10'd660, "PD 7");
+    run_conversion(held, WAKE, 0, 27, "wake-up 7");
+    write_code(10'd661);
+    held = 10'd661;
+    run_conversion(held, WAKE, 0, 31, "restart in cycle 27 of a wake-up");
+    write_code(10'd662);
+    held = 10'd662;
+    converting_b = !converting_b;
+    run_conversion(held, WAKE, 0, 31, "restart in cycle 31 of a wake-up");
+    run_hold(held, 32, 50, 1'b1, "restart in cycle 31 of a wake-up hold");
+
+    // Power-down while TRK holds H, and again in the clamp of the first conversion
+    write_code(10'd333);
+    run_conversion(10'd333, UPDATE, 0, 12, "update before PD 8");
+    power_cycle(10'd334, "PD 8");
+    run_conversion(held, WAKE, 0, 4, "wake-up 8");
+    power_cycle(10'd335, "PD 9");
+    run_conversion(held, WAKE, 0, 31, "wake-up 9");
+    run_hold(held, 32, 50, 1'b1, "wake-up 9 hold");
 
     plan_late(1, 702, 4, 703, 8, 1023);
     power_cycle(10'd700, "PD 5");

@@ -32,7 +32,7 @@ module katri_seq (
   localparam logic [6:0] SWAP     = 7'd31;
   localparam logic [6:0] CONNECT  = 7'd32;  // S_out one cycle after S_bot
   localparam logic [6:0] WAKE     = 7'd7;   // last wait cycle after a release
-  localparam logic [3:0] SETTLED  = 4'd12;  // READY delay after the first swap
+  localparam logic [3:0] SETTLED  = 4'd11;  // READY delay after the first S_out closes
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -101,8 +101,10 @@ module katri_seq (
       if (cycle_next == CONNECT) holder_next  = 1'b1;
     end
 
+    // The count starts when S_out first closes, because a restart in cycle 31 of the first
+    // conversion leaves H on the clamp.
     if (!PD) begin
-      if (running_next && cycle_next == SWAP && ready_count == '0)
+      if (running_next && cycle_next == CONNECT && ready_count == '0)
         ready_count_next = 4'd1;
       else if (ready_count != '0 && ready_count != SETTLED)
         ready_count_next = ready_count + 4'd1;
