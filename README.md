@@ -69,7 +69,12 @@ pending list.
 | sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 | | | | 0.6 | reported |
 | obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
 | vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 | | | | -8.9 | reported |
-| dnl, inl, agree, noise, flow | | | | | | | not built (model, flow) |
+| dnl, inl, agree | | | | | | | not built (model) |
+
+The flow and noise benches came after that run. In single runs in the work tree the routed
+sequencer has no routing violation, 30.8 ns of setup slack and 0.086 ns of hold slack over its
+slow and fast corners, and the noise estimate is 0.22 to 0.34 LSB, over the stretch limit of
+0.15 LSB at every corner (doc/noise.md).
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
 at VOUT is -1.06 to -0.21 mV untrimmed and the gain 0.9760 to 0.9762 mV a code (func). `doc/func_tt.png` is
@@ -86,8 +91,8 @@ own row, and catches its planted fault (C' one unit short) by LVS.
 ## Setting up and running
 
 Katri needs, on the machine: ngspice 45 with its d_cosim bridge to Icarus, xschem, Icarus
-Verilog, Yosys with read_slang, the SKY130 PDK (sky130A under `$PDK_ROOT`), and the sign-off
-command `signoff`. Python 3 with numpy, matplotlib and pytest comes from PyPI
+Verilog, Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK
+(sky130A under `$PDK_ROOT`), and the sign-off command `signoff`. Python 3 with numpy, matplotlib and pytest comes from PyPI
 (`requirements.txt`).
 
 On a fresh machine, the first command installs the Python packages, builds everything from
@@ -155,7 +160,9 @@ slowest settle. The hold rows name three refresh swaps, 8 us apart, and fine rea
 after S_out connects. signoff takes the rows in turn, so katri.toml lists its own rows with the
 longest runs first.
 
-The model, agree and flow benches are still to come. At the figures of architecture.md
+The flow bench takes about 120 CPU-seconds (90 s on its two threads) and the noise bench about
+18 CPU-seconds at each of four corners (work tree). The model and agree benches are still to
+come. At the figures of architecture.md
 (30 CPU-seconds a model sample, 120 samples, and agree at 3 CPU-s per us) they add about 100
 CPU-minutes, or 13 minutes on 8 cores.
 
@@ -171,6 +178,7 @@ came from the bridge.
 | netlist/ | the generated string and tap matrix with their script, katri_pulsegen, katri_top, the sequencer's views |
 | layout/ | the Magic script that draws katri_core, and the script of its picture |
 | rtl/ | katri_seq.sv, its d_cosim wrapper and the synthesis script |
+| flow/ | the sequencer's OpenROAD flow: script, configuration, constraints and the reader of its reports |
 | benches/ | ngspice decks, their stimulus and measurement scripts, the script of their sequencer view, the Icarus bench |
 | signoff/ | both configurations, the copies of the locked limits, the pending list |
 | doc/ | the design review table, design failures, mismatch and crossing figures, the core's picture |
