@@ -71,7 +71,7 @@ pending list.
 | vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 | | | | -8.9 | reported |
 | dnl, inl, agree | | | | | | | not built (model) |
 
-The flow and noise benches came after that run. In single runs in the work tree the routed
+The flow and noise benches came after that run. In single runs at commit 34c6791 the routed
 sequencer has no routing violation, 30.8 ns of setup slack and 0.086 ns of hold slack over its
 slow and fast corners, and the noise estimate is 0.22 to 0.34 LSB, over the stretch limit of
 0.15 LSB at every corner (doc/noise.md).
@@ -161,7 +161,7 @@ after S_out connects. signoff takes the rows in turn, so katri.toml lists its ow
 longest runs first.
 
 The flow bench takes about 120 CPU-seconds (90 s on its two threads) and the noise bench about
-18 CPU-seconds at each of four corners (work tree). The model and agree benches are still to
+18 CPU-seconds at each of four corners (commit 34c6791). The model and agree benches are still to
 come. At the figures of architecture.md
 (30 CPU-seconds a model sample, 120 samples, and agree at 3 CPU-s per us) they add about 100
 CPU-minutes, or 13 minutes on 8 cores.

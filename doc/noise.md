@@ -50,8 +50,8 @@ gain is not near 2, or when the poly resistors contribute nothing.
 
 ## Results
 
-Runs of `signoff sim signoff/katri.toml noise --corner CORNER` in the work tree (branch flow,
-on commit c61bed8), all blocks from their schematics. Figures are rms at VOUT in uV.
+Runs of `signoff sim signoff/katri.toml noise --corner CORNER` at commit 34c6791, all blocks
+from their schematics. Figures are rms at VOUT in uV.
 
 | Part | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
