@@ -6,7 +6,7 @@ set_clock_uncertainty 0.5 [get_clocks clk]
 set_clock_transition 0.5 [get_clocks clk]
 
 # INPUTS
-# PD and the code come from the core's own 16 MHz domain. RST_N only clears the synchroniser.
+# PD, UPD and D are launched by CLK. RST_N only clears the reset synchroniser.
 set inputs [get_ports {PD UPD D[*]}]
 set_input_delay -max 12.5 -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
