@@ -8,6 +8,7 @@ LEAVES := katri_bias katri_sbuf katri_obuf katri_cmp katri_core katri_ladder kat
 GENERATED := katri_string katri_tapsel
 CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
 STIMULI := $(foreach bench,func settle hold hold_m0 hold_m3 wake current fine,build/stim/$(bench).spice)
+AGREE_STIMULI := $(foreach part,1 2 3 4,build/agree/agree_part$(part).spice)
 
 .PHONY: all cells rtl stimuli check test signoff main crossings clean
 .DELETE_ON_ERROR:
@@ -47,10 +48,14 @@ build/rtl/katri_seq_cosim_taps.spice: netlist/katri_seq_cosim.spice benches/seq_
 	$(PYTHON) benches/seq_taps.py --view netlist/katri_seq_cosim.spice --out $@
 
 # BENCH STIMULI
-stimuli: $(STIMULI)
+stimuli: $(STIMULI) $(AGREE_STIMULI)
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py --out build/stim
+
+# The agree chain's controls, from a run of the sequencer RTL on fine's inputs
+$(AGREE_STIMULI) &: benches/agree_stim.py benches/agree_tb.sv benches/stimulus.py rtl/katri_seq.sv
+	$(PYTHON) benches/agree_stim.py --out build/agree
 
 # CHECKS
 test:
