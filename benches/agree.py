@@ -1,9 +1,4 @@
-"""Fine steps of the core-level chain against the Python model's, for one part of fine's codes.
-
-Run by signoff as a command bench, once a part and corner. The chain (netlist/katri_chain.spice)
-takes its controls from build/agree/agree_partN.spice, which benches/agree_stim.py writes from
-the sequencer RTL. A failed simulation or read exits non-zero and prints no figure.
-"""
+"""Fine steps of the core-level chain, and of the model where it is built, for one part."""
 import argparse
 import importlib.util
 import os
