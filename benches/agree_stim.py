@@ -1,6 +1,5 @@
 """Control waveforms of the agree chain from a run of the sequencer RTL on fine's inputs."""
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
