@@ -14,8 +14,8 @@ blocks as schematics, as in fine. Two blocks are left out:
 - The sequencer. Every control (row[16:0], col[15:0], topa, topb, bota, botb, outa, outb, trk,
   selb, step, arm, msel0, msel1, en, hclr) comes from a PWL source through the kit's
   sky130_fd_sc_hd__buf_2 on VDDD, as in the d_cosim view.
-- The output buffer. H carries 127 fF to VSSA in its place, which is the charge that katri_obuf's
-  input draws from H by the read (see below). The buffer's bias output is tied to VSSA.
+- The output buffer. H carries 127 fF to VSSA in its place, which draws as much charge from H
+  by the read as katri_obuf's input does (see below). The buffer's bias output is tied to VSSA.
 
 The supplies, the string references with their 50 ohm source resistance and the 10 uA bias
 mirror are those of `benches/harness.spice`.
@@ -36,7 +36,9 @@ conversion keeps the sequencer's own timing, and the run ends 20 ns after the la
 ### Load on H
 
 `benches/obuf_load.sp` steps the input of katri_obuf (gain 2, 5 pF load, bias from katri_bias)
-by 2 mV and integrates the input current. At tt:
+by 2 mV and integrates the input current. It has no row and runs by hand (`signoff sim
+signoff/katri.toml obuf_load --corner tt`, 1.1 s of analysis). Both blocks are schematics.
+At tt, in the work tree of commit c61bed8:
 
 | H | Charge by the read (52.5 ns) | Charge after 1 us |
 |---|---|---|
@@ -100,21 +102,22 @@ measured at the read instant, with 116 fF in place of 127 fF, which alone moves 
 0.005 LSB.
 
 The chain's fine steps follow the whole circuit's within 0.075 LSB, and its held levels within
-0.06 LSB, except at coarse code 0. Code 0 is also the reset code, so the first write of part 1 changes nothing and
-the level for m = 0 is the wake conversion's, read 24 cycles after its swap. That level sits
-0.21 LSB higher in the chain, which shortens the first step by 0.22 LSB. The runs below trace it to the integration and not to the
-circuit.
+0.06 LSB, except at coarse code 0. Code 0 is also the reset code, so the first write of part 1
+changes nothing, and the level for m = 0 is the wake conversion's, read 24 cycles after its
+swap. That level sits 0.21 LSB higher in the chain, which shortens the first step by 0.22 LSB.
+Short runs of the first 4.3 us, each with one change to the chain, trace it to the integration
+and not to the circuit.
 
 | Difference between the netlists | What it moved (part 1, tt) |
 |---|---|
-| output buffer against 127 fF (chain with katri_obuf, 2 ns) | steps by up to 0.06 LSB, within the grid's own scatter, and the wake level by 4 uV |
+| output buffer against 127 fF (chain with katri_obuf, 2 ns) | steps by up to 0.07 LSB, within the grid's own scatter, and the wake level by under 5 uV |
 | tap selects through kit buffers (fine drives them from the bridge) | the wake level by 0.0 uV, CPU time by 1 % on 8 us |
-| 14 reset cycles dropped, and fine's unknown outputs at 0.9 V for its first 31.75 ns | the wake level by 0.0 uV |
+| 14 reset cycles dropped, and fine's unknown outputs at 0.9 V for its first 31.75 ns | the wake level by 0.1 uV |
 | trtol (fine has XSPICE devices and `xtrtol=6`, the chain keeps the default 7) | the wake level by 80 uV (0.16 LSB): with a dummy XSPICE device and `xtrtol=6` the chain lands 23 uV from fine |
 | largest step 2 ns against 1 ns and 0.5 ns | single steps by up to 0.12 LSB (2 ns against 1 ns), 0.09 LSB (2 ns against 0.5 ns) and 0.03 LSB (1 ns against 0.5 ns) |
 
-The blocks that the two netlists share give the same fine steps, then, and the differences are
-the integration's. They are as large as the row's limit: at the fine bench's 2 ns grid a
+The circuit differences between the two netlists move the steps by less than the integration
+does. They are as large as the row's limit: at the fine bench's 2 ns grid a
 single step of the chain is known to about 0.1 LSB, so agree cannot yet tell a model error of
 0.1 LSB from the simulator's. The same holds for fine (doc/failures/fine-time-grid.md).
 
