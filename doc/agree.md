@@ -98,8 +98,8 @@ runs of the same chain deck by hand at other largest steps, and one with katri_o
 
 The 2 ns chain column is the committed bench (`signoff sim signoff/katri.toml agree --corner tt
 --at part=1`, printed as chain_err_lsb). The last three columns ran before the load on H was
-measured at the read instant, with 116 fF in place of 127 fF, which alone moves a step by under
-0.005 LSB.
+measured at the read instant, with 116 fF in place of 127 fF. At 0.5 ns the two loads give
+steps within 0.008 LSB of each other.
 
 The chain's fine steps follow the whole circuit's within 0.075 LSB, and its held levels within
 0.06 LSB, except at coarse code 0. Code 0 is also the reset code, so the first write of part 1
@@ -114,12 +114,14 @@ and not to the circuit.
 | tap selects through kit buffers (fine drives them from the bridge) | the wake level by 0.0 uV, CPU time by 1 % on 8 us |
 | 14 reset cycles dropped, and fine's unknown outputs at 0.9 V for its first 31.75 ns | the wake level by 0.1 uV |
 | trtol (fine has XSPICE devices and `xtrtol=6`, the chain keeps the default 7) | the wake level by 80 uV (0.16 LSB): with a dummy XSPICE device and `xtrtol=6` the chain lands 23 uV from fine |
-| largest step 2 ns against 1 ns and 0.5 ns | single steps by up to 0.12 LSB (2 ns against 1 ns), 0.09 LSB (2 ns against 0.5 ns) and 0.03 LSB (1 ns against 0.5 ns) |
+| largest step 2 ns against 1 ns, 0.5 ns and 0.25 ns | single steps by up to 0.12 LSB (2 ns against 1 ns), 0.085 LSB (2 ns against 0.25 ns), 0.034 LSB (1 ns against 0.25 ns) and 0.019 LSB (0.5 ns against 0.25 ns) |
 
 The circuit differences between the two netlists move the steps by less than the integration
 does. They are as large as the row's limit: at the fine bench's 2 ns grid a
 single step of the chain is known to about 0.1 LSB, so agree cannot yet tell a model error of
-0.1 LSB from the simulator's. The same holds for fine (doc/failures/fine-time-grid.md).
+0.1 LSB from the simulator's. The same holds for fine (doc/failures/fine-time-grid.md). At
+0.5 ns the steps lie within 0.02 LSB of a 0.25 ns run (chain_err_lsb 0.228 and 0.244), which
+is the grid that the row needs.
 
 ## Cost
 
@@ -132,6 +134,8 @@ single step of the chain is known to about 0.1 LSB, so agree cannot yet tell a m
 | chain with katri_obuf, part 1, tt, 2 ns | 44.6 us | 170 s | 30,635 | 3.8 |
 | chain part 1, tt, 1 ns | 44.6 us | 274 s | 52,706 | 6.1 |
 | chain part 1, tt, 0.5 ns | 44.6 us | 480 s | 96,683 | 10.8 |
+| chain part 1, tt, 0.5 ns (127 fF) | 44.6 us | 475 s | 96,683 | 10.7 |
+| chain part 1, tt, 0.25 ns (127 fF) | 44.6 us | 819 s | 185,123 | 18.4 |
 
 Every run shared the machine with other ngspice runs, and the same chain took 170 s to 296 s
 at the 2 ns grid as the load changed. The chain saves a third of the time points, since no

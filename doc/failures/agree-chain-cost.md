@@ -24,16 +24,17 @@ it was stopped, more than the uniform 0.5 ns grid.
 
 **Attempt 3.** Uniform grids, part 1 at tt:
 
-| Largest step | Analysis time | CPU-s/us | Largest step change against 0.5 ns | chain_err_lsb |
+| Largest step | Analysis time | CPU-s/us | Largest step change against 0.25 ns | chain_err_lsb |
 |---|---|---|---|---|
-| 2 ns | 257 s | 5.8 | 0.077 LSB | 0.240 |
-| 1 ns | 274 s | 6.1 | 0.033 LSB | 0.241 |
-| 0.5 ns | 480 s | 10.8 | | 0.221 |
+| 2 ns | 296 s | 6.6 | 0.085 LSB | 0.255 |
+| 1 ns | 274 s | 6.1 | 0.034 LSB | 0.241 |
+| 0.5 ns | 475 s | 10.7 | 0.019 LSB | 0.228 |
+| 0.25 ns | 819 s | 18.4 | | 0.244 |
 
-The chain in these runs had 116 fF on H, before the output buffer's load was measured at the
-read instant (127 fF).
+The 1 ns run had 116 fF on H, before the output buffer's load was measured at the read
+instant (127 fF). The other three are the committed chain.
 
 **Still open.** The committed bench keeps the fine bench's 2 ns grid (LARGEST_STEP in
 benches/agree_stim.py), so that its steps compare with fine's, and agree stays pending. A
-0.1 LSB row needs the transistor side known to a few hundredths of an LSB, which takes a grid
-of 0.5 ns or finer and about 11 CPU-s/us, 128 CPU-minutes for the 16 runs.
+0.1 LSB row needs the transistor side known to a few hundredths of an LSB, which takes the
+0.5 ns grid and about 11 CPU-s/us, 128 CPU-minutes for the 16 runs.
