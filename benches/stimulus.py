@@ -245,7 +245,12 @@ def fine(part=None):
     slot = 34
     schedule = Schedule("fine", 0)
     release(schedule)
-    cycle = POWER_UP + 32              # restarts the first conversion, which keeps H clamped
+    # A lead-in code restarts the wake conversion, so that the first coarse code converts through
+    # an update like every other: part 1 starts at code 0, which is the reset code, and a write of
+    # the code already held starts nothing.
+    cycle = POWER_UP + 32
+    schedule.write(cycle, 4 * coarse_codes[0] + 8)
+    cycle += slot
     for coarse in coarse_codes:
         for m in range(5):
             code = 4 * coarse + m

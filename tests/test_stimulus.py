@@ -121,3 +121,17 @@ def test_cosim_decks_take_the_pins_and_current_the_drivers():
     text = (benches / "current.sp").read_text()
     assert ".include $ROOT/benches/drivers.spice" in text
     assert "pins.spice" not in text
+
+
+def test_every_fine_level_comes_from_an_update():
+    # A write of the held code starts nothing. That is allowed only where a coarse code's m = 4
+    # is the next one's m = 0 (127 and 128), which reads the same conversion twice.
+    for part in range(1, stimulus.FINE_PARTS + 1):
+        schedule = stimulus.fine(part)
+        strobes = sorted({cycle for cycle, pin, level in schedule.events if pin == "UPD" and level})
+        codes = [sum(level << bit for bit in range(10) for c, pin, level in schedule.events
+                     if c == cycle and pin == f"D{bit}") for cycle in strobes]
+        assert codes[0] != 0, part
+        for previous, code in zip(codes, codes[1:]):
+            if code == previous:
+                assert code % 4 == 0 and code - 4 in codes and code + 1 in codes, (part, code)
