@@ -67,7 +67,8 @@ cobuf h VSSA 100f
 .control
 set num_threads=1
 save v(xcore.ta) v(xcore.ba) v(xcore.tb) v(xcore.bb)
-tran 0.2n 20u
+* A 2 ns largest step moved nhold_spread_lsb by 0.0002 LSB at most against 0.2 ns, at a quarter of the time
+tran 0.2n 20u 0 2n
 
 * capacitor voltage just before the swap of each conversion, cycle 30.9
 meas tran top1 find v(xcore.tb) at=3.9312u
