@@ -1,9 +1,12 @@
 """Control waveforms of the agree chain from a run of the sequencer RTL on fine's inputs."""
 import argparse
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
@@ -56,6 +59,27 @@ def reads(part):
     return [(read["coarse"], read["m"],
              stimulus.edge_time(read["cycle"]) - 10e-9 - SHIFT)
             for read in schedule(part).reads]
+
+
+def holding_capacitors(part, stimulus_file):
+    """'A' or 'B' for each read of the part: the capacitor whose S_out is closed at that instant."""
+    text = pathlib.Path(stimulus_file).read_text()
+    levels = {}
+    for name in ("outa", "outb"):
+        match = re.search(rf"^vctl_{name} {name}_src 0 pwl\((.*)\)$", text, re.M)
+        if not match:
+            raise SystemExit(f"agree_stim: {stimulus_file} has no PWL for {name}")
+        values = [float(value) for value in match.group(1).split()]
+        levels[name] = (np.array(values[0::2]), np.array(values[1::2]))
+    capacitors = []
+    for coarse, m, instant in reads(part):
+        closed = [name for name, (times, volts) in levels.items()
+                  if np.interp(instant, times, volts) > BRIDGE_HIGH / 2]
+        if len(closed) != 1:
+            raise SystemExit(f"agree_stim: at the read of {4 * coarse + m} S_out is closed on "
+                             f"{closed or 'neither capacitor'}")
+        capacitors.append(closed[0][-1].upper())
+    return capacitors
 
 
 def stop_time(part):

@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} 1040 920 0 0 {name=R11_11 W=4.23 L=37.8 model=r
 C {lab_pin.sym} 1040 890 0 1 {name=l35 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 1040 950 0 1 {name=l36 sig_type=std_logic lab=k10}
 C {lab_pin.sym} 1020 920 0 0 {name=l37 sig_type=std_logic lab=VSSA}
-T {4 units in parallel: u/4} 1070 960 0 0 0.2 0.2 {}
+T {4 units in parallel: u/4. VTS at 11 units, half a unit over 10.5: every pulse ends that much sooner, which cancels the pre-step error of the drawn core (k_s)} 1070 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 920 0 0 {name=R11_12 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 890 0 1 {name=l38 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 1360 950 0 1 {name=l39 sig_type=std_logic lab=k10}
@@ -69,56 +69,56 @@ C {lab_pin.sym} 2000 890 0 1 {name=l44 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 2000 950 0 1 {name=l45 sig_type=std_logic lab=k10}
 C {lab_pin.sym} 1980 920 0 0 {name=l46 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2320 920 0 0 {name=R11_21 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 890 0 1 {name=l47 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 2320 890 0 1 {name=l47 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 2320 950 0 1 {name=l48 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 2300 920 0 0 {name=l49 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2640 920 0 0 {name=R11_22 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2640 890 0 1 {name=l50 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 2640 890 0 1 {name=l50 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 2640 950 0 1 {name=l51 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 2620 920 0 0 {name=l52 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 400 1180 0 0 {name=R11_23 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1150 0 1 {name=l53 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 400 1150 0 1 {name=l53 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 400 1210 0 1 {name=l54 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 380 1180 0 0 {name=l55 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 720 1180 0 0 {name=R11_24 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1150 0 1 {name=l56 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 720 1150 0 1 {name=l56 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 720 1210 0 1 {name=l57 sig_type=std_logic lab=k10_1}
 C {lab_pin.sym} 700 1180 0 0 {name=l58 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1040 1180 0 0 {name=R11_31 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1150 0 1 {name=l59 sig_type=std_logic lab=k10_3}
-C {lab_pin.sym} 1040 1210 0 1 {name=l60 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 1040 1210 0 1 {name=l60 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 1020 1180 0 0 {name=l61 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1360 1180 0 0 {name=R11_32 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 1150 0 1 {name=l62 sig_type=std_logic lab=k10_3}
-C {lab_pin.sym} 1360 1210 0 1 {name=l63 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 1360 1210 0 1 {name=l63 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 1340 1180 0 0 {name=l64 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1680 1180 0 0 {name=R11_33 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1150 0 1 {name=l65 sig_type=std_logic lab=k10_3}
-C {lab_pin.sym} 1680 1210 0 1 {name=l66 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 1680 1210 0 1 {name=l66 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 1660 1180 0 0 {name=l67 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2000 1180 0 0 {name=R11_34 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1150 0 1 {name=l68 sig_type=std_logic lab=k10_3}
-C {lab_pin.sym} 2000 1210 0 1 {name=l69 sig_type=std_logic lab=VTS}
+C {lab_pin.sym} 2000 1210 0 1 {name=l69 sig_type=std_logic lab=k10_2}
 C {lab_pin.sym} 1980 1180 0 0 {name=l70 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2320 1180 0 0 {name=R11_41 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 1150 0 1 {name=l71 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 2320 1150 0 1 {name=l71 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 2320 1210 0 1 {name=l72 sig_type=std_logic lab=k10_3}
 C {lab_pin.sym} 2300 1180 0 0 {name=l73 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2640 1180 0 0 {name=R11_42 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2640 1150 0 1 {name=l74 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 2640 1150 0 1 {name=l74 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 2640 1210 0 1 {name=l75 sig_type=std_logic lab=k10_3}
 C {lab_pin.sym} 2620 1180 0 0 {name=l76 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 400 1440 0 0 {name=R11_43 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1410 0 1 {name=l77 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 400 1410 0 1 {name=l77 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 400 1470 0 1 {name=l78 sig_type=std_logic lab=k10_3}
 C {lab_pin.sym} 380 1440 0 0 {name=l79 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 720 1440 0 0 {name=R11_44 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 1410 0 1 {name=l80 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 720 1410 0 1 {name=l80 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 720 1470 0 1 {name=l81 sig_type=std_logic lab=k10_3}
 C {lab_pin.sym} 700 1440 0 0 {name=l82 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 400 1700 0 0 {name=R12 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1670 0 1 {name=l83 sig_type=std_logic lab=k12}
-C {lab_pin.sym} 400 1730 0 1 {name=l84 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 400 1730 0 1 {name=l84 sig_type=std_logic lab=VTS}
 C {lab_pin.sym} 380 1700 0 0 {name=l85 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 720 1700 0 0 {name=R13 W=4.23 L=37.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 1670 0 1 {name=l86 sig_type=std_logic lab=k13}
