@@ -241,6 +241,9 @@ def control_script(vdd):
             lines += residual_measures("rowchange", ROW_CHANGE, ROW_CHANGE + RESIDUAL_END)
         if (capacitor, m) == ("a", 3):
             lines += residual_measures("inrow", START, START + READ)
+        if m:
+            lines += ["let half = v(vdda)/2", f"meas tran conv{capacitor}{m}_end when v(pulse)=half fall=1",
+                      f"print conv{capacitor}{m}_end"]
         for side in sides:
             label = f"conv{side}{m}"
             lines += [f"let level = v(xcore.t{side}) - v(xcore.b{side})",
@@ -325,6 +328,9 @@ def parameters(values):
     for capacitor in ("a", "b"):
         pre = {m: need(values, f"conv{capacitor}{m}_pre") for m in CONVERSION_CODES}
         held = {m: need(values, f"conv{capacitor}{m}_held") for m in CONVERSION_CODES}
+        for m in CONVERSION_CODES[1:]:
+            if need(values, f"conv{capacitor}{m}_end") > START + READ - 5e-9:
+                raise BenchError(f"the pulse for m = {m} on C_{capacitor.upper()} ends after the read")
         rise = {m: held[m] - pre[m] for m in CONVERSION_CODES}
         setattr(params, f"offset_{capacitor}", rise[0])
         fit_prestep(params, capacitor.upper(), rise, taps)

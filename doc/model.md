@@ -1,0 +1,102 @@
+# Model of the conversion
+
+The model (`model/katri_model.py`) computes the level that every code holds on C_A and on C_B,
+and from those DNL over all 1024 codes and INL after endpoint correction. Its parameters come
+from one ngspice run of the blocks themselves (`model/bench.py`, the `model` bench), at the
+corner and mismatch sample that signoff gives, so the rows dnl, inl and dnl_stretch judge the
+model on transistors.
+
+## Level equation
+
+For code k = 4n + m converted on capacitor X, with vb(n) the string tap n through the string
+buffer:
+
+    H_X(k) = vb(n) + c_X                                              (m = 0)
+    H_X(k) = vb(n) + c_X + (vb(n+1) - vb(n)) (f_X(m) + r(n, m))
+             + P_X (1 - f_X(m)) + J_X                                 (m = 1, 2, 3)
+
+    f_X(m) = 1 - exp(-w_m / tau_X)
+    w_m    = tau' ln((1 - theta_s) / (1 - theta_m)) + (d_m - d_s) + w_logic
+
+With exact thresholds, no delays and tau' = tau, f_X(m) is m/4 and P_X is scaled by (4-m)/4.
+r(n, m) is the share of the coarse step that vb still lacks while the pulse runs, weighted by
+the RC charge. It is the in-row value inside a row of the tap matrix and the row-change value
+where n + 1 starts a new row (n = 15, 31, ... 255). VOUT is H through the output buffer's
+measured transfer.
+
+Consecutive updates convert on alternate capacitors, so every 1-code step pairs one
+capacitor with the other. DNL at each code is the worse of the two pairings (k on C_A with
+k + 1 on C_B, and the reverse), and INL at each code is the worse of the two capacitors.
+`fine_steps(params, coarse_codes)` gives the four steps of 4n .. 4n + 4 with C_A on the first
+conversion and the capacitors alternating after it, as the sequencer does in the fine bench.
+
+## Parameters
+
+Every parameter comes from one analysis of the model bench's deck, which holds one instance
+of each block: katri_string, katri_tapsel, katri_sbuf, katri_core (extracted), katri_pulsegen
+(katri_ladder, four katri_cmp, katri_plogic), katri_obuf and katri_bias.
+
+| Parameter | Meaning | Analysis |
+|---|---|---|
+| taps | V_REF(0) to V_REF(256), every segment loaded by the tap matrix | op |
+| theta_s, theta_1..3 | ladder taps as parts of the replica's swing above its base | op (ladder), tran 1 (replica base and final level) |
+| sbuf_in, sbuf_out | string buffer transfer, 0.125 to 0.625 V in 5 points | dc of a source between matrix and buffer, H on vb through TRK |
+| obuf_in, obuf_out | output buffer transfer into 5 pF, gain 2 | same dc |
+| tau_a, tau_b | R with C_A and with C_B: integral of (vb - level) over the rise of the level | tran 1, a 20 mV step at the buffer input for each capacitor |
+| tau' | replica R'C', from three points of its ramp | tran 1 |
+| d_s, d_1..3 | comparator delay and offset: each crossing against the ladder and replica's ideal crossing | tran 1, replica with m = 3 |
+| w_logic | pulse width minus the interval between the start and m = 3 crossings | tran 1 |
+| r (row change) | vb error per volt of step, 125 to 185 ns after tap 127 to 128 | tran 2 (after the m = 0 read) |
+| r (in row) | the same for tap 128 to 129, with the pulse loading vb | tran 5 (m = 3 on C_A) |
+| c_A, c_B | level of m = 0 against the precharge level | tran 2, both capacitors frozen at once |
+| P_A, P_B, J_A, J_B | pre-step error and the injection of a pulse | trans 3 to 6 (m = 1 and 3 on each capacitor), solved from the level equation |
+
+Each conversion starts from the operating point, so the capacitor is exactly precharged. The
+conversions run at coarse code 128. They freeze, change the tap and step at the same instant,
+start the replica two cycles later, and read the level 230 ns after that, before S_top would
+open at cycle 30. S_top's injection and S_bot's closing at cycle 31 are alike for every code,
+so the offset carries them and DNL does not.
+
+Separate ngspice runs of one sample do not see the same mismatch draw for a device: the ladder
+bench and the model deck both at tt, sample 1, put the start tap 0.006 % low and 0.065 % high.
+Every block is therefore one instance in one deck, and the deck changes its sources with
+`alter` between analyses, so the circuit is read once.
+
+## What the model leaves out
+
+- The precharge residual (an exact precharge in every conversion), so the hold budget's
+  0.03 LSB is not in the figures.
+- S_top's injection at cycle 30 as a function of the level. It is part of the gain error and
+  is read only at code 512.
+- P and J are taken at coarse code 128 and applied to every code. The row-change residual is
+  taken at tap 127 to 128 and applied at every row boundary.
+
+## Results
+
+Model bench, work tree of the model branch, katri_core extracted and every other block from
+its schematic. Nominal runs have no mismatch. CPU time is that of the ngspice run of one
+sample (the Python side adds about 5 s).
+
+| Corner | Samples | dnl_lsb | inl_lsb | fine_err_lsb | CPU time of a sample |
+|---|---|---|---|---|---|
+| tt | nominal | 0.210 | 0.157 | 0.210 | 41 s |
+| ss_cold | nominal | 0.202 | 0.171 | 0.202 | 43 s |
+
+The fine steps at tt (C_A first) are 1.21, 0.95, 0.96 and 0.88 LSB at coarse code 0: the first
+step is long, so the pre-step error is not yet fully cancelled by k_s on the extracted core.
+
+## Planted fault
+
+`tests/faults/ladder_unit.patch` leaves R16 of katri_ladder out, between VT1 and VT2. The row
+dnl_nominal (model.dnl_lsb without mismatch, at most 0.27 LSB, the systematic part of the
+DNL budget) catches it.
+
+| Ladder | tt dnl_lsb |
+|---|---|
+| as designed | 0.210 |
+| R16 left out | 0.313 |
+| R12 left out (between VTS and VT1) | 0.128 |
+
+R12 was tried first. Leaving it out lowers VT1, VT2 and VT3 alike against the start tap, so
+every pulse ends early, and that shortening happens to offset the long first step. The DNL
+fell, and no limit on it could catch that unit.
