@@ -9,7 +9,7 @@ GENERATED := katri_string katri_tapsel
 CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
 STIMULI := $(foreach bench,func settle hold hold_m0 hold_m3 wake current fine,build/stim/$(bench).spice)
 
-.PHONY: all cells rtl stimuli check test signoff main crossings clean
+.PHONY: all cells rtl stimuli check test signoff main crossings model-mc clean
 .DELETE_ON_ERROR:
 
 all: cells rtl stimuli
@@ -76,6 +76,14 @@ main: all
 # in signoff/, leaves it out. Two cores, so the run can share the machine.
 crossings: cells
 	signoff run -j 2 benches/crossings.toml
+
+# The model at 300 mismatch samples at its worst nominal corner, and the nominal run for the plot
+MC_CORNER ?= ff_hot
+model-mc: cells
+	signoff sim signoff/katri.toml model --samples 300 --corner $(MC_CORNER) -j 2 --out build/model-mc
+	signoff sim signoff/katri.toml model --samples 0 --corner $(MC_CORNER) -j 1 --out build/model-nominal
+	$(PYTHON) model/report.py build/model-mc --corner $(MC_CORNER) --nominal build/model-nominal \
+		--source "work tree at $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -381,7 +381,8 @@ def main():
 
     values = parse(text)
     params, supply = parameters(values)
-    dnl, inl, _, _ = model.dnl_inl(params)
+    dnl, inl, dnl_codes, inl_codes = model.dnl_inl(params)
+    np.savez(folder / "linearity.npz", dnl=dnl_codes, inl=inl_codes)
 
     print(f"tau_a_ns = {params.tau_a * 1e9:.4f}")
     print(f"tau_b_ns = {params.tau_b * 1e9:.4f}")
