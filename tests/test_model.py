@@ -143,3 +143,43 @@ def test_bench_output_without_a_figure_fails():
     values = bench.parse((CASES / "model_log_truncated.txt").read_text())
     with pytest.raises(bench.BenchError):
         bench.parameters(values)
+
+
+# BENCH STIMULUS AND FIT
+
+def level_at(points, time):
+    times = [point[0] for point in points]
+    levels = [point[1] for point in points]
+    return np.interp(time, times, levels)
+
+
+@pytest.mark.parametrize("capacitor, other", [("a", "b"), ("b", "a")])
+def test_conversion_case_drives_the_chosen_capacitor(capacitor, other):
+    import bench
+    sources = bench.conversion_case(capacitor, 3)
+    after = bench.START + 50e-9
+    assert level_at(sources["selb"][1], after) == (capacitor == "b")
+    assert level_at(sources[f"bot{capacitor}"][1], after) == 0
+    assert level_at(sources[f"bot{other}"][1], after) == 1
+    assert level_at(sources[f"top{capacitor}"][1], after) == 1
+    assert level_at(sources[f"top{other}"][1], after) == 0
+    assert level_at(sources["m0"][1], after) == 1 and level_at(sources["m1"][1], after) == 1
+    row, column = divmod(bench.NEAR_TAP + 1, 16)
+    assert level_at(sources[f"row{row}"][1], after) == 1
+    assert level_at(sources[f"col{column}"][1], after) == 1
+    assert level_at(sources[f"col{column - 1}"][1], after) == 0
+    pulse = bench.START + bench.PULSE_DELAY
+    assert level_at(sources["step"][1], pulse - 1e-9) == 0
+    assert level_at(sources["step"][1], pulse + 2e-9) == 1
+
+
+def test_fit_recovers_prestep_and_injection():
+    import bench
+    truth = model.with_changes(model.ideal(), prestep_b=0.3 * model.LSB_CAP, injection_b=-0.07 * model.LSB_CAP,
+                               offset_b=-0.05 * model.LSB_CAP, tau_b=104e-9)
+    start = model.string_buffer(truth, truth.taps[bench.NEAR_TAP])
+    rise = {m: model.held_level(truth, 4 * bench.NEAR_TAP + m, "B") - start for m in bench.CONVERSION_CODES}
+    guess = model.with_changes(truth, prestep_b=0.0, injection_b=0.0)
+    bench.fit_prestep(guess, "B", rise, truth.taps)
+    assert guess.prestep_b == pytest.approx(truth.prestep_b, rel=1e-6)
+    assert guess.injection_b == pytest.approx(truth.injection_b, rel=1e-6)
