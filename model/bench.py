@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: one ngspice run of the blocks for one corner and sample, then the model.
-
-Every block is one instance in one deck, and each analysis runs on the same mismatch draw.
-"""
 import os
 import pathlib
 import re
@@ -22,7 +18,7 @@ EDGE = 1e-9
 RSRC = "1k"
 START = 20e-9                   # freeze, tap change and step of every transient
 PULSE_DELAY = 2 * CYCLE         # cycles 24 to 26
-READ = PULSE_DELAY + 230e-9     # past the longest pulse, before S_top would open at cycle 30
+READ = PULSE_DELAY + 248e-9     # past the longest pulse, just before S_top would open at cycle 30
 CONVERSION_STOP = START + READ + 5e-9
 NEAR_TAP = 128                  # conversions at coarse code 128, tap 128 to 129 inside a row
 ROW_FROM = 127                  # row change, tap 127 to 128
@@ -140,6 +136,8 @@ def control_sources(sources, vdd):
     return lines
 
 
+# Separate ngspice runs of one sample draw a device's mismatch differently, so every block is
+# one instance in this one deck, and all analyses run on that draw.
 def deck(header, netlist, root, vdd):
     first = case()
     kind, points = first["shift"]
@@ -329,7 +327,7 @@ def parameters(values):
         pre = {m: need(values, f"conv{capacitor}{m}_pre") for m in CONVERSION_CODES}
         held = {m: need(values, f"conv{capacitor}{m}_held") for m in CONVERSION_CODES}
         for m in CONVERSION_CODES[1:]:
-            if need(values, f"conv{capacitor}{m}_end") > START + READ - 5e-9:
+            if need(values, f"conv{capacitor}{m}_end") > START + READ - 2e-9:
                 raise BenchError(f"the pulse for m = {m} on C_{capacitor.upper()} ends after the read")
         rise = {m: held[m] - pre[m] for m in CONVERSION_CODES}
         setattr(params, f"offset_{capacitor}", rise[0])

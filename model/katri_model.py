@@ -1,16 +1,3 @@
-"""Behavioural model of Katri's conversion, with its parameters taken from block runs.
-
-Levels are in volts at the interpolation capacitors (one LSB there is half an LSB at VOUT).
-Code k = 4n + m. A conversion on capacitor X holds
-
-    H_X(k) = vb(n) + c_X                                                     for m = 0
-    H_X(k) = vb(n) + c_X + (vb(n+1) - vb(n)) f_X(m) + r(n, m)
-             + P_X (1 - f_X(m)) + J_X                                        for m = 1, 2, 3
-
-with f_X(m) = 1 - exp(-w_m / tau_X) and the pulse width
-w_m = tau' ln((1 - theta_s) / (1 - theta_m)) + (delay_m - delay_s) + w_logic.
-vb(n) is tap n through the string buffer, and VOUT is H through the output buffer.
-"""
 from dataclasses import dataclass, field, replace
 
 import numpy as np

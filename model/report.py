@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""DNL and INL of the model bench's mismatch samples: a table into doc/model.md and a plot."""
 import argparse
 import pathlib
 import re
