@@ -75,7 +75,7 @@ Every block is therefore one instance in one deck, and the deck changes its sour
 
 Model bench, katri_core extracted and every other block from its schematic. Nominal runs have
 no mismatch. Those at tt and ff_hot, and every mismatch run (30 fixed-seed samples, the rows'
-statistic of mean + 3 sigma), come from the work tree at commit 06066d9. The nominal runs at
+statistic of mean + 3 sigma), ran with the bench of commit 06066d9. The nominal runs at
 ss_cold and ss_hot come from the work tree between 95b56b1 and 54d86ca, whose bench lacked only
 the check that each pulse ends before the read. CPU time is that of the
 ngspice run of one sample, to which the Python side adds about 5 s.
