@@ -84,18 +84,18 @@ ngspice run of one sample, to which the Python side adds about 5 s.
 |---|---|---|---|---|---|
 | tt | 0.210 | 0.157 | 0.364 | 0.528 | 41 s nominal, 38 to 51 s sampled |
 | ss_cold | 0.202 | 0.171 | 0.355 | 0.538 | 43 s nominal, 39 to 52 s sampled |
-| ss_hot | 0.180 | 0.171 | 0.333 (16 samples) | 0.540 (16 samples) | 43 s nominal, 37 to 43 s sampled |
+| ss_hot | 0.180 | 0.171 | 0.332 | 0.525 | 43 s nominal, 37 to 49 s sampled |
 | ff_hot | 0.220 | 0.148 | 0.381 | 0.591 | 44 s nominal, 37 to 53 s sampled |
 
 dnl (0.5 LSB) and inl (1.5 LSB) are met. The stretch row dnl_stretch (0.25 LSB) is missed,
 since the nominal DNL alone takes 0.18 to 0.22 LSB of it.
 
-Every figure above was read 230 ns after the replica started. At ss_hot, 14 of the 30 samples
-failed the bench's check that each pulse ends before the read, with pulses for m = 3 ending up
-to 231 ns after the start (nominal 225 ns), so that row holds the 16 samples that passed. The
-bench now reads at 248 ns. With that read only the nominal runs at tt and ss_hot were repeated
-(work tree after commit 6bfc412): DNL 0.210 and 0.180 LSB as before, INL within 0.001 LSB,
-and 46 s and 45 s of CPU time. The 30 samples at ss_hot are still to be run with it.
+The bench first read each level 230 ns after the replica started. At ss_hot, 14 of 30 samples
+then failed its check that each pulse ends before the read, with pulses for m = 3 ending up to
+231 ns after the start (nominal 225 ns). The bench now reads at 248 ns, just before cycle 30.
+The ss_hot mismatch figures above come from that bench (commit 172f3f9), and every other
+figure from the earlier read. With the new read the nominal runs at tt and ss_hot gave the
+same DNL (0.210 and 0.180 LSB), INL within 0.001 LSB, and 46 s and 45 s of CPU time.
 
 The fine steps at tt (C_A first) are 1.21, 0.95, 0.96 and 0.88 LSB at coarse code 0. The first
 step is long because k_s does not yet cancel the pre-step error of the extracted core
