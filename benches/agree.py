@@ -15,7 +15,7 @@ import measure  # noqa: E402
 from measure import LSB_CAP, MeasureError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = ROOT / "model/katri_model.py"
+MODEL_BENCH = ROOT / "model/bench.py"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER = "sky130_fd_sc_hd__buf_2"
@@ -139,19 +139,41 @@ def fine_error(steps):
 
 # MODEL SIDE
 
-def model_steps(coarse_codes):
-    """Fine steps (LSB) of the Python model by coarse code, or None where it is not built."""
-    if not MODEL.is_file():
-        return None
-    spec = importlib.util.spec_from_file_location("katri_model", MODEL)
-    katri_model = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(katri_model)
-    params = katri_model.corner_params(os.environ["SIGNOFF_CORNER"])
-    table = np.asarray(katri_model.fine_steps(params, coarse_codes), dtype=float)
-    if table.shape != (len(coarse_codes), 4):
-        raise MeasureError(f"the model gives steps of shape {table.shape}, "
-                           f"expected ({len(coarse_codes)}, 4)")
-    return dict(zip(coarse_codes, table.tolist()))
+def load_model_bench():
+    """model/bench.py as a module, which brings model/katri_model.py with it."""
+    if not MODEL_BENCH.is_file():
+        raise MeasureError(f"no {MODEL_BENCH.relative_to(ROOT)}")
+    spec = importlib.util.spec_from_file_location("katri_model_bench", MODEL_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_steps(part, directory):
+    """Fine steps (LSB) of the Python model by coarse code, each level on the capacitor that
+    holds it at its read, with the parameters of this corner and sample from the model's deck."""
+    model_bench = load_model_bench()
+    try:
+        folder, header, netlist, vdd = model_bench.environment()
+        params, _ = model_bench.simulate(directory, header, netlist, ROOT, vdd)
+    except (model_bench.BenchError, model_bench.model.ModelError) as error:
+        raise MeasureError(f"model: {error}") from None
+    stimulus_file = ROOT / f"build/agree/agree_part{part}.spice"
+    capacitors = agree_stim.holding_capacitors(part, stimulus_file)
+    levels = {}
+    for (coarse, m, _), capacitor in zip(agree_stim.reads(part), capacitors):
+        code = 4 * coarse + m
+        levels.setdefault(coarse, [None] * 5)[m] = model_bench.model.held_level(params, code, capacitor)
+    return {coarse: [(volts[m] - volts[m - 1]) / LSB_CAP for m in range(1, 5)]
+            for coarse, volts in levels.items()}
+
+
+def agreement(model, chain):
+    """Largest difference between a model step and the chain's, in LSB."""
+    if sorted(model) != sorted(chain):
+        raise MeasureError(f"the model has coarse codes {sorted(model)}, the chain {sorted(chain)}")
+    return max(abs(model[coarse][index] - chain[coarse][index])
+               for coarse in chain for index in range(4))
 
 
 # MAIN
@@ -178,20 +200,20 @@ def main(argv=None):
         if not args.read_only:
             simulate(part, directory)
         levels, steps = chain_steps(part, directory)
-        model = model_steps(list(steps))
+        model = None if args.read_only else model_steps(part, directory)
+        worst = None if model is None else agreement(model, steps)
     except MeasureError as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
-    print("coarse  m  held (V)   step (LSB)")
+    print("coarse  m  held (V)   step (LSB)  model step (LSB)")
     for coarse, volts in levels.items():
         for m, volt in enumerate(volts):
             step = f"{steps[coarse][m - 1]:9.4f}" if m else ""
-            print(f"{coarse:6d}  {m}  {volt:.6f}  {step}")
+            other = f"{model[coarse][m - 1]:9.4f}" if m and model else ""
+            print(f"{coarse:6d}  {m}  {volt:.6f}  {step}  {other}")
     print(f"chain_err_lsb = {fine_error(steps):.6g}")
-    if model is not None:
-        worst = max(abs(model[coarse][index] - steps[coarse][index])
-                    for coarse in steps for index in range(4))
+    if worst is not None:
         print(f"err_lsb = {worst:.6g}")
     return 0
 

@@ -353,16 +353,8 @@ def fit_prestep(params, capacitor, rise, taps):
 
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set: the model bench runs under signoff") from None
-    root = pathlib.Path.cwd()
-
+def simulate(folder, header, netlist, root, vdd):
+    """Parameters of one corner and sample, from one ngspice run of the blocks in `folder`."""
     deck_path = folder / "model.sp"
     deck_path.write_text(deck(header, netlist, root, vdd))
     log_path = folder / "model.log"
@@ -370,15 +362,29 @@ def main():
     with open(log_path, "w") as log, open(notes_path, "w") as notes:
         run = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=notes, cwd=folder)
     text = log_path.read_text()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     if run.returncode != 0:
         raise BenchError(f"ngspice ended with {run.returncode}, see {log_path}")
     for line in text.splitlines() + notes_path.read_text().splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported: {line.strip()}")
+    return parameters(parse(text))
 
-    values = parse(text)
-    params, supply = parameters(values)
+
+def environment():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: the model bench runs under signoff") from None
+    return folder, header, netlist, vdd
+
+
+def main():
+    folder, header, netlist, vdd = environment()
+    params, supply = simulate(folder, header, netlist, pathlib.Path.cwd(), vdd)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     dnl, inl, dnl_codes, inl_codes = model.dnl_inl(params)
     np.savez(folder / "linearity.npz", dnl=dnl_codes, inl=inl_codes)
 

@@ -116,7 +116,13 @@ def test_chain_error_is_the_fine_statistic():
         measure.fine_error(reads, volts, measure.LSB_CAP))
 
 
-def test_model_side_waits_for_the_model():
-    if agree.MODEL.exists():
-        pytest.skip("the model is built")
-    assert agree.model_steps([0, 15, 40, 63]) is None
+def test_agreement_is_the_largest_step_difference_either_way():
+    chain = {0: [1.0, 1.0, 1.0, 1.0], 15: [1.2, 0.9, 0.9, 1.0]}
+    model = {0: [1.05, 1.0, 1.0, 0.95], 15: [1.0, 0.9, 0.9, 1.2]}
+    assert agree.agreement(model, chain) == pytest.approx(0.2)
+    assert agree.agreement(chain, model) == pytest.approx(0.2)
+
+
+def test_agreement_needs_the_same_coarse_codes():
+    with pytest.raises(agree.MeasureError):
+        agree.agreement({0: [1.0] * 4}, {15: [1.0] * 4})

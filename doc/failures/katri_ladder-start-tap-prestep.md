@@ -12,12 +12,23 @@ about 0.036 tau'. Cancelling P needs a shortening of about P / (4 LSB) of tau', 
 The tap was set before the core was drawn, and the drawn bottom plates carry more parasitic
 than the schematic did.
 
-**Fix.** Not made here, since the ladder belongs to its own block. The model predicts that a
-start tap half a unit higher (11 units of 64) lowers the nominal DNL to 0.102 (tt), 0.094
-(ss_cold), 0.075 (ss_hot) and 0.112 LSB (ff_hot), and a whole unit higher gives 0.089 to
-0.141 LSB. Neither figure has been simulated on transistors. The planted fault (R16 left out)
-would still be caught with the half-unit tap: the model gives 0.284 LSB for it at tt,
-against the dnl_nominal limit of 0.27.
+**Fix.** The start tap now sits at 11 units, half a unit higher (xschem/katri_ladder.sch, the
+tap moved from between the second and third quarter units of the eleventh unit to its top).
+Runs of the work tree at commit 9a65730, katri_core extracted:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| core_nhold step_err_lsb, tap 10.5 (clean-clone run of 3e13a41) | 0.244 | 0.225 | 0.205 | 0.273 |
+| core_nhold step_err_lsb, tap 11 | 0.129 | 0.110 | 0.090 | 0.158 |
+| pulse_width, tap 11 | 0.761 | 1.270 | 1.297 | 0.731 |
+| nhold_spread, tap 11 | 0.057 | 0.047 | 0.056 | 0.072 |
+| fine part 1, tap 10.5 (clean-clone run of 3e13a41) | 0.203 | | | 0.328 |
+| fine part 1, tap 11, with the lead-in write of fine | 0.225 | | | 0.123 |
+| model dnl_nominal, tap 11 (work tree after the merge of the model) | 0.097 | 0.087 | 0.067 | 0.118 |
+| model dnl_nominal, tap 11, R16 left out | 0.288 | 0.288 | 0.293 | 0.299 |
+
+The planted fault is still caught at every corner. The figures of the whole specification with
+the new tap are those of the README.
 
 **Attempts.**
 
