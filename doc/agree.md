@@ -61,13 +61,19 @@ non-zero and prints no figure.
 |---|---|
 | `chain_steps(part, directory)` | held levels (V) and fine steps (LSB at H, 0.488 mV) by coarse code |
 | `fine_error(steps)` | the statistic of fine.err_lsb, printed as `chain_err_lsb` |
-| `model_steps(coarse_codes)` | the model's fine steps by coarse code, or None while `model/katri_model.py` is absent |
+| `model_steps(part, directory)` | the model's fine steps by coarse code, from the model's own deck run in the same folder at the same corner and sample, each level on the capacitor whose S_out is closed at its read |
+| `agreement(model, chain)` | the largest difference between a model step and the chain's, printed as `err_lsb` |
 
-Where the model exists, `main` prints `err_lsb`, the largest difference between the model's
-step and the chain's over the 16 steps of the part. `model_steps` is the one place where the
-model is called. It takes `fine_steps(params, coarse_codes)` from the model and expects a
-table of four steps for each coarse code. The call that gives `params` for the corner
-(`corner_params`) must follow the model's own API. Until then katri:spec:agree stays pending.
+The capacitor of each read comes from the chain's own control waveforms
+(`agree_stim.holding_capacitors`), so a write of the code already held (512 at coarse codes 127
+and 128) keeps the pairing that the sequencer gives.
+
+The first run with the model (part 1 at tt, work tree of commit e110b17 with this bench) gave
+err_lsb 0.345 against 0.1. The model's steps at coarse codes 0, 15, 40 and 63 are about 1.07,
+1.00, 0.99 and 0.92 LSB, the chain's 1.07, 0.90, 0.95 and 1.07, and at the row boundaries
+(coarse codes 15 and 63) the chain's fourth step is 1.27 and 1.15 LSB. The model therefore
+misses a shortening of the second pulse and the residual of the row change as the chain sees
+it. Both are open, with the agree row in signoff/pending.
 
 ## Chain against the whole circuit
 

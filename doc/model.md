@@ -73,6 +73,11 @@ Every block is therefore one instance in one deck, and the deck changes its sour
 
 ## Results
 
+The table below predates the start tap at 11 units (commit 9a65730), which shortened every
+pulse by the drawn core's pre-step error. With that tap the nominal DNL is 0.067 to 0.118 LSB
+(`doc/failures/katri_ladder-start-tap-prestep.md`), and the README gives the mismatch figures
+of the clean-clone run.
+
 Model bench, katri_core extracted and every other block from its schematic. Nominal runs have
 no mismatch. Those at tt and ff_hot, and every mismatch run (30 fixed-seed samples, the rows'
 statistic of mean + 3 sigma), ran with the bench of commit 06066d9. The nominal runs at
