@@ -16,7 +16,7 @@ set num_threads=1
 op
 
 * NOMINAL TAPS, IN UNITS OF 64 ABOVE THE ENABLE SWITCH
-let ts_err_pct = 100*(v(vts)/v(vdda)/(10.5/64) - 1)
+let ts_err_pct = 100*(v(vts)/v(vdda)/(11/64) - 1)
 let t1_err_pct = 100*(v(vt1)/v(vdda)/(13.5/64) - 1)
 let t2_err_pct = 100*(v(vt2)/v(vdda)/(17/64) - 1)
 let t3_err_pct = 100*(v(vt3)/v(vdda)/(20.5/64) - 1)
