@@ -29,55 +29,67 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 3e13a41, 2026-12-25,
-8 cores), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF OPEN for katri.toml:
-everything that failed is on the pending list. katri.toml simulates katri_core extracted from
+The datasheet is `doc/datasheet.md`.
+
+Every figure below comes from one clean-clone run of `.ci/run` (commit eb58cc3, 2026-12-25,
+8 cores), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF FAIL for katri.toml: the
+row ladder_taps failed because its bench still expected the start tap at 10.5 units. Commit
+7386a20 sets it to 11 units, and `signoff sim` of the ladder bench then met the row (0.011 to
+0.123 % over 30 samples, work tree). Everything else that failed is on the pending list. No
+clean-clone run of 7386a20 or later was made. katri.toml simulates katri_core extracted from
 its drawn layout (capacitance only) and every other block from its schematic; the sequencer
-runs through d_cosim (the current bench runs its gates). The margin is the distance to the
-limit at the worst corner, negative where the row is missed. Rows not met or not built are
-listed in `signoff/pending`. The commits after that run change only documents and the
-pending list.
+runs through d_cosim (the current bench runs its gates). dnl, inl and dnl_nominal come from
+the model, whose parameters its bench simulates at the same corner and sample.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.203, 0.300, 0.299, 0.261 | 0.256, 0.238, 0.276, 0.237 | 0.198, 0.168, 0.193, 0.236 | 0.328, 0.307, 0.307, 0.310 | 0.022 | met; the figure is known to about 0.025 LSB (doc/failures/fine-time-grid.md) |
+| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.225, 0.148, 0.161, 0.162 | 0.270, 0.158, 0.147, 0.157 | 0.122, 0.158, 0.130, 0.116 | 0.123, 0.160, 0.185, 0.164 | 0.080 | met |
+| dnl, model, mean + 3 sigma of 30 | at most 0.5 LSB | 0.240 | 0.228 | 0.219 | 0.252 | 0.248 | met |
+| inl, model, mean + 3 sigma of 30 | at most 1.5 LSB | 0.466 | 0.470 | 0.474 | 0.541 | 0.959 | met |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.240 | 0.228 | 0.219 | 0.252 | -0.002 | missed at ff_hot, printed |
+| dnl_nominal, model without mismatch (own row) | at most 0.27 LSB | 0.097 | 0.087 | 0.067 | 0.118 | 0.152 | met |
+| agree, parts 1 to 4 | at most 0.1 LSB | 0.345, 0.160, 0.187, 0.185 | 0.389, 0.197, 0.139, 0.232 | 0.183, 0.255, 0.158, 0.127 | 0.259, 0.185, 0.242, 0.212 | -0.289 | missed, pending (doc/agree.md) |
 | settle (settle.t_us) | at most 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | 0.29 | met |
-| hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.264 | | 0.205 | 0.278 | 0.222 | met |
+| hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.193 | | 0.210 | 0.274 | 0.226 | met |
 | hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.259 | 0.241 | met |
-| hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.364 | 0.136 | met |
+| hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.366 | 0.134 | met |
 | wake (wake.t_us) | at most 4 us | 2.56 | 1.77 | 2.53 | 2.60 | 1.40 | met |
 | wake_overshoot (own row) | at most 2 LSB | 1.77 | 0.95 | 1.14 | 2.43 | -0.43 | missed at ff_hot, pending |
-| update_band (own row) | at most 2 LSB | 1.52 | 1.72 | 1.76 | 1.37 | 0.24 | met |
-| i_active (current.active_ua) | at most 300 uA | 266.7 | | | | 33.3 | met |
+| update_band (own row) | at most 2 LSB | 1.49 | 1.69 | 1.71 | 1.33 | 0.29 | met |
+| i_active (current.active_ua) | at most 300 uA | 266.9 | | | | 33.1 | met |
 | i_pd (current.pd_ua), reported | | 10.9 | | | | | string current included |
-| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.171 | 0.213 | 0.141 | 0.239 | 1.26 | met |
+| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.195 | 0.213 | 0.123 | 0.114 | 1.29 | met |
 | stab_sbuf (stability.sbuf_pm_deg) | at least 60 deg | 78.3 | 96.0 | 82.4 | 64.4 | 4.4 | met, H on vb in the load |
 | stab_obuf (stability.obuf_pm_deg) | at least 60 deg | 79.2 | 80.5 | 80.7 | 77.3 | 17.3 | met |
+| noise (stretch, estimate from .noise plus kT/C) | at most 0.15 LSB | 0.274 | 0.221 | 0.296 | 0.341 | -0.191 | missed, printed (doc/noise.md) |
+| flow_drc, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 30.8 ns, 0.086 ns | | | | 0.086 ns | met (slow and fast corners in one run) |
 | obuf_overshoot (own row) | at most 1 LSB | 0 | 0 | 0 | 0.001 | 0.999 | met |
 | interlock_gap (own row) | at least 0.02 ns | 1.03 | 1.54 | 1.29 | 0.73 | 0.71 | met |
 | cmp_delay_spread (own row) | within 1 ns | 0.177 | 0.507 | 0.119 | 0.009 | 0.49 | met |
-| pulse_width (own row) | at most 1.5 ns | 0.762 | 1.27 | 1.33 | 0.765 | 0.17 | met |
-| nhold_spread (own row) | at most 0.1 LSB | 0.053 | 0.048 | 0.058 | 0.067 | 0.033 | met |
+| pulse_width (own row) | at most 1.5 ns | 0.731 | 1.22 | 1.30 | 0.736 | 0.20 | met |
+| nhold_spread (own row) | at most 0.1 LSB | 0.057 | 0.047 | 0.056 | 0.072 | 0.028 | met |
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
 | swap_step (katri_core.toml, own row) | at most 0.1 LSB | 0.028 | 0.032 | 0.041 | 0.034 | 0.059 | met |
 | string_sigma, 30 samples at tt (own row) | at most 0.5 % | 0.396 to 0.490 | | | | 0.010 | met |
-| tau_ratio_a, 30 samples (own row) | within 3 % | -0.33 to 0.89 | | | | 2.11 | met |
-| tau_ratio_b, 30 samples (own row) | within 3 % | -0.33 to 0.64 | | | | 2.36 | met |
+| tau_ratio_a, 30 samples (own row) | within 3 % | -0.31 to 0.91 | | | | 2.09 | met |
+| tau_ratio_b, 30 samples (own row) | within 3 % | -0.31 to 0.66 | | | | 2.34 | met |
 | tau_ab, 30 samples (own row) | within 1 % | -0.60 to 0.23 | | | | 0.40 | met |
-| pulse_match, 30 samples (own row) | at most 1.5 ns | 0.47 to 9.08 | | | | -7.58 | missed, pending |
-| ladder_taps, 30 samples (own row) | at most 0.2 % | 0.011 to 0.123 | | | | 0.077 | met |
+| pulse_match, 30 samples (own row) | at most 1.5 ns | 0.46 to 9.04 | | | | -7.54 | missed, pending |
+| ladder_taps, 30 samples (own row) | at most 0.2 % | 4.69 to 4.87 in the run; 0.011 to 0.123 with the bench of 7386a20 | | | | 0.077 | met after 7386a20 (work tree) |
 | sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 | | | | 0.6 | reported |
 | obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
 | vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 | | | | -8.9 | reported |
-| dnl, inl, agree | | | | | | | not built (model) |
 
-The flow and noise benches came after that run. In single runs at commit 34c6791 the routed
-sequencer has no routing violation, 30.8 ns of setup slack and 0.086 ns of hold slack over its
-slow and fast corners, and the noise estimate is 0.22 to 0.34 LSB, over the stretch limit of
-0.15 LSB at every corner (doc/noise.md).
+The three planted faults of katri.toml (seq_row_boundary, obuf_half_miller and ladder_unit,
+which leaves R16 of katri_ladder out and is caught by dnl_nominal) and the layout fault of
+katri_core.toml were caught in that run. The start tap of the pulse generator's ladder now sits
+at 11 units, half a unit higher, which shortens every pulse by the drawn core's pre-step error
+(doc/failures/katri_ladder-start-tap-prestep.md). `signoff run --release` on katri_core.toml
+(work tree of 2e647a5, the core unchanged since) ended in SIGNOFF PASS. On katri.toml it was
+not run: it takes a whole CI run, and the rows in signoff/pending keep it from passing.
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
-at VOUT is -1.06 to -0.21 mV untrimmed and the gain 0.9760 to 0.9762 mV a code (func). `doc/func_tt.png` is
+at VOUT is -1.06 to -0.21 mV untrimmed and the gain 0.9760 to 0.9761 mV a code (func). `doc/func_tt.png` is
 VOUT of func at tt in that run: updates move from the old code to the new coarse level and
 then to the new code, with no swing toward an older one, and the write of 333 in the pulse
 window of 701 returns VOUT toward the code before it until its own cycle 8.
@@ -116,12 +128,13 @@ which CI prints.
 
 ## CI note
 
-`.ci/run` in a clean clone with an empty HOME took 25.2 minutes on 8 cores (1512 s, commit
-3e13a41), against the 45 minutes that we hold CI to and the 30 that we aim at. The spec check of
-katri.toml took 1441 s of it, with eight simulations running from its start to the last
-minute. Its runs took 11,500 s between them, with 7,960 s of analysis time in the
-whole-circuit benches. Analysis time of each whole-circuit run (`rusage time` in its log),
-extracted core:
+`.ci/run` in a clean clone with an empty HOME took 53.7 minutes on 8 cores (3221 s, commit
+eb58cc3), over the 45 minutes that we hold CI to, so ci-time stands in `signoff/pending`. The
+spec check of katri.toml took 3045 s of it. The model bench adds 124 runs (30 samples at four
+corners and the nominal run of dnl_nominal at each) of 39 to 66 CPU-s each, and agree 16 runs
+of 283 to 372 s of chain simulation, each with the model's own deck at the same corner. The
+run before them, of commit 3e13a41, took 25.2 minutes (1512 s). Analysis time of each
+whole-circuit run in that earlier run (`rusage time` in its log), extracted core:
 
 | Bench | Simulated | Runs | Analysis time of one run | CPU-s per us, slowest corner |
 |---|---|---|---|---|
@@ -134,9 +147,12 @@ extracted core:
 | hold_m0, hold_m3, 100 C | 29.6 us | 1 + 1 | 105 s, 130 s | 3.6, 4.4 (ff_hot) |
 | current (sequencer as gates) | 13.6 us | 1 | 632 s | 46.4 (tt) |
 
-No run took over 632 s, against the 15 minutes that one run may take. The longest is the
-current bench, which runs the sequencer as gates. The block benches (core_nhold, pulsegen,
-core_tau, pulse_match and core_swap) took about 3,400 s between them.
+In the run of eb58cc3 fine took 265 to 364 s a part (47.8 us, with its lead-in write), agree's
+chain 283 to 372 s (46.7 us, 6.1 to 8.0 CPU-s per us), and the current bench 709 s.
+
+No run took over 709 s, against the 15 minutes that one run may take. pulsegen and core_nhold
+now take a largest step of 1 and 2 ns, which cut them to a quarter of their time and moved
+their figures by 0.008 ns and 0.0002 LSB at most.
 
 The whole-circuit benches cost this little for three reasons:
 
@@ -161,10 +177,10 @@ after S_out connects. signoff takes the rows in turn, so katri.toml lists its ow
 longest runs first.
 
 The flow bench takes about 120 CPU-seconds (90 s on its two threads) and the noise bench about
-18 CPU-seconds at each of four corners (commit 34c6791). The model and agree benches are still to
-come. At the figures of architecture.md
-(30 CPU-seconds a model sample, 120 samples, and agree at 3 CPU-s per us) they add about 100
-CPU-minutes, or 13 minutes on 8 cores.
+18 CPU-seconds at each corner. Getting back under 45 minutes needs the model sample and the
+agree chain cheaper: a model sample costs 45 CPU-s against the 30 of the plan, and the chain
+costs as much a time point as the whole circuit, since it keeps the string, the matrix and the
+extracted core (doc/failures/agree-chain-cost.md).
 
 Earlier clean-clone runs took 56.5 minutes (f5566eb) and 44.3 minutes (3e1c178) with the kit
 buffers on the input pins, and 79 minutes (059c0e2, on a loaded machine) before the tap selects
@@ -181,5 +197,6 @@ came from the bridge.
 | flow/ | the sequencer's OpenROAD flow: script, configuration, constraints and the reader of its reports |
 | benches/ | ngspice decks, their stimulus and measurement scripts, the script of their sequencer view, the Icarus bench |
 | signoff/ | both configurations, the copies of the locked limits, the pending list |
-| doc/ | the design review table, design failures, mismatch and crossing figures, the core's picture |
+| model/ | the Python model, its bench and the report of its mismatch runs |
+| doc/ | the datasheet, the design review table, design failures, the model, agree, noise, mismatch and crossing notes, the curves and the core's picture |
 | tests/ | tests of the measurement and stimulus code, planted faults |
