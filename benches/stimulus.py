@@ -245,7 +245,7 @@ def fine(part=None):
     slot = 34
     schedule = Schedule("fine", 0)
     release(schedule)
-    # A lead-in code restarts the wake conversion, so that the first coarse code converts through
+    # An opening code restarts the wake conversion, so that the first coarse code converts through
     # an update like every other: part 1 starts at code 0, which is the reset code, and a write of
     # the code already held starts nothing.
     cycle = POWER_UP + 32

@@ -147,7 +147,7 @@ whole-circuit run in that earlier run (`rusage time` in its log), extracted core
 | hold_m0, hold_m3, 100 C | 29.6 us | 1 + 1 | 105 s, 130 s | 3.6, 4.4 (ff_hot) |
 | current (sequencer as gates) | 13.6 us | 1 | 632 s | 46.4 (tt) |
 
-In the run of eb58cc3 fine took 265 to 364 s a part (47.8 us, with its lead-in write), agree's
+In the run of eb58cc3 fine took 265 to 364 s a part (47.8 us, with its opening write), agree's
 chain 283 to 372 s (46.7 us, 6.1 to 8.0 CPU-s per us), and the current bench 709 s.
 
 No run took over 709 s, against the 15 minutes that one run may take. pulsegen and core_nhold

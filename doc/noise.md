@@ -70,7 +70,7 @@ The stretch row is missed at every corner, by up to 0.19 LSB at ff_hot. The budg
 architecture.md gave 70 uV to katri_obuf and 67 uV to the sampled string and sbuf. The
 measured obuf figure is three times that. Its first-stage nMOS loads (M6 and M7) give 119 uV
 each at tt, and its feedback divider (R2 and R3) 69 uV each. In the
-sampled path katri_sbuf's loads M6 and M7 lead with about 30 uV each before the gain. The
+sampled path katri_sbuf's loads M6 and M7 come first with about 30 uV each before the gain. The
 poly resistors are the string, R, the feedback divider and the compensation resistors of
 both buffers, and the divider makes more than half of their share.
 

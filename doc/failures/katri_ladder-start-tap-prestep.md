@@ -20,10 +20,10 @@ Runs of the work tree at commit 9a65730, katri_core extracted:
 |---|---|---|---|---|
 | core_nhold step_err_lsb, tap 10.5 (clean-clone run of 3e13a41) | 0.244 | 0.225 | 0.205 | 0.273 |
 | core_nhold step_err_lsb, tap 11 | 0.129 | 0.110 | 0.090 | 0.158 |
-| pulse_width, tap 11 | 0.761 | 1.270 | 1.297 | 0.731 |
+| pulse_width, tap 11 | 0.731 | 1.223 | 1.297 | 0.736 |
 | nhold_spread, tap 11 | 0.057 | 0.047 | 0.056 | 0.072 |
 | fine part 1, tap 10.5 (clean-clone run of 3e13a41) | 0.203 | | | 0.328 |
-| fine part 1, tap 11, with the lead-in write of fine | 0.225 | | | 0.123 |
+| fine part 1, tap 11, with the opening write of fine | 0.225 | | | 0.123 |
 | model dnl_nominal, tap 11 (work tree after the merge of the model) | 0.097 | 0.087 | 0.067 | 0.118 |
 | model dnl_nominal, tap 11, R16 left out | 0.288 | 0.288 | 0.293 | 0.299 |
 
