@@ -247,3 +247,11 @@ Departures from the plan
   class-A output stage does and no step overshoots. The planted fault that halves it is caught
   by the own row ``obuf_overshoot``, since the phase margin with half of it (60.7 deg at
   ff_hot) no longer fails ``stab_obuf``.
+- The start tap of katri_ladder sits at 11 of 64 units, half a unit over the plan's 1/8 of the
+  replica's swing plus the first cut's shortening, because the drawn core's bottom plates carry
+  more parasitic than the schematic did and the first fine step stayed 0.2 LSB long. The three
+  thresholds keep their places, so every pulse ends sooner by the same time
+  (``doc/failures/katri_ladder-start-tap-prestep.md``).
+- The sequencer counts READY's 11 cycles from the first closing of S_out rather than 12 from
+  the first swap, so a restart in cycle 31 of the first conversion leaves READY low while H is
+  still clamped (``doc/failures/katri_seq-ready-after-restart.md``).
