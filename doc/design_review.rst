@@ -247,8 +247,8 @@ Departures from the plan
   class-A output stage does and no step overshoots. The planted fault that halves it is caught
   by the own row ``obuf_overshoot``, since the phase margin with half of it (60.7 deg at
   ff_hot) no longer fails ``stab_obuf``.
-- The start tap of katri_ladder sits at 11 of 64 units, half a unit over the plan's 1/8 of the
-  replica's swing plus the first cut's shortening, because the drawn core's bottom plates carry
+- The start tap of katri_ladder sits at 11 of 64 units, half a unit over the first cut's 10.5,
+  which is the shortening k_s that the plan leaves to the drawn core, because its bottom plates carry
   more parasitic than the schematic did and the first fine step stayed 0.2 LSB long. The three
   thresholds keep their places, so every pulse ends sooner by the same time
   (``doc/failures/katri_ladder-start-tap-prestep.md``).
