@@ -178,16 +178,6 @@ def agreement(model, chain):
 
 # MAIN
 
-def part_number():
-    text = os.environ.get("SIGNOFF_PART")
-    if text is None:
-        raise MeasureError("SIGNOFF_PART is not set: agree runs one part at a time")
-    try:
-        return int(float(text))
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_PART is {text!r}, not a part number") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -196,7 +186,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     directory = pathlib.Path(args.dir).resolve()
     try:
-        part = part_number()
+        part = measure.fine_part()
         if not args.read_only:
             simulate(part, directory)
         levels, steps = chain_steps(part, directory)

@@ -266,9 +266,10 @@ def bench_current(time, columns):
 
 
 def fine_part():
+    """The locked parameter part of the fine and agree rows, which run one part at a time."""
     text = os.environ.get("SIGNOFF_PART")
     if text is None:
-        raise MeasureError("SIGNOFF_PART is not set: the fine bench runs one part at a time")
+        raise MeasureError("SIGNOFF_PART is not set: this bench runs one part at a time")
     try:
         return int(float(text))
     except ValueError:

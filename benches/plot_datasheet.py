@@ -22,6 +22,11 @@ def waveform(spec, bench, run):
     return measure.load(path)
 
 
+def limits(axis, value):
+    axis.axhline(value, color="k", linewidth=0.6, linestyle="--")
+    axis.axhline(-value, color="k", linewidth=0.6, linestyle="--")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -46,8 +51,7 @@ def plot_fine(spec, out):
                 x = coarse + np.linspace(-0.3, 0.3, 4) + (index - 1.5) * 0.9
                 axis.plot(x, errors, "o", markersize=2.5, color=f"C{index}",
                           label=corner if (part, coarse) == (1, min(steps)) else None)
-    axis.axhline(0.35, color="k", linewidth=0.6, linestyle="--")
-    axis.axhline(-0.35, color="k", linewidth=0.6, linestyle="--")
+    limits(axis, 0.35)
     axis.set_xlabel("coarse code n (steps 4n to 4n+4)")
     axis.set_ylabel("fine step error (LSB)")
     axis.set_title("Fine steps against a quarter coarse step, extracted core", fontsize=9)
@@ -133,8 +137,7 @@ def plot_hold(spec, out):
         code = stimulus.HOLD_CODES[bench]
         axis.plot((t - settled) * 1e6, (v - reference) / measure.LSB, color=f"C{index}",
                   linewidth=0.8, label=f"code {code}, {corner}")
-    axis.axhline(0.5, color="k", linewidth=0.6, linestyle="--")
-    axis.axhline(-0.5, color="k", linewidth=0.6, linestyle="--")
+    limits(axis, 0.5)
     axis.set_xlabel("time after the settled read (us)")
     axis.set_ylabel("VOUT - settled (LSB)")
     axis.set_title("Held code across three refresh swaps, 100 C", fontsize=9)

@@ -14,7 +14,7 @@ live while its core is powered, and is valid again within 4 us of a power-down r
 | Fine steps | within 0.27 LSB of a quarter coarse step | 16 coarse codes, every corner |
 | DNL, INL | DNL 0.252 LSB, INL 0.541 LSB (mean + 3 sigma) | model, 30 mismatch samples, worst corner |
 | Active current | 266.9 uA | tt, 1.8 V, 27 C, string included |
-| Area of the drawn core | 0.246 mm2 | katri_core only |
+| Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of eb58cc3 |
 
 Every figure on this page names the run that made it and whether it comes from the schematic,
 the extracted core or the model. Unless a row says otherwise, the figures come from the
