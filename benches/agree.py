@@ -163,7 +163,7 @@ def model_steps(part, directory):
     levels = {}
     for (coarse, m, _), capacitor in zip(agree_stim.reads(part), capacitors):
         code = 4 * coarse + m
-        levels.setdefault(coarse, [None] * 5)[m] = model_bench.model.held_level(params, code, capacitor)
+        levels.setdefault(coarse, [None] * 5)[m] = model_bench.model.update_level(params, code, capacitor)
     return {coarse: [(volts[m] - volts[m - 1]) / LSB_CAP for m in range(1, 5)]
             for coarse, volts in levels.items()}
 

@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -16,24 +17,46 @@ from stimulus import FINE_COARSE  # noqa: E402
 CYCLE = 62.5e-9
 EDGE = 1e-9
 RSRC = "1k"
-START = 20e-9                   # freeze, tap change and step of every transient
-PULSE_DELAY = 2 * CYCLE         # cycles 24 to 26
-READ = PULSE_DELAY + 248e-9     # past the longest pulse, just before S_top would open at cycle 30
-CONVERSION_STOP = START + READ + 5e-9
-NEAR_TAP = 128                  # conversions at coarse code 128, tap 128 to 129 inside a row
-ROW_FROM = 127                  # row change, tap 127 to 128
-TAU_SWAP = START + 230e-9       # C_A charges before it, C_B after it
-TAU_STOP = TAU_SWAP + 205e-9
-TAU_STEP = 0.02
-RESIDUAL_TIMES = PULSE_DELAY + np.arange(0, 61e-9, 20e-9)
-RESIDUAL_END = 200e-9           # vb counts as settled this long after the tap change
-ROW_CHANGE = START + READ + 10e-9
-REPLICA_POINTS = (60e-9, 160e-9, 260e-9)
-SHIFT_POINTS = np.linspace(-0.25, 0.25, 5)   # the transfer is smooth, and each point costs a second
-CONVERSION_CODES = (0, 1, 3)
-OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear"
+STEP_SIZE = "1n"                # largest time step of every transient
+HALF = 0.9                      # logic threshold, V
+FORCE_SIEMENS = 1e-2
+OPTIONS = ".options reltol=1e-3 vntol=1e-7 abstol=1e-12 method=gear noopiter"
 
+# CONVERSIONS
+IN_ROW_TAPS = (8, 128, 248)     # C_A converts m = 3 from each, inside a row
+ROW_CHANGE_TAPS = (15, 127, 239)   # C_B converts m = 3 from each, over a row change
+FREEZE = 2e-9                   # S_bot opens (cycle 24)
+ZERO_READ = FREEZE + 6e-9       # plate as m = 0 leaves it, once S_bot is off
+TAP_CHANGE = ZERO_READ + 1e-9   # taps to n + 1; cycle 24 as seen from vb
+STEP_AT = TAP_CHANGE + 2 * CYCLE   # replica starts (cycle 26)
+STOP_MARGIN = 4e-9              # plate read this long after the pulse ends
+STOP_GUARD = 1e-9               # run past that read
+PULSE_RATIO = 2.15              # the pulse for m = 3 against that for m = 2, with some room
+FIT_FROM = 8e-9                 # pulse trajectory fitted from here, past S_bot's closing
+FIT_SPACING = 1e-9
+RESIDUAL_SPACING = 2e-9
+REPLICA_FROM = 10e-9            # replica ramp fitted from here after STEP
+
+# SWAPS
+BOTTOM_LEVEL = 0.02             # floating bottom plate at the start, V
+TOP_OPEN = 2e-9                 # S_top opens (cycle 30)
+BOTTOM_CLOSE = TOP_OPEN + 6e-9  # S_bot closes onto the isolated top plate (cycle 31)
+SWAP_FIRST = BOTTOM_CLOSE + 6e-9   # S_out closes onto H held above the plate
+READ_DELAY = 52.5e-9            # fine and agree read H this long after S_out closes
+SWAP_OPEN = SWAP_FIRST + READ_DELAY + 1.5e-9
+TRACK_ON = SWAP_OPEN + 2e-9
+TRACK_OFF = TRACK_ON + 18e-9
+SWAP_SECOND = TRACK_OFF + 4e-9  # onto H that TRK left below the plate
+SWAP_STOP = SWAP_SECOND + READ_DELAY + 1e-9
+SWAP_TAP = 128
+BELOW = -0.04                   # vb against the plate's tap for the second swap, V
+SWAP_PULSES = {"a": 1, "b": 2}  # the replica times the pulse of this m during each swap run
+PULSE_START = BOTTOM_CLOSE + 3e-9   # after S_bot closes: STEP's edge would move the floating bottom plate
+
+FORCED = {"ta": "xcore.ta", "ba": "xcore.ba", "tb": "xcore.tb", "bb": "xcore.bb", "h": "h"}
 LOGIC = ["topa", "topb", "bota", "botb", "step", "arm", "outa", "outb", "trk", "selb", "m0", "m1", "hclr"]
+COMPARATORS = ("cs", "c1", "c2", "c3")
+LADDER = ("vts", "vt1", "vt2", "vt3")
 
 
 class BenchError(RuntimeError):
@@ -62,15 +85,19 @@ def tap_selects(tap, changes=()):
     return waves
 
 
-def case(logic=None, taps=(NEAR_TAP, ()), shift=0.0):
-    """Every control source of one analysis: idle and precharging unless changed."""
+def case(logic=None, taps=(SWAP_TAP, ()), shift=None, forces=None):
+    """Every control source of one analysis: precharging and idle unless changed."""
     levels = {name: waveform(0) for name in LOGIC}
-    for name in ("topa", "topb", "bota", "botb", "trk"):
+    for name in ("topa", "topb", "bota", "botb"):
         levels[name] = waveform(1)
     levels.update(logic or {})
     sources = {name: ("logic", wave) for name, wave in levels.items()}
     sources.update(tap_selects(*taps))
-    sources["shift"] = ("volts", waveform(shift))
+    sources["shift"] = ("volts", shift or waveform(0.0))
+    for node in FORCED:
+        level = (forces or {}).get(node)
+        sources[f"force_{node}"] = ("volts", waveform(0 if level is None else 1))
+        sources[f"level_{node}"] = ("volts", waveform(0 if level is None else level))
     return sources
 
 
@@ -79,39 +106,41 @@ def pwl(kind, points, vdd):
     return " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in points)
 
 
-def tau_case():
-    """C_A charges over a 20 mV step at the buffer input, then C_B over a second one. The replica
-    runs with m = 3 from the first step, so its ramp and crossings come from here too.
-    A tap change would be too fast a step here: R's own capacitance then makes the charge
-    depart from a lumped RC, and tau of C_A read 4 % short over a row change."""
-    shift = waveform(0.0, [(START, TAU_STEP), (TAU_SWAP, 2 * TAU_STEP)])
-    sources = case({"topa": waveform(1, [(TAU_SWAP, 0)]),
-                    "topb": waveform(1, [(START - 10e-9, 0), (TAU_SWAP + 2e-9, 1)]),
-                    "step": waveform(0, [(START, 1)]), "arm": waveform(0, [(START, 1)]),
-                    "m0": waveform(1), "m1": waveform(1), "trk": waveform(0)})
-    sources["shift"] = ("volts", shift)
-    return sources
+def ideal_tap(tap):
+    return 0.125 + 0.5 * tap / model.COARSE
 
 
-def conversion_case(capacitor, m):
-    """One conversion from a settled precharge. For m = 0 both capacitors convert at once,
-    since X does not move and neither bottom plate is pulsed."""
-    pulse = START + PULSE_DELAY
-    logic = {"step": waveform(0, [(pulse, 1)]), "arm": waveform(0, [(pulse, 1)]),
-             "m0": waveform(m & 1), "m1": waveform(m >> 1), "selb": waveform(int(capacitor == "b")),
-             "trk": waveform(0)}
-    converting = ("a", "b") if m == 0 else (capacitor,)
-    for side in ("a", "b"):
-        if side in converting:
-            logic[f"bot{side}"] = waveform(1, [(START, 0)])
-        else:
-            logic[f"top{side}"] = waveform(0)
-    if m:
-        taps = (NEAR_TAP, [(START, NEAR_TAP + 1)])
-    else:
-        # after the read, the same run gives vb over a row change (127 to 128)
-        taps = (ROW_FROM, [(ROW_CHANGE, ROW_FROM + 1)])
-    return case(logic, taps)
+def other_side(capacitor):
+    return "b" if capacitor == "a" else "a"
+
+
+def conversion_case(capacitor, tap):
+    """m = 3 on one capacitor from an exact precharge at tap. S_bot opens first, so the plate
+    shows m = 0's level before the taps move. The idle capacitor holds, and H floats near the
+    level as after cycle 23."""
+    other = other_side(capacitor)
+    logic = {"step": waveform(0, [(STEP_AT, 1)]), "arm": waveform(0, [(STEP_AT, 1)]),
+             "m0": waveform(1), "m1": waveform(1), "selb": waveform(int(capacitor == "b")),
+             f"bot{capacitor}": waveform(1, [(FREEZE, 0)]), f"top{other}": waveform(0)}
+    forces = {f"t{other}": ideal_tap(tap), "h": ideal_tap(tap)}
+    return case(logic, (tap, [(TAP_CHANGE, tap + 1)]), forces=forces)
+
+
+def swap_case(capacitor):
+    """From cycle 29.9: S_top closed on a plate whose bottom floats above VSSA, H held above the
+    plate, both set for the operating point. S_top opens, S_bot closes, S_out swaps onto H, then
+    TRK puts H below the plate and S_out swaps again. The replica meanwhile times the pulse of
+    another m, routed to the idle capacitor, whose S_bot is closed already."""
+    other = other_side(capacitor)
+    m = SWAP_PULSES[capacitor]
+    logic = {f"top{capacitor}": waveform(1, [(TOP_OPEN, 0)]),
+             f"bot{capacitor}": waveform(0, [(BOTTOM_CLOSE, 1)]),
+             f"out{capacitor}": waveform(0, [(SWAP_FIRST, 1), (SWAP_OPEN, 0), (SWAP_SECOND, 1)]),
+             "trk": waveform(0, [(TRACK_ON, 1), (TRACK_OFF, 0)]), f"top{other}": waveform(0),
+             "selb": waveform(int(other == "b")), "m0": waveform(m & 1), "m1": waveform(m >> 1),
+             "step": waveform(0, [(PULSE_START, 1)]), "arm": waveform(0, [(PULSE_START, 1)])}
+    forces = {f"b{capacitor}": BOTTOM_LEVEL, "h": ideal_tap(SWAP_TAP), f"t{other}": ideal_tap(SWAP_TAP)}
+    return case(logic, forces=forces, shift=waveform(0.0, [(SWAP_OPEN, BELOW)]))
 
 
 def source_name(name):
@@ -133,13 +162,21 @@ def control_sources(sources, vdd):
     for name, (kind, points) in sources.items():
         if name.startswith(("row", "col")):
             lines.append(f"{source_name(name)} {name} 0 pwl({pwl(kind, points, vdd)})")
+    lines.append("* FLOATING NODES HELD FOR THE OPERATING POINT ONLY")
+    lines.append("* Each force draws no current once t > 0, like .ic, but its level can change by alter.")
+    for node, net in FORCED.items():
+        for kind in ("force", "level"):
+            _, points = sources[f"{kind}_{node}"]
+            lines.append(f"{source_name(f'{kind}_{node}')} {kind}_{node} 0 pwl({pwl('volts', points, vdd)})")
+        lines.append(f"bforce_{node} {net} 0 i = {FORCE_SIEMENS:g} * (1 - u(time)) * v(force_{node})"
+                     f" * (v({net}) - v(level_{node}))")
     return lines
 
 
 # Separate ngspice runs of one sample draw a device's mismatch differently, so every block is
 # one instance in this one deck, and all analyses run on that draw.
 def deck(header, netlist, root, vdd):
-    first = case()
+    first = swap_case("a")
     kind, points = first["shift"]
     lines = ["Katri model bench: string, tap matrix, buffers, core and pulse generator of one sample",
              f".include {header}",
@@ -155,7 +192,7 @@ def deck(header, netlist, root, vdd):
              "xbias VDDA VSSA ibias en ib_sbuf ib_obuf ib0 ib1 ib2 ib3 katri_bias",
              "",
              "* STRING, TAP MATRIX AND STRING BUFFER",
-             "* vshift lies between the matrix and the buffer input and sweeps the buffers' transfer.",
+             "* vshift lies between the matrix and the buffer input and moves vb in the swap runs.",
              "vrefl t0 0 0.125",
              "vrefh t256 0 0.625",
              "xstring " + " ".join(f"t{tap}" for tap in range(257)) + " VSSA katri_string",
@@ -172,82 +209,90 @@ def deck(header, netlist, root, vdd):
              "cload vout 0 5p",
              ""]
     lines += control_sources(first, vdd)
-    lines += ["", OPTIONS, ".control", "set num_threads=1", "set numdgt=12"]
+    lines += ["", OPTIONS, ".control", "set num_threads=1", "set numdgt=12",
+              "set wr_singlescale", "set wr_vecnames"]
     lines += control_script(vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def residual_measures(label, change, settled):
-    lines = [f"meas tran {label}_before find v(vb) at={change - 1e-9:.5g}",
-             f"meas tran {label}_final find v(vb) at={settled:.5g}"]
-    for index, time in enumerate(RESIDUAL_TIMES):
-        lines.append(f"meas tran {label}_{index} find v(vb) at={change + time:.5g}")
-    lines.append(f"print {label}_before {label}_final " + " ".join(
-        f"{label}_{index}" for index in range(len(RESIDUAL_TIMES))))
+def plate(side):
+    return f"(v(xcore.t{side}) - v(xcore.b{side}))"
+
+
+def transfer_point(label):
+    """The buffers' levels at the operating point that starts a run."""
+    lines = []
+    for name, node in (("in", "va_in"), ("vb", "vb"), ("h", "h"), ("vout", "vout")):
+        lines += [f"let xfer_{label}_{name} = v({node})[0]", f"print xfer_{label}_{name}"]
     return lines
+
+
+def conversion_label(capacitor, tap):
+    return f"conv{capacitor}{tap}"
+
+
+def conversion_runs():
+    return [("a", tap) for tap in IN_ROW_TAPS] + [("b", tap) for tap in ROW_CHANGE_TAPS]
 
 
 def control_script(vdd):
     # Sources change by alter between analyses, never by reset, so the circuit and its
-    # mismatch draw are read once.
-    lines = ["* OPERATING POINT: TAPS THROUGH THE MATRIX AND THE LADDER", "op", "rusage time"]
-    for tap in range(257):
-        lines += [f"let tap_{tap} = v(t{tap})", f"print tap_{tap}"]
-    for name in ("vts", "vt1", "vt2", "vt3"):
-        lines += [f"let ladder_{name} = v(xpg.{name})", f"print ladder_{name}"]
-    lines += ["let supply = v(vdda)", "print supply"]
+    # mismatch draw are read once. The swap runs come first: the pulse for m = 2 that one of
+    # them times sets how long every conversion must run.
+    lines = ["save " + " ".join(f"v(t{tap})" for tap in range(257)) + " "
+             + " ".join(f"v(xpg.{name})" for name in LADDER + COMPARATORS)
+             + " v(vb) v(va_in) v(vout) v(h) v(d) v(pulse) v(xcore.ta) v(xcore.ba) v(xcore.tb)"
+             " v(xcore.bb) v(vdda)"]
 
-    lines += ["", "* BUFFER TRANSFER, H ON VB THROUGH TRK",
-              f"dc vshift {SHIFT_POINTS[0]:.4f} {SHIFT_POINTS[-1]:.4f} {SHIFT_POINTS[1] - SHIFT_POINTS[0]:.4f}",
-              "rusage time"]
-    for index in range(len(SHIFT_POINTS)):
-        for name, node in (("dcin", "va_in"), ("dcvb", "vb"), ("dcvout", "vout")):
-            lines += [f"let {name}_{index} = v({node})[{index}]", f"print {name}_{index}"]
+    for capacitor in ("a", "b"):
+        label = f"swap{capacitor}"
+        m = SWAP_PULSES[capacitor]
+        lines += ["", f"* C_{capacitor.upper()} FROM S_TOP OPENING TO TWO SWAPS, AND THE PULSE FOR M = {m}"]
+        lines += alter(swap_case(capacitor), vdd)
+        lines += [f"tran {STEP_SIZE} {SWAP_STOP:.5g}", "rusage time"]
+        if capacitor == "a":
+            lines += ["* TAPS AND LADDER AT THE OPERATING POINT"]
+            for tap in range(257):
+                lines += [f"let tap_{tap} = v(t{tap})[0]", f"print tap_{tap}"]
+            for name in LADDER:
+                lines += [f"let ladder_{name} = v(xpg.{name})[0]", f"print ladder_{name}"]
+            lines += ["let supply = v(vdda)[0]", "print supply"]
+        lines += [f"let level = {plate(capacitor)}", f"let bottom = v(xcore.b{capacitor})"]
+        probes = {"open_level": ("level", TOP_OPEN - 0.5e-9), "open_bottom": ("bottom", TOP_OPEN - 0.5e-9),
+                  "close_level": ("level", BOTTOM_CLOSE - 0.5e-9), "close_bottom": ("bottom", BOTTOM_CLOSE - 0.5e-9),
+                  "plate_1": ("level", SWAP_FIRST - 0.5e-9), "h_1": ("v(h)", SWAP_FIRST - 0.5e-9),
+                  "read_1": ("v(h)", SWAP_FIRST + READ_DELAY),
+                  "plate_2": ("level", SWAP_SECOND - 0.5e-9), "h_2": ("v(h)", SWAP_SECOND - 0.5e-9),
+                  "read_2": ("v(h)", SWAP_SECOND + READ_DELAY)}
+        for name, (vector, time) in probes.items():
+            lines.append(f"meas tran {label}_{name} find {vector} at={time:.5g}")
+        lines.append("print " + " ".join(f"{label}_{name}" for name in probes))
+        lines += ["let half = v(vdda)/2",
+                  f"meas tran width_{m} trig v(pulse) val={HALF} rise=1 targ v(pulse) val={HALF} fall=1",
+                  f"meas tran cross_{m}_cs when v(xpg.cs)=half rise=1",
+                  f"meas tran cross_{m}_c{m} when v(xpg.c{m})=half rise=1",
+                  f"print width_{m} cross_{m}_cs cross_{m}_c{m}"]
+        if m == 2:
+            # The first conversion runs to a pulse for m = 3 of PULSE_RATIO times this one (ln 4
+            # is 2 ln 2, and the start tap moves it), the others to where the first one ended.
+            lines += [f"let conversion_stop = {STEP_AT:.6g} + cross_2_cs - {PULSE_START:.6g}"
+                      f" + {PULSE_RATIO} * width_2 + {STOP_MARGIN + STOP_GUARD:.6g}",
+                      "set conversion_stop = $&conversion_stop"]
+        lines.append("destroy all")
 
-    lines += ["", "save v(vb) v(d) v(pulse) v(xcore.ta) v(xcore.ba) v(xcore.tb) v(xcore.bb) "
-              "v(xpg.cs) v(xpg.c1) v(xpg.c2) v(xpg.c3) v(vdda)"]
-
-    lines += ["", "* C_A THEN C_B THROUGH R, VB AFTER TAP CHANGES, REPLICA RAMP AND CROSSINGS"]
-    lines += alter(tau_case(), vdd)
-    lines += [f"tran 0.5n {TAU_STOP:.4g}", "rusage time"]
-    windows = {"a": (START, TAU_SWAP - 2e-9), "b": (TAU_SWAP + 5e-9, TAU_STOP - 1e-9)}
-    for capacitor, (begin, end) in windows.items():
-        lines += [f"let level = v(xcore.t{capacitor}) - v(xcore.b{capacitor})",
-                  "let drive = v(vb) - level",
-                  f"meas tran tau{capacitor}_integral integ drive from={begin:.4g} to={end:.4g}",
-                  f"meas tran tau{capacitor}_from find level at={begin:.4g}",
-                  f"meas tran tau{capacitor}_to find level at={end:.4g}",
-                  f"print tau{capacitor}_integral tau{capacitor}_from tau{capacitor}_to"]
-    lines.append(f"meas tran rep_base find v(d) at={START - 1e-9:.4g}")
-    for index, time in enumerate(REPLICA_POINTS):
-        lines.append(f"meas tran rep_{index} find v(d) at={START + time:.4g}")
-    lines += ["let half = v(vdda)/2"]
-    for name in ("cs", "c1", "c2", "c3"):
-        lines.append(f"meas tran cross_{name} when v(xpg.{name})=half rise=1")
-    lines += ["meas tran width trig v(pulse) val=0.9 rise=1 targ v(pulse) val=0.9 fall=1",
-              "print rep_base rep_0 rep_1 rep_2 cross_cs cross_c1 cross_c2 cross_c3 width"]
-
-    runs = [("a", 0)] + [(capacitor, m) for capacitor in ("a", "b") for m in CONVERSION_CODES[1:]]
-    for capacitor, m in runs:
-        sides = ("a", "b") if m == 0 else (capacitor,)
-        lines += ["", f"* CONVERSION OF M = {m} ON C_{' AND C_'.join(side.upper() for side in sides)}"]
-        lines += alter(conversion_case(capacitor, m), vdd)
-        stop = ROW_CHANGE + RESIDUAL_END + 5e-9 if m == 0 else CONVERSION_STOP
-        lines += [f"tran 1n {stop:.4g}", "rusage time"]
-        if m == 0:
-            lines += residual_measures("rowchange", ROW_CHANGE, ROW_CHANGE + RESIDUAL_END)
-        if (capacitor, m) == ("a", 3):
-            lines += residual_measures("inrow", START, START + READ)
-        if m:
-            lines += ["let half = v(vdda)/2", f"meas tran conv{capacitor}{m}_end when v(pulse)=half fall=1",
-                      f"print conv{capacitor}{m}_end"]
-        for side in sides:
-            label = f"conv{side}{m}"
-            lines += [f"let level = v(xcore.t{side}) - v(xcore.b{side})",
-                      f"meas tran {label}_pre find level at={START - 1e-9:.4g}",
-                      f"meas tran {label}_held find level at={START + READ:.4g}",
-                      f"print {label}_pre {label}_held"]
+    for capacitor, tap in conversion_runs():
+        label = conversion_label(capacitor, tap)
+        lines += ["", f"* M = 3 ON C_{capacitor.upper()} FROM TAP {tap}"]
+        lines += alter(conversion_case(capacitor, tap), vdd)
+        lines += [f"tran {STEP_SIZE} $conversion_stop", "rusage time"]
+        if (capacitor, tap) == conversion_runs()[0]:
+            lines += [f"meas tran pulse_end when v(pulse)={HALF} fall=1",
+                      f"let conversion_stop = pulse_end + {STOP_MARGIN + STOP_GUARD:.6g}",
+                      "set conversion_stop = $&conversion_stop"]
+        lines += transfer_point(label)
+        lines += [f"wrdata {label}.dat v(vb) v(xcore.t{capacitor}) v(xcore.b{capacitor}) v(pulse) v(d) "
+                  + " ".join(f"v(xpg.{name})" for name in COMPARATORS), "destroy all"]
     return lines
 
 
@@ -274,83 +319,263 @@ def need(values, name):
     return value
 
 
-def replica(values):
-    d0, d1, d2 = (need(values, f"rep_{index}") for index in range(3))
-    spacing = REPLICA_POINTS[1] - REPLICA_POINTS[0]
-    ratio = (d1 - d0) / (d2 - d1)
-    if ratio <= 1:
-        raise BenchError(f"the replica ramp does not settle like an RC ({d0}, {d1}, {d2})")
-    tau = spacing / np.log(ratio)
-    final = d0 + (d1 - d0) ** 2 / ((d1 - d0) - (d2 - d1))
-    return tau, need(values, "rep_base"), final
+def waveforms(path):
+    """Columns of a wrdata file by vector name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"the run wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path.name} holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} is garbled")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"time does not rise in {path.name}")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def tau_of(values, capacitor):
-    change = need(values, f"tau{capacitor}_to") - need(values, f"tau{capacitor}_from")
-    if change <= 1e-3:
-        raise BenchError(f"C_{capacitor.upper()} charged by only {change} V")
-    return need(values, f"tau{capacitor}_integral") / change
+def column(wave, name, label):
+    if name not in wave:
+        raise BenchError(f"{label} has no {name}")
+    return wave[name]
 
 
-def parameters(values):
+def crossing(time, wave, level, rising, after=None):
+    """First time the wave passes level in the given direction, linear between points."""
+    above = wave > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if not edges.size:
+        raise BenchError(f"the wave never {'rises' if rising else 'falls'} through {level} V")
+    index = edges[0]
+    return float(time[index] + (level - wave[index]) * (time[index + 1] - time[index])
+                 / (wave[index + 1] - wave[index]))
+
+
+def at(time, wave, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise BenchError(f"{instant * 1e9:.2f} ns lies outside the run (0 to {time[-1] * 1e9:.2f} ns)")
+    return float(np.interp(instant, time, wave))
+
+
+def exponential_fit(time, wave, origin, bounds):
+    """wave = final - amplitude exp(-(t - origin) / tau), by least squares: (tau, final, amplitude)."""
+    def solve(tau):
+        decay = np.exp(-(time - origin) / tau)
+        matrix = np.column_stack([np.ones_like(decay), -decay])
+        solution, *_ = np.linalg.lstsq(matrix, wave, rcond=None)
+        return solution, np.sum((matrix @ solution - wave) ** 2)
+
+    best = minimize_scalar(lambda tau: solve(tau)[1], bounds=bounds, method="bounded",
+                           options={"xatol": 1e-15})
+    if not best.success or min(abs(best.x - bounds[0]), abs(best.x - bounds[1])) < 1e-12:
+        raise BenchError(f"no time constant fits the ramp inside {bounds[0] * 1e9:g} to {bounds[1] * 1e9:g} ns")
+    (final, amplitude), _ = solve(best.x)
+    return float(best.x), float(final), float(amplitude)
+
+
+# CONVERSIONS
+
+def read_conversion(folder, capacitor, tap):
+    """The waveforms of one conversion, with its pulse edges and the levels it holds before them."""
+    label = conversion_label(capacitor, tap)
+    name = f"{label}.dat"
+    wave = waveforms(pathlib.Path(folder) / name)
+    time = column(wave, "time", name)
+    run = {"capacitor": capacitor, "tap": tap, "time": time,
+           "vb": column(wave, "v(vb)", name), "pulse": column(wave, "v(pulse)", name),
+           "replica": column(wave, "v(d)", name),
+           "top": column(wave, f"v(xcore.t{capacitor})", name),
+           "bottom": column(wave, f"v(xcore.b{capacitor})", name)}
+    run["level"] = run["top"] - run["bottom"]
+    run["comparators"] = {name_: column(wave, f"v(xpg.{name_})", name) for name_ in COMPARATORS}
+    run["rise"] = crossing(time, run["pulse"], HALF, True, after=STEP_AT)
+    run["fall"] = crossing(time, run["pulse"], HALF, False, after=run["rise"])
+    if time[-1] < run["fall"] + STOP_MARGIN:
+        raise BenchError(f"the pulse on C_{capacitor.upper()} from tap {tap} ends "
+                         f"{(time[-1] - run['fall']) * 1e9:.2f} ns before the run does")
+    run["before"] = at(time, run["level"], FREEZE - 0.5e-9)
+    run["vb_before"] = at(time, run["vb"], FREEZE - 0.5e-9)
+    run["float_share"] = float_share(run)
+    run["zero"] = settled(run, ZERO_READ, run["vb_before"], run["float_share"])
+    return run
+
+
+def float_share(run):
+    """C_b / (C_X + C_b) from X's move over the tap change, while the bottom plate floats."""
+    time, level, top = run["time"], run["level"], run["top"]
+    moved = at(time, top, STEP_AT - 1e-9) - at(time, top, TAP_CHANGE - 0.5e-9)
+    if abs(moved) < 0.5e-3:
+        raise BenchError(f"X moved only {moved * 1e3:.3f} mV over the tap change from {run['tap']}")
+    return (at(time, level, STEP_AT - 1e-9) - at(time, level, TAP_CHANGE - 0.5e-9)) / moved
+
+
+def settled(run, instant, target, share):
+    """The plate level at instant, carried to where X settles on target. With the bottom plate
+    floating, the level moves by share times every move of the top plate."""
+    time = run["time"]
+    return at(time, run["level"], instant) + share * (target - at(time, run["top"], instant))
+
+
+def replica_ramp(run, ladder, supply):
+    """tau', the thresholds, the four comparator delays and the logic width of m = 3."""
+    time, ramp = run["time"], run["replica"]
+    base = at(time, ramp, STEP_AT - 0.5e-9)
+    window = (time >= STEP_AT + REPLICA_FROM) & (time <= run["fall"])
+    tau, final, _ = exponential_fit(time[window], ramp[window], STEP_AT, (10e-9, 1e-6))
+    thresholds = (ladder - base) / (final - base)
+    if np.any(np.diff(thresholds) <= 0) or thresholds[0] <= 0 or thresholds[-1] >= 1:
+        raise BenchError(f"the ladder taps {ladder} do not lie inside the replica swing {base} to {final}")
+    crossings = np.array([crossing(time, run["comparators"][name], supply / 2, True, after=STEP_AT)
+                          for name in COMPARATORS])
+    delays = crossings - STEP_AT - tau * np.log(1 / (1 - thresholds))
+    logic = (run["fall"] - run["rise"]) - (crossings[3] - crossings[0])
+    return {"tau": tau, "thresholds": thresholds, "delays": delays, "logic": logic}
+
+
+def conversion_terms(run, params, tau):
+    """P, the constant that S_bot's closing adds, and the residual of one conversion for m = 3,
+    with the sum of squared misfits over its pulse.
+
+    While the pulse runs the plate follows L(t) = vb(n) + c + s (f(t) + r(t)) + P (1 - f(t)) + K,
+    with f and r those of a pulse that had ended at t."""
+    time, vb, level = run["time"], run["vb"], run["level"]
+    start, step = model.coarse_step(params, run["tap"])
+    base = run["vb_before"] + (run["zero"] - run["before"])
+    times = np.arange(0.0, time[-1] - run["rise"], RESIDUAL_SPACING)
+    residual = (np.interp(run["rise"] + times, time, vb) - (start + step)) / step
+
+    instants = np.arange(FIT_FROM, run["fall"] - run["rise"] - 1e-9, FIT_SPACING)
+    shares = model.share_of(tau, instants)
+    settle = np.array([model.charge_weighted(times, residual, tau, elapsed) for elapsed in instants])
+    target = base + step * (shares + settle)
+    rows = np.column_stack([1 - shares, np.ones_like(shares)])
+    right = np.interp(run["rise"] + instants, time, level) - target
+    solution, *_ = np.linalg.lstsq(rows, right, rcond=None)
+    misfit = float(np.sum((rows @ solution - right) ** 2))
+    return {"prestep": float(solution[0]), "constant": float(solution[1]), "times": times,
+            "residual": residual, "misfit": misfit, "base": base, "start": start, "step": step}
+
+
+def fit_capacitor(runs, params):
+    """One tau for the capacitor, and P at the level of each of its conversions."""
+    def misfit(tau):
+        return sum(conversion_terms(run, params, tau)["misfit"] for run in runs)
+
+    best = minimize_scalar(misfit, bounds=(20e-9, 500e-9), method="bounded", options={"xatol": 1e-14})
+    if not best.success or best.x < 21e-9 or best.x > 499e-9:
+        raise BenchError("no time constant fits the conversions")
+    return float(best.x), [conversion_terms(run, params, best.x) for run in runs]
+
+
+def injection(run, terms, tau, float_fraction):
+    """J: what the plate holds once X has settled after the pulse, against the charge that the
+    pulse made, less the share that X's float after the pulse adds."""
+    width = run["fall"] - run["rise"]
+    share = float(model.share_of(tau, width))
+    settle = model.charge_weighted(terms["times"], terms["residual"], tau, width)
+    charged = terms["base"] + terms["step"] * (share + settle) + terms["prestep"] * (1 - share)
+    held = settled(run, run["fall"] + STOP_MARGIN, terms["start"] + terms["step"], run["float_share"])
+    return held - charged - float_fraction * (1 - share) * terms["step"]
+
+
+# SWAPS
+
+def swap_terms(values, capacitor):
+    """S_top's opening step, C_t / (C_X + C_t) from S_bot's closing, then eps and S_out's own
+    charge from the swaps onto H above and below the plate."""
+    label = f"swap{capacitor}"
+    get = {name: need(values, f"{label}_{name}") for name in
+           ("open_level", "open_bottom", "close_level", "close_bottom", "plate_1", "h_1", "read_1",
+            "plate_2", "h_2", "read_2")}
+    if get["close_bottom"] < BOTTOM_LEVEL / 2:
+        raise BenchError(f"the bottom plate of C_{capacitor.upper()} was not held ({get['close_bottom']} V)")
+    top_share = (get["plate_1"] - get["close_level"]) / get["close_bottom"]
+    top_step = (get["close_level"] - get["open_level"]) \
+        + top_share * (get["close_bottom"] - get["open_bottom"])
+    above = get["h_1"] - get["plate_1"]
+    below = get["h_2"] - get["plate_2"]
+    if not (above > BOTTOM_LEVEL / 2 and below < -BOTTOM_LEVEL / 2):
+        raise BenchError(f"H was not on both sides of C_{capacitor.upper()} ({above:.4g}, {below:.4g} V)")
+    moved_above = get["read_1"] - get["plate_1"]
+    moved_below = get["read_2"] - get["plate_2"]
+    share = (moved_above - moved_below) / (above - below)
+    offset = moved_above - share * above
+    return {"top_step": top_step, "top_share": top_share, "swap_share": share, "swap_offset": offset}
+
+
+# PARAMETERS
+
+def transfer(values):
+    """String and output buffer transfer from the operating point of every conversion."""
+    points = np.array([[need(values, f"xfer_{conversion_label(capacitor, tap)}_{name}")
+                        for name in ("in", "vb", "h", "vout")] for capacitor, tap in conversion_runs()])
+    curves = []
+    for name, (inputs, outputs) in (("string", (0, 1)), ("output", (2, 3))):
+        order = points[np.argsort(points[:, inputs])]
+        if np.any(np.diff(order[:, inputs]) <= 0) or np.any(np.diff(order[:, outputs]) <= 0):
+            raise BenchError(f"the {name} buffer's transfer does not rise with its input")
+        curves += [order[:, inputs], order[:, outputs]]
+    return curves
+
+
+def shortest(grids):
+    """The time grid that ends first: every residual is known up to its end."""
+    return min(grids, key=lambda grid: grid[-1])
+
+
+def parameters(values, folder=None):
     taps = np.array([need(values, f"tap_{tap}") for tap in range(257)])
     supply = need(values, "supply")
+    ladder = np.array([need(values, f"ladder_{name}") for name in LADDER])
+    sbuf_in, sbuf_out, obuf_in, obuf_out = transfer(values)
+    if folder is None:
+        raise BenchError("the conversions' waveforms need the run folder")
 
-    shift_in = np.array([need(values, f"dcin_{index}") for index in range(len(SHIFT_POINTS))])
-    shift_vb = np.array([need(values, f"dcvb_{index}") for index in range(len(SHIFT_POINTS))])
-    shift_vout = np.array([need(values, f"dcvout_{index}") for index in range(len(SHIFT_POINTS))])
-
-    tau_replica, base, final = replica(values)
-    ladder = np.array([need(values, f"ladder_{name}") for name in ("vts", "vt1", "vt2", "vt3")])
-    thresholds = (ladder - base) / (final - base)
-    crossings = np.array([need(values, f"cross_{name}") for name in ("cs", "c1", "c2", "c3")])
-    ramp = tau_replica * np.log(1 / (1 - thresholds))
-    delays = (crossings - START) - ramp
-    logic_width = need(values, "width") - (crossings[3] - crossings[0])
-
-    residual = {}
-    for label in ("inrow", "rowchange"):
-        before = need(values, f"{label}_before")
-        final_vb = need(values, f"{label}_final")
-        samples = np.array([need(values, f"{label}_{index}") for index in range(len(RESIDUAL_TIMES))])
-        residual[label] = np.append((samples - final_vb) / (final_vb - before), 0.0)
+    runs = {(capacitor, tap): read_conversion(folder, capacitor, tap) for capacitor, tap in conversion_runs()}
+    ramps = [replica_ramp(run, ladder, supply) for run in runs.values()]
+    logic = {3: np.mean([ramp["logic"] for ramp in ramps])}
+    for m in SWAP_PULSES.values():
+        logic[m] = need(values, f"width_{m}") - (need(values, f"cross_{m}_c{m}") - need(values, f"cross_{m}_cs"))
 
     params = model.Parameters(
-        taps=taps, tau_a=tau_of(values, "a"), tau_b=tau_of(values, "b"), tau_replica=tau_replica,
-        thresholds=thresholds, delays=delays, logic_width=logic_width,
-        residual_times=np.append(RESIDUAL_TIMES, RESIDUAL_END) - PULSE_DELAY,
-        residual_in_row=residual["inrow"], residual_row_change=residual["rowchange"],
-        sbuf_in=shift_in, sbuf_out=shift_vb, obuf_in=shift_vb, obuf_out=shift_vout)
-
-    # pre-step error, pulse injection and m = 0 offset of each capacitor, from its conversions
+        taps=taps, tau_replica=float(np.mean([ramp["tau"] for ramp in ramps])),
+        thresholds=np.mean([ramp["thresholds"] for ramp in ramps], axis=0),
+        delays=np.mean([ramp["delays"] for ramp in ramps], axis=0),
+        logic_width=np.array([logic[m] for m in (1, 2, 3)]),
+        sbuf_in=sbuf_in, sbuf_out=sbuf_out, obuf_in=obuf_in, obuf_out=obuf_out)
     for capacitor in ("a", "b"):
-        pre = {m: need(values, f"conv{capacitor}{m}_pre") for m in CONVERSION_CODES}
-        held = {m: need(values, f"conv{capacitor}{m}_held") for m in CONVERSION_CODES}
-        for m in CONVERSION_CODES[1:]:
-            if need(values, f"conv{capacitor}{m}_end") > START + READ - 2e-9:
-                raise BenchError(f"the pulse for m = {m} on C_{capacitor.upper()} ends after the read")
-        rise = {m: held[m] - pre[m] for m in CONVERSION_CODES}
-        setattr(params, f"offset_{capacitor}", rise[0])
-        fit_prestep(params, capacitor.upper(), rise, taps)
+        for name, value in swap_terms(values, capacitor).items():
+            setattr(params, f"{name}_{capacitor}", value)
+
+    fits = {}
+    for capacitor, kind, taps_of in (("a", "in_row", IN_ROW_TAPS), ("b", "row_change", ROW_CHANGE_TAPS)):
+        own = [runs[(capacitor, tap)] for tap in taps_of]
+        tau, terms = fit_capacitor(own, params)
+        floating = float(np.mean([run["float_share"] for run in own]))
+        setattr(params, f"tau_{capacitor}", tau)
+        setattr(params, f"float_share_{capacitor}", floating)
+        setattr(params, f"plate_levels_{capacitor}", np.array([run["vb_before"] for run in own]))
+        setattr(params, f"offset_{capacitor}", np.array([run["zero"] - run["before"] for run in own]))
+        setattr(params, f"prestep_{capacitor}", np.array([term["prestep"] for term in terms]))
+        setattr(params, f"injection_{capacitor}",
+                np.array([injection(run, term, tau, floating) for run, term in zip(own, terms)]))
+        fits[kind] = (own, terms)
+
+    # every residual on one time grid, to the end of the run that ends first
+    grid = shortest([term["times"] for _, terms in fits.values() for term in terms])
+    params.residual_times = grid
+    for kind, (own, terms) in fits.items():
+        setattr(params, f"residual_levels_{kind}", np.array([run["vb_before"] for run in own]))
+        setattr(params, f"residual_{kind}", np.array([term["residual"][:len(grid)] for term in terms]))
     params.check()
     return params, supply
-
-
-def fit_prestep(params, capacitor, rise, taps):
-    """P and J of the level equation from each conversion's rise over its precharge level, against m = 0.
-
-    The m = 0 run sits one tap lower than the others, so only rises are compared."""
-    step = model.string_buffer(params, taps[NEAR_TAP + 1]) - model.string_buffer(params, taps[NEAR_TAP])
-    rows, right = [], []
-    for m in CONVERSION_CODES[1:]:
-        share = model.fraction(params, capacitor, m)
-        settle = model.settling_error(params, capacitor, NEAR_TAP, m)
-        rows.append([1 - share, 1.0])
-        right.append(rise[m] - rise[0] - step * (share + settle))
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
-    setattr(params, f"prestep_{capacitor.lower()}", float(solution[0]))
-    setattr(params, f"injection_{capacitor.lower()}", float(solution[1]))
-
 
 
 def simulate(folder, header, netlist, root, vdd):
@@ -367,7 +592,16 @@ def simulate(folder, header, netlist, root, vdd):
     for line in text.splitlines() + notes_path.read_text().splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported: {line.strip()}")
-    return parameters(parse(text))
+    return parameters(parse(text), folder)
+
+
+def read_run(folder):
+    """Parameters from a finished run's log and waveforms, without simulating."""
+    folder = pathlib.Path(folder)
+    log = folder / "model.log"
+    if not log.is_file():
+        raise BenchError(f"no {log}")
+    return parameters(parse(log.read_text()), folder)[0]
 
 
 def environment():
@@ -381,23 +615,44 @@ def environment():
     return folder, header, netlist, vdd
 
 
+def lsb(value):
+    return np.asarray(value) / model.LSB_CAP
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice run it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def report(params):
+    lines = [f"tau_a_ns = {params.tau_a * 1e9:.4f}",
+             f"tau_b_ns = {params.tau_b * 1e9:.4f}",
+             f"tau_replica_ns = {params.tau_replica * 1e9:.4f}"]
+    lines += [f"logic_{m}_ns = {params.logic_width[m - 1] * 1e9:.4f}" for m in (1, 2, 3)]
+    for capacitor in ("a", "b"):
+        for name in ("offset", "prestep", "injection"):
+            for index, value in enumerate(lsb(getattr(params, f"{name}_{capacitor}"))):
+                lines.append(f"{name}_{capacitor}{index}_lsb = {value:.4f}")
+        for name in ("float_share", "top_share", "swap_share"):
+            lines.append(f"{name}_{capacitor} = {getattr(params, f'{name}_{capacitor}'):.5f}")
+        for name in ("top_step", "swap_offset"):
+            lines.append(f"{name}_{capacitor}_lsb = {lsb(getattr(params, f'{name}_{capacitor}')):.4f}")
+    return lines
+
+
 def main():
     folder, header, netlist, vdd = environment()
     params, supply = simulate(folder, header, netlist, pathlib.Path.cwd(), vdd)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     dnl, inl, dnl_codes, inl_codes = model.dnl_inl(params)
     np.savez(folder / "linearity.npz", dnl=dnl_codes, inl=inl_codes)
-
-    print(f"tau_a_ns = {params.tau_a * 1e9:.4f}")
-    print(f"tau_b_ns = {params.tau_b * 1e9:.4f}")
-    print(f"tau_replica_ns = {params.tau_replica * 1e9:.4f}")
-    print(f"prestep_a_lsb = {params.prestep_a / model.LSB_CAP:.4f}")
-    print(f"prestep_b_lsb = {params.prestep_b / model.LSB_CAP:.4f}")
-    print(f"injection_a_lsb = {params.injection_a / model.LSB_CAP:.4f}")
-    print(f"injection_b_lsb = {params.injection_b / model.LSB_CAP:.4f}")
-    print(f"offset_ab_lsb = {(params.offset_a - params.offset_b) / model.LSB_CAP:.4f}")
+    for line in report(params):
+        print(line)
     print(f"fine_err_lsb = {model.fine_error(params, FINE_COARSE):.4f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"inl_lsb = {inl:.4f}")
 
