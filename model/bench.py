@@ -20,7 +20,9 @@ RSRC = "1k"
 STEP_SIZE = "1n"                # largest time step of every transient
 HALF = 0.9                      # logic threshold, V
 FORCE_SIEMENS = 1e-2
-OPTIONS = ".options reltol=1e-3 vntol=1e-7 abstol=1e-12 method=gear noopiter"
+# At reltol 1e-3 S_top's step and vb at the pulse start move by up to 0.1 LSB and 0.03 of a
+# coarse step; at 1e-4 every term lies within 0.002 LSB of a run at 1e-5.
+OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear noopiter"
 
 # CONVERSIONS
 IN_ROW_TAPS = (8, 128, 248)     # C_A converts m = 3 from each, inside a row
