@@ -29,11 +29,12 @@ IN_ROW_TAPS = (8, 128, 248)     # C_A converts m = 3 from each, inside a row
 ROW_CHANGE_TAPS = (15, 127, 239)   # C_B converts m = 3 from each, over a row change
 FREEZE = 2e-9                   # S_bot opens (cycle 24)
 ZERO_READ = FREEZE + 6e-9       # plate as m = 0 leaves it, once S_bot is off
-TAP_CHANGE = ZERO_READ + 1e-9   # taps to n + 1; cycle 24 as seen from vb
+TAP_CHANGE = ZERO_READ + 1e-9   # taps to n + 1, two cycles before STEP as at cycle 24
 STEP_AT = TAP_CHANGE + 2 * CYCLE   # replica starts (cycle 26)
 STOP_MARGIN = 4e-9              # plate read this long after the pulse ends
 STOP_GUARD = 1e-9               # run past that read
-PULSE_RATIO = 2.15              # the pulse for m = 3 against that for m = 2, with some room
+STOP_ROOM = 3e-9                # the first conversion's room for its predicted pulse end
+RAMP_POINTS = (30e-9, 70e-9, 110e-9)   # replica samples after STEP in the swap runs
 FIT_FROM = 8e-9                 # pulse trajectory fitted from here, past S_bot's closing
 FIT_SPACING = 1e-9
 RESIDUAL_SPACING = 2e-9
@@ -238,6 +239,25 @@ def conversion_runs():
     return [("a", tap) for tap in IN_ROW_TAPS] + [("b", tap) for tap in ROW_CHANGE_TAPS]
 
 
+def predicted_stop():
+    """Where the first conversion stops: its pulse for m = 3 ends where this run's replica ramp
+    crosses VT3, with the delays and logic of m = 2. The others stop where that pulse ended."""
+    lines = [f"meas tran replica_{index} find v(d) at={PULSE_START + time:.5g}"
+             for index, time in enumerate(RAMP_POINTS)]
+    spacing = RAMP_POINTS[1] - RAMP_POINTS[0]
+    lines += ["let rise_1 = replica_1 - replica_0", "let rise_2 = replica_2 - replica_1",
+              f"let replica_tau = {spacing:.6g} / ln(rise_1 / rise_2)",
+              "let replica_final = replica_0 + rise_1 * rise_1 / (rise_1 - rise_2)",
+              "let swing = replica_final - v(xpg.vts)[0]",
+              "let to_vt2 = replica_tau * ln(swing / (replica_final - v(xpg.vt2)[0]))",
+              "let to_vt3 = replica_tau * ln(swing / (replica_final - v(xpg.vt3)[0]))",
+              f"let conversion_stop = {STEP_AT:.6g} + cross_2_cs - {PULSE_START:.6g} + to_vt3"
+              f" + width_2 - to_vt2 + {STOP_MARGIN + STOP_GUARD + STOP_ROOM:.6g}",
+              "print replica_tau conversion_stop",
+              "set conversion_stop = $&conversion_stop"]
+    return lines
+
+
 def control_script(vdd):
     # Sources change by alter between analyses, never by reset, so the circuit and its
     # mismatch draw are read once. The swap runs come first: the pulse for m = 2 that one of
@@ -276,11 +296,7 @@ def control_script(vdd):
                   f"meas tran cross_{m}_c{m} when v(xpg.c{m})=half rise=1",
                   f"print width_{m} cross_{m}_cs cross_{m}_c{m}"]
         if m == 2:
-            # The first conversion runs to a pulse for m = 3 of PULSE_RATIO times this one (ln 4
-            # is 2 ln 2, and the start tap moves it), the others to where the first one ended.
-            lines += [f"let conversion_stop = {STEP_AT:.6g} + cross_2_cs - {PULSE_START:.6g}"
-                      f" + {PULSE_RATIO} * width_2 + {STOP_MARGIN + STOP_GUARD:.6g}",
-                      "set conversion_stop = $&conversion_stop"]
+            lines += predicted_stop()
         lines.append("destroy all")
 
     for capacitor, tap in conversion_runs():
@@ -400,8 +416,9 @@ def read_conversion(folder, capacitor, tap):
     run["rise"] = crossing(time, run["pulse"], HALF, True, after=STEP_AT)
     run["fall"] = crossing(time, run["pulse"], HALF, False, after=run["rise"])
     if time[-1] < run["fall"] + STOP_MARGIN:
-        raise BenchError(f"the pulse on C_{capacitor.upper()} from tap {tap} ends "
-                         f"{(time[-1] - run['fall']) * 1e9:.2f} ns before the run does")
+        raise BenchError(f"the run from tap {tap} on C_{capacitor.upper()} ends "
+                         f"{(time[-1] - run['fall']) * 1e9:.2f} ns after its pulse, short of the "
+                         f"{STOP_MARGIN * 1e9:g} ns its read needs")
     run["before"] = at(time, run["level"], FREEZE - 0.5e-9)
     run["vb_before"] = at(time, run["vb"], FREEZE - 0.5e-9)
     run["float_share"] = float_share(run)
