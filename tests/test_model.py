@@ -220,6 +220,12 @@ def test_worse_keeps_the_larger_magnitude_with_its_sign(first, second):
     assert list(model.worse(np.array(first), np.array(second))) == [-0.2, -0.3]
 
 
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_fine_error_takes_the_worst_step_of_either_sign(offset):
+    params = model.with_changes(model.ideal(), offset_b=offset * model.LSB_CAP)
+    assert model.fine_error(params, [10, 200]) == pytest.approx(abs(offset), abs=1e-9)
+
+
 def test_conversions_alternate_from_c_a():
     assert model.conversion_capacitors(5) == ["A", "B", "A", "B", "A"]
     params = model.with_changes(model.ideal(), offset_b=0.25 * model.LSB_CAP)
