@@ -27,6 +27,7 @@ class Schedule:
         self.cycles = cycles
         self.events = []        # (cycle, pin, level)
         self.reads = []         # dicts, meaning set by each bench
+        self.writes = []        # (cycle, code)
         self.code = 0
 
     @property
@@ -42,6 +43,7 @@ class Schedule:
             self.set(cycle, f"D{bit}", (code >> bit) & 1)
         self.set(cycle, "UPD", 1)
         self.set(cycle + 1, "UPD", 0)
+        self.writes.append((cycle, code))
         self.code = code
 
     def levels(self, pin):
@@ -231,6 +233,7 @@ def current():
 
 FINE_COARSE = [0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 250, 254]
 FINE_PARTS = 4
+FINE_SLOT = 34                  # cycles from one fine write to the next, its read in the last
 
 
 def fine(part=None):
@@ -242,21 +245,31 @@ def fine(part=None):
             raise ValueError(f"fine part {part} is not 1 to {FINE_PARTS}")
         share = len(FINE_COARSE) // FINE_PARTS
         coarse_codes = FINE_COARSE[share * (part - 1):share * part]
-    slot = 34
     schedule = Schedule("fine", 0)
     release(schedule)
-    # An opening code restarts the wake conversion, so that the first coarse code converts through
-    # an update like every other: part 1 starts at code 0, which is the reset code, and a write of
-    # the code already held starts nothing.
     cycle = POWER_UP + 32
-    schedule.write(cycle, 4 * coarse_codes[0] + 8)
-    cycle += slot
+
+    # OPENING WRITES
+    # The first restarts the wake conversion and the second converts on the other capacitor, so
+    # both hold a level near the first code before the first read. Part 1 starts at code 0, the
+    # reset code, which only a different code written before it can convert.
+    for code in (4 * coarse_codes[0] + 8, 4 * coarse_codes[0] + 4):
+        schedule.write(cycle, code)
+        cycle += FINE_SLOT
+
+    # READS
     for coarse in coarse_codes:
         for m in range(5):
             code = 4 * coarse + m
+            # A write of the held code starts nothing (127 and 128 both hold 512), so another
+            # code goes between them and the read gets a conversion of its own.
+            if code == schedule.code:
+                schedule.write(cycle, code + 8 if code + 8 <= 1023 else code - 8)
+                cycle += FINE_SLOT
             schedule.write(cycle, code)
-            schedule.reads.append({"code": code, "coarse": coarse, "m": m, "cycle": cycle + slot - 1})
-            cycle += slot
+            schedule.reads.append({"code": code, "coarse": coarse, "m": m, "strobe": cycle,
+                                   "cycle": cycle + FINE_SLOT - 1})
+            cycle += FINE_SLOT
     schedule.cycles = cycle + 2
     return schedule
 

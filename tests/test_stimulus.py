@@ -123,15 +123,44 @@ def test_cosim_decks_take_the_pins_and_current_the_drivers():
     assert "pins.spice" not in text
 
 
-def test_every_fine_level_comes_from_an_update():
-    # A write of the held code starts nothing. That is allowed only where a coarse code's m = 4
-    # is the next one's m = 0 (127 and 128), which reads the same conversion twice.
-    for part in range(1, stimulus.FINE_PARTS + 1):
-        schedule = stimulus.fine(part)
-        strobes = sorted({cycle for cycle, pin, level in schedule.events if pin == "UPD" and level})
-        codes = [sum(level << bit for bit in range(10) for c, pin, level in schedule.events
-                     if c == cycle and pin == f"D{bit}") for cycle in strobes]
-        assert codes[0] != 0, part
-        for previous, code in zip(codes, codes[1:]):
-            if code == previous:
-                assert code % 4 == 0 and code - 4 in codes and code + 1 in codes, (part, code)
+def written_codes(schedule):
+    strobes = sorted({cycle for cycle, pin, level in schedule.events if pin == "UPD" and level})
+    return [(cycle, sum(level << bit for bit in range(10) for c, pin, level in schedule.events
+                        if c == cycle and pin == f"D{bit}")) for cycle in strobes]
+
+
+@pytest.mark.parametrize("part", [1, 2, 3, 4])
+def test_every_fine_read_has_a_conversion_of_its_own(part):
+    # A write of the held code starts nothing, so no write may repeat the one before it
+    schedule = stimulus.fine(part)
+    writes = written_codes(schedule)
+    assert writes == schedule.writes
+    held = 0
+    for _, code in writes:
+        assert code != held
+        held = code
+    # every conversion reaches its swap and its read before the next write
+    cycles = [cycle for cycle, _ in writes]
+    assert all(later - earlier == stimulus.FINE_SLOT for earlier, later in zip(cycles, cycles[1:]))
+    strobes = dict(writes)
+    for read in schedule.reads:
+        assert strobes[read["strobe"]] == read["code"]
+        assert read["cycle"] == read["strobe"] + stimulus.FINE_SLOT - 1
+
+
+def test_part_2_writes_another_code_between_the_two_reads_of_512():
+    schedule = stimulus.fine(2)
+    reads = [read for read in schedule.reads if read["code"] == 512]
+    assert [(read["coarse"], read["m"]) for read in reads] == [(127, 4), (128, 0)]
+    between = [code for cycle, code in schedule.writes if reads[0]["strobe"] < cycle < reads[1]["strobe"]]
+    assert len(between) == 1 and between[0] != 512
+
+
+@pytest.mark.parametrize("part", [1, 2, 3, 4])
+def test_two_opening_writes_come_before_the_first_read(part):
+    schedule = stimulus.fine(part)
+    first = schedule.reads[0]
+    opening = [(cycle, code) for cycle, code in schedule.writes if cycle < first["strobe"]]
+    assert len(opening) == 2
+    assert len({code for _, code in opening} | {first["code"]}) == 3
+    assert all(abs(code - first["code"]) <= 8 for _, code in opening)
