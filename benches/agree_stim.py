@@ -29,9 +29,9 @@ SHIFT = SKIP_CYCLES * stimulus.CYCLE
 
 STOP_MARGIN = 20e-9
 
-# The fine bench's time grid. A single fine step moves by up to 0.12 LSB between 2 ns and 1 ns
-# here (doc/agree.md), so the row needs a finer grid before it can judge the model.
-LARGEST_STEP = 2e-9
+# A single fine step moves by up to 0.12 LSB between the 2 ns and 1 ns grids, and lies within
+# 0.034 LSB of a 0.25 ns run at 1 ns (doc/agree.md).
+LARGEST_STEP = 1e-9
 
 
 # SCHEDULE

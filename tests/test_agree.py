@@ -12,6 +12,7 @@ import agree  # noqa: E402
 import agree_stim  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+import windows  # noqa: E402
 
 
 def instances(path):
@@ -46,7 +47,7 @@ def test_every_control_has_a_kit_driver():
 def test_deck_names_the_chain_ports_in_order():
     ports = subckt_ports(ROOT / "netlist/katri_chain.spice", "katri_chain")
     assert ports[:8] == ["VDDA", "VSSA", "VDDD", "VSSD", "VREFL", "VREFH", "IBIAS", "H"]
-    assert ports[8:] == agree.CONTROL_PORTS.split()
+    assert ports[8:] == windows.CONTROL_PORTS.split()
     assert sorted(ports[8:]) == sorted(f"{name}_src" for name in agree_stim.CONTROLS)
 
 
@@ -101,19 +102,134 @@ def test_rtl_run_gives_the_fine_conversions(tmp_path):
     assert len(re.findall(r"^vctl_", text, re.M)) == len(agree_stim.CONTROLS)
 
 
+# CONVERSION WINDOWS
+
+@pytest.fixture(scope="module")
+def part_2(tmp_path_factory):
+    """The RTL's outputs on part 2, and its windows cut from the PWL file made of them."""
+    work = tmp_path_factory.mktemp("part_2")
+    changes = agree_stim.run_rtl(2, work)
+    path = work / "agree_part2.spice"
+    path.write_text(agree_stim.spice(2, changes))
+    return changes, windows.windows(2, windows.control_waves(path))
+
+
+def rtl_levels(changes, instant):
+    """The RTL's outputs at an instant on the chain's time axis."""
+    bits = [bits for time, bits in changes if time <= instant + agree_stim.SHIFT][-1]
+    return {name: int(bit) for name, bit in zip(agree_stim.CONTROLS, bits)}
+
+
+def test_windows_open_at_cycle_22_5_and_close_at_their_read(part_2):
+    _, cut = part_2
+    reads = stimulus.fine(2).reads
+    assert len(cut) == len(reads) == 20
+    for window, read in zip(cut, reads):
+        assert window["start"] + agree_stim.SHIFT == pytest.approx(
+            stimulus.edge_time(read["strobe"] + 22.5))
+        assert window["start"] + window["read"] + agree_stim.SHIFT == pytest.approx(
+            measure.at_cycle(read["cycle"]))
+        assert window["stop"] - window["read"] == pytest.approx(windows.READ_MARGIN)
+        assert window["stop"] < 0.7e-6
+
+
+def test_window_controls_start_at_the_rtl_levels(part_2):
+    changes, cut = part_2
+    for window in cut:
+        levels = rtl_levels(changes, window["start"])
+        for name, points in window["sources"].items():
+            assert points[0] == (0.0, levels[name] * agree_stim.BRIDGE_HIGH), name
+        assert levels["trk"] == 1 and levels["arm"] == 0 and levels["step"] == 0
+        converting = window["converting"].lower()
+        assert levels[f"top{converting}"] == 1 and levels[f"bot{converting}"] == 1
+
+
+def test_window_edges_are_the_rtl_edges_shifted(part_2):
+    changes, cut = part_2
+    window = cut[1]
+    for name, points in window["sources"].items():
+        ramps = list(zip(points[1::2], points[2::2]))
+        assert len(points) == 1 + 2 * len(ramps), name
+        for (begin, before), (end, after) in ramps:
+            assert 0 < begin < end <= window["stop"]
+            assert end - begin == pytest.approx(agree_stim.BRIDGE_RAMP)
+            change = window["start"] + begin - agree_stim.BRIDGE_DELAY
+            assert rtl_levels(changes, change - 1e-12)[name] * agree_stim.BRIDGE_HIGH == before
+            assert rtl_levels(changes, change + 1e-12)[name] * agree_stim.BRIDGE_HIGH == after
+    # TRK opens at cycle 23, half a cycle in
+    trk = window["sources"]["trk"]
+    assert [level for _, level in trk] == [agree_stim.BRIDGE_HIGH, agree_stim.BRIDGE_HIGH, 0]
+    assert trk[1][0] == pytest.approx(stimulus.CYCLE / 2 + 0.5e-9 + agree_stim.BRIDGE_DELAY)
+
+
+def test_the_idle_plate_is_the_other_capacitor_at_its_held_code(part_2):
+    changes, cut = part_2
+    schedule = stimulus.fine(2)
+    for index, (window, read) in enumerate(zip(cut, schedule.reads)):
+        levels = rtl_levels(changes, window["start"])
+        idle = window["idle"].lower()
+        assert {window["converting"], window["idle"]} == {"A", "B"}
+        assert levels[f"top{idle}"] == 0 and levels[f"out{idle}"] == 0
+        previous = [code for cycle, code in schedule.writes if cycle < read["strobe"]][-1]
+        assert window["idle_level"] == pytest.approx(0.125 + previous * 0.5 / 1024)
+        if index and cut[index - 1]["code"] == previous:
+            assert window["idle"] == cut[index - 1]["converting"]
+    # the first window's idle plate holds the second opening code
+    assert cut[0]["idle_level"] == pytest.approx(0.125 + (4 * 80 + 4) * 0.5 / 1024)
+
+
+def test_both_capacitors_convert_before_the_first_window(part_2):
+    changes, cut = part_2
+    points = agree_stim.waveforms(changes)
+    for name in ("topa", "topb"):
+        closed = [time for time, level in points[name][1:] if level]
+        assert closed and min(closed) < cut[0]["start"], name
+
+
+def test_window_deck_runs_each_window_from_its_own_operating_point(part_2, tmp_path, monkeypatch):
+    _, cut = part_2
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    if not windows.KIT_CELLS.is_file():
+        pytest.fail(f"no kit cell library {windows.KIT_CELLS}")
+    text = windows.deck(2, tmp_path, cut)
+    assert text.startswith("Katri core-level chain")
+    assert len(re.findall(r"^tran 0.5n \S+ 0 1e-09$", text, re.M)) == 20
+    assert "uic" not in text
+    for index in range(1, 21):
+        assert f"wrdata {windows.data_name(index)} v(h)" in text
+    alters = re.findall(r"^alter @vctl_(\w+)\[pwl\]", text, re.M)
+    assert len(alters) == 20 * len(agree_stim.CONTROLS)
+    # exactly one plate held at each operating point, and no current from the forcing after t = 0
+    forced = re.findall(r"^alter @vforce_(a|b)\[dc\] = 1$", text, re.M)
+    assert forced == [window["idle"].lower() for window in cut]
+    assert re.search(r"^bforce_a xchain\.xcore\.ta 0 i = .*\(1 - u\(time\)\)", text, re.M)
+    assert re.search(r"^bforce_b xchain\.xcore\.tb 0 i = .*\(1 - u\(time\)\)", text, re.M)
+
+
+def test_held_levels_need_every_window_file(part_2, tmp_path, monkeypatch):
+    monkeypatch.setattr(windows, "stimulus_file", lambda part: None)
+    monkeypatch.setattr(windows, "control_waves", lambda path: None)
+    monkeypatch.setattr(windows, "windows", lambda part, waves: part_2[1])
+    for index, window in enumerate(part_2[1][:-1], start=1):
+        (tmp_path / windows.data_name(index)).write_text(
+            f"time v(h)\n0 0.3\n{window['stop']:.6e} 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        windows.held_levels(2, tmp_path)
+
+
 # FIGURES
 
 def test_chain_error_is_the_fine_statistic():
     reads = stimulus.fine(1).reads
     volts = [0.125 + read["m"] * 0.9 * measure.LSB_CAP + read["coarse"] * 4 * measure.LSB_CAP
              + (0.2 * measure.LSB_CAP if read["m"] == 2 else 0.0) for read in reads]
-    levels = {}
-    for read, volt in zip(reads, volts):
-        levels.setdefault(read["coarse"], [None] * 5)[read["m"]] = volt
-    steps = {coarse: [(v[m] - v[m - 1]) / measure.LSB_CAP for m in range(1, 5)]
-             for coarse, v in levels.items()}
-    assert agree.fine_error(steps) == pytest.approx(
+    levels, steps = agree.chain_steps(1, volts)
+    assert windows.fine_error(1, volts) == pytest.approx(
         measure.fine_error(reads, volts, measure.LSB_CAP))
+    assert windows.fine_error(1, volts) == pytest.approx(
+        max(abs(step - sum(four) / 4) for four in steps.values() for step in four))
+    assert sorted(levels) == [0, 15, 40, 63]
 
 
 def test_agreement_is_the_largest_step_difference_either_way():

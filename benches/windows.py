@@ -1,0 +1,292 @@
+"""Conversion windows of the core-level chain: the held level of H at every fine read of a part."""
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import agree_stim  # noqa: E402
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIVER = "sky130_fd_sc_hd__buf_2"
+
+VREFL = 0.125
+VREFH = 0.625
+
+# A window opens in cycle 22, half a cycle before TRK opens, and closes at its read, 52.5 ns
+# after S_out closes. The run goes on a little past the read so that the read is interpolated.
+START_CYCLE = 22.5
+READ_MARGIN = 2e-9
+
+# The operating point holds the idle plate through this conductance and releases it at t > 0
+FORCE_SIEMENS = 1e-2
+
+PLATES = {"A": "xchain.xcore.ta", "B": "xchain.xcore.tb"}
+
+CONTROL_PORTS = " ".join(f"{name}_src" for name in
+                         [f"row{bit}" for bit in range(17)] + [f"col{bit}" for bit in range(16)]
+                         + ["topa", "topb", "bota", "botb", "outa", "outb", "trk", "selb", "step",
+                            "arm", "msel0", "msel1", "en", "hclr"])
+
+CIRCUIT = """Katri core-level chain: {title}
+.include {header}
+.include {netlist}
+.include {driver}
+.include {root}/netlist/katri_pulsegen.spice
+.include {root}/netlist/katri_chain.spice
+
+* INTEGRATION
+* Gear, as in every bench that holds katri_plogic (doc/failures/katri_plogic-trapezoidal-latch-flip.md)
+.option method=gear
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vssa vssa 0 0
+vssd vssd 0 0
+
+* STRING REFERENCES THROUGH THEIR SOURCE RESISTANCE
+vrefl vrefl_src 0 {vrefl}
+rrefl vrefl_src vrefl 50
+vrefh vrefh_src 0 {vrefh}
+rrefh vrefh_src vrefh 50
+
+* REFERENCE CURRENT
+vbench vbench 0 {{vdd}}
+iref iref 0 10u
+xmref iref iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xmout ibias iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+
+* CHAIN
+xchain vdda vssa vddd vssd vrefl vrefh ibias h {controls} katri_chain
+"""
+
+WINDOWS = """
+* CONTROLS, SET FOR EACH WINDOW BY ALTER
+{sources}
+
+* IDLE PLATE
+* The idle top plate floats at the window's start. These sources hold it at its level for the
+* operating point only, like .ic, and carry no current and no conductance once t > 0.
+{forces}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(h)
+{windows}
+.endc
+.end
+"""
+
+
+def circuit(title, directory):
+    """The chain with its supplies, references and bias, as every deck of it begins."""
+    header, netlist = signoff_files()
+    return CIRCUIT.format(title=title, header=header, netlist=netlist, root=ROOT,
+                          driver=driver_cell(directory), controls=CONTROL_PORTS, vrefl=VREFL,
+                          vrefh=VREFH)
+
+
+# WINDOWS
+
+def control_waves(path):
+    """(times, volts) of every control, from the chain's full-length PWL file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no {path}: run make stimuli")
+    text = path.read_text()
+    waves = {}
+    for name in agree_stim.CONTROLS:
+        match = re.search(rf"^vctl_{name} {name}_src 0 pwl\((.*)\)$", text, re.M)
+        if not match:
+            raise MeasureError(f"{path} has no PWL for {name}")
+        values = [float(value) for value in match.group(1).split()]
+        waves[name] = (np.array(values[0::2]), np.array(values[1::2]))
+    return waves
+
+
+def level(wave, instant):
+    times, volts = wave
+    return float(np.interp(instant, times, volts))
+
+
+def cut(wave, start, stop):
+    """The PWL points of one window, on its own time axis from 0."""
+    times, volts = wave
+    inside = (times > start) & (times <= stop)
+    return [(0.0, level(wave, start))] + [(time - start, volt) for time, volt in
+                                            zip(times[inside], volts[inside])]
+
+
+def held_level(code):
+    return VREFL + (VREFH - VREFL) * code / 1024
+
+
+def windows(part, waves):
+    """One dict for each read of the part: its times, its control PWLs and its idle plate."""
+    schedule = stimulus.fine(part)
+    high = agree_stim.BRIDGE_HIGH / 2
+    result = []
+    for read, (coarse, m, instant) in zip(schedule.reads, agree_stim.reads(part)):
+        start = stimulus.edge_time(read["strobe"] + START_CYCLE) - agree_stim.SHIFT
+        stop = instant + READ_MARGIN
+        levels = {name: level(wave, start) > high for name, wave in waves.items()}
+        converting = [side for side in "AB" if levels[f"top{side.lower()}"]]
+        if len(converting) != 1 or not levels["trk"] or levels["arm"]:
+            raise MeasureError(f"code {read['code']}: at the window's start S_top is closed on "
+                               f"{converting or 'neither capacitor'}, trk {levels['trk']}, "
+                               f"arm {levels['arm']}")
+        idle = "B" if converting == ["A"] else "A"
+        previous = [code for cycle, code in schedule.writes if cycle < read["strobe"]]
+        result.append({"code": read["code"], "coarse": coarse, "m": m, "start": start,
+                       "read": instant - start, "stop": stop - start, "converting": converting[0],
+                       "idle": idle, "idle_level": held_level(previous[-1]),
+                       "sources": {name: cut(wave, start, stop) for name, wave in waves.items()}})
+    return result
+
+
+# DECK
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {volt:g}" for time, volt in points)
+
+
+def window_script(index, window):
+    lines = [f"* WINDOW {index}: CODE {window['code']} ON C_{window['converting']}"]
+    lines += [f"alter @vctl_{name}[pwl] = [ {pwl(points)} ]"
+              for name, points in window["sources"].items()]
+    for side in "AB":
+        held = window["idle"] == side
+        lines.append(f"alter @vforce_{side.lower()}[dc] = {int(held)}")
+        if held:
+            lines.append(f"alter @vlevel_{side.lower()}[dc] = {window['idle_level']:.6f}")
+    lines += [f"tran 0.5n {window['stop']:.6e} 0 {agree_stim.LARGEST_STEP:g}",
+              "rusage time",
+              f"wrdata {data_name(index)} v(h)",
+              "destroy all"]
+    return lines
+
+
+def data_name(index):
+    return f"window{index:02d}.dat"
+
+
+def deck(part, directory, cut_windows):
+    first = cut_windows[0]
+    sources = "\n".join(f"vctl_{name} {name}_src 0 pwl({pwl(points)})"
+                        for name, points in first["sources"].items())
+    forces = []
+    for side, node in PLATES.items():
+        lower = side.lower()
+        forces += [f"vforce_{lower} force_{lower} 0 0",
+                   f"vlevel_{lower} level_{lower} 0 {held_level(0):.6f}",
+                   f"bforce_{lower} {node} 0 i = {FORCE_SIEMENS:g} * (1 - u(time)) * v(force_{lower})"
+                   f" * (v({node}) - v(level_{lower}))"]
+    script = []
+    for index, window in enumerate(cut_windows, start=1):
+        script += window_script(index, window)
+    return (circuit(f"conversion windows of fine part {part}", directory)
+            + WINDOWS.format(sources=sources, forces="\n".join(forces), windows="\n".join(script)))
+
+
+# SIMULATION
+
+def driver_cell(directory):
+    """The kit's output buffer as SPICE, copied from the kit's library into the run folder."""
+    if not KIT_CELLS.is_file():
+        raise MeasureError(f"no kit cell library {KIT_CELLS}")
+    match = re.search(rf"^\.subckt {DRIVER} .*?^\.ends", KIT_CELLS.read_text(), re.M | re.S)
+    if not match:
+        raise MeasureError(f"{KIT_CELLS} holds no {DRIVER}")
+    path = directory / f"{DRIVER}.spice"
+    path.write_text(match.group(0) + "\n")
+    return path
+
+
+def signoff_files():
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set: the chain runs under signoff") from None
+
+
+def stimulus_file(part):
+    return ROOT / f"build/agree/agree_part{part}.spice"
+
+
+def run_ngspice(deck_path, log):
+    """ngspice on one deck; returns the CPU seconds of the process and its log text."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=output, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted|doAnalyses|Transient op",
+                                           text, re.M | re.I):
+        raise MeasureError(f"ngspice failed on {deck_path} (exit {result.returncode}, see {log})")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cpu, text
+
+
+def analysis_time(text, analyses):
+    """ngspice's analysis time after the last of a number of analyses, which it counts in sum."""
+    times = [float(value) for value in
+             re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)]
+    if len(times) != analyses:
+        raise MeasureError(f"{len(times)} of {analyses} analyses ran")
+    return times[-1]
+
+
+def simulate(part, directory):
+    """Runs every window of the part in one ngspice process and prints its cost."""
+    cut_windows = windows(part, control_waves(stimulus_file(part)))
+    for index in range(1, len(cut_windows) + 1):
+        (directory / data_name(index)).unlink(missing_ok=True)
+    deck_path = directory / "windows.sp"
+    deck_path.write_text(deck(part, directory, cut_windows))
+    cpu, text = run_ngspice(deck_path, directory / "windows.log")
+    simulated = sum(window["stop"] for window in cut_windows)
+    print(f"chain simulation: {analysis_time(text, len(cut_windows)):.1f} CPU-s for "
+          f"{simulated * 1e6:.2f} us in {len(cut_windows)} windows, {cpu:.1f} CPU-s for the "
+          "whole process")
+    return cut_windows
+
+
+def held_levels(part, directory):
+    """Level of H at each read of the part, in read order, from the run in `directory`."""
+    cut_windows = windows(part, control_waves(stimulus_file(part)))
+    volts = []
+    for index, window in enumerate(cut_windows, start=1):
+        time, columns = measure.load(directory / data_name(index))
+        volts.append(measure.value_at(time, measure.column(columns, "v(h)"), window["read"]))
+    return volts
+
+
+# FIGURES
+
+def levels_by_coarse(part, volts):
+    """The five held levels of each coarse code, m = 0 to 4."""
+    levels = {}
+    for read, volt in zip(stimulus.fine(part).reads, volts):
+        levels.setdefault(read["coarse"], [None] * 5)[read["m"]] = volt
+    for coarse, five in levels.items():
+        if None in five:
+            raise MeasureError(f"coarse code {coarse} lacks a conversion")
+    return levels
+
+
+def fine_error(part, volts):
+    """The statistic of fine.err_lsb on the levels of one part, in read order."""
+    return measure.fine_error(stimulus.fine(part).reads, volts, measure.LSB_CAP)
