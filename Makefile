@@ -10,7 +10,8 @@ CELLS := $(foreach cell,$(LEAVES) $(GENERATED),build/cells/$(cell).spice)
 STIMULI := $(foreach bench,func settle hold hold_m0 hold_m3 wake current fine,build/stim/$(bench).spice)
 AGREE_STIMULI := $(foreach part,1 2 3 4,build/agree/agree_part$(part).spice)
 
-.PHONY: all cells rtl stimuli check test signoff main crossings datasheet-plots model-mc clean
+.PHONY: all cells rtl stimuli check test signoff main crossings datasheet-plots model-mc clean \
+	fine-circuit windows-check
 .DELETE_ON_ERROR:
 
 all: cells rtl stimuli
@@ -94,6 +95,19 @@ model-mc: cells
 	signoff sim signoff/katri.toml model --samples 0 --corner $(MC_CORNER) -j 1 --out build/model-nominal
 	$(PYTHON) model/report.py build/model-mc --corner $(MC_CORNER) --nominal build/model-nominal \
 		--source "work tree at $$(git rev-parse --short HEAD)"
+
+# FINE AND AGREE CHECKS
+# One part at one corner, outside CI (benches/checks.toml): the whole-circuit fine deck, and the
+# chain's conversion windows against its full-length run on the same stimulus and grid
+CHECK_PART ?= 2
+CHECK_CORNER ?= tt
+fine-circuit: all
+	signoff sim benches/checks.toml fine_circuit --corner $(CHECK_CORNER) --at part=$(CHECK_PART) \
+		--out build/fine-circuit-$(CHECK_CORNER)-$(CHECK_PART)
+
+windows-check: all
+	signoff sim benches/checks.toml windows_check --corner $(CHECK_CORNER) --at part=$(CHECK_PART) \
+		--out build/windows-check-$(CHECK_CORNER)-$(CHECK_PART)
 
 clean:
 	rm -rf build

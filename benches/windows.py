@@ -71,6 +71,11 @@ xchain vdda vssa vddd vssd vrefl vrefh ibias h {controls} katri_chain
 """
 
 WINDOWS = """
+* OPERATING POINTS
+* Plain Newton does not converge on the chain, so gmin stepping starts at once. That saves a
+* quarter of each operating point's iterations and moves no level.
+.option noopiter
+
 * CONTROLS, SET FOR EACH WINDOW BY ALTER
 {sources}
 
