@@ -23,6 +23,7 @@ def main(argv=None):
         if not args.read_only:
             windows.simulate(part, directory)
         volts = windows.held_levels(part, directory)
+        windows.write_levels(directory, part, volts)
         reads = stimulus.fine(part).reads
         levels = windows.levels_by_coarse(part, volts)
         errors = measure.fine_steps(reads, volts, measure.LSB_CAP)

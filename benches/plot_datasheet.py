@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+import windows  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SIZE = (7, 3.2)
@@ -35,18 +36,24 @@ def save(figure, path):
 
 # FINE STEPS
 
-def fine_steps(time, held, part):
-    reads = stimulus.fine(part).reads
-    volts = [measure.value_at(time, held, measure.at_cycle(read["cycle"])) for read in reads]
-    return measure.fine_steps(reads, volts, measure.LSB_CAP)
+def fine_levels(spec, corner, part):
+    """Held levels of one fine run, from the table that benches/fine.py leaves in its folder."""
+    # signoff run names the folder by the row's part (tt_part_2), signoff sim by the number it
+    # parsed from --at (tt_part_2.0)
+    for name in (f"{corner}_part_{part}", f"{corner}_part_{part}.0"):
+        path = spec / "fine" / name / windows.LEVELS
+        if path.is_file():
+            return windows.read_levels(path, part)
+    raise measure.MeasureError(f"no {windows.LEVELS} of fine at {corner}, part {part}, under "
+                               f"{spec / 'fine'}")
 
 
 def plot_fine(spec, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
         for part in range(1, stimulus.FINE_PARTS + 1):
-            time, columns = waveform(spec, "fine", f"{corner}_part_{part}")
-            steps = fine_steps(time, measure.column(columns, "v(xdut.h)"), part)
+            volts = fine_levels(spec, corner, part)
+            steps = measure.fine_steps(stimulus.fine(part).reads, volts, measure.LSB_CAP)
             for coarse, errors in steps.items():
                 x = coarse + np.linspace(-0.3, 0.3, 4) + (index - 1.5) * 0.9
                 axis.plot(x, errors, "o", markersize=2.5, color=f"C{index}",
@@ -54,7 +61,8 @@ def plot_fine(spec, out):
     limits(axis, 0.35)
     axis.set_xlabel("coarse code n (steps 4n to 4n+4)")
     axis.set_ylabel("fine step error (LSB)")
-    axis.set_title("Fine steps against a quarter coarse step, extracted core", fontsize=9)
+    axis.set_title("Fine steps against a quarter coarse step, conversion windows, extracted core",
+                   fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=4)
     save(figure, out / "datasheet_fine.png")

@@ -1,4 +1,5 @@
 """Conversion windows of the core-level chain: the held level of H at every fine read of a part."""
+import math
 import os
 import pathlib
 import re
@@ -276,6 +277,50 @@ def held_levels(part, directory):
     for index, window in enumerate(cut_windows, start=1):
         time, columns = measure.load(directory / data_name(index))
         volts.append(measure.value_at(time, measure.column(columns, "v(h)"), window["read"]))
+    return volts
+
+
+# LEVELS TABLE
+# fine leaves its held levels in its run folder as a small table, which the datasheet's plot reads
+
+LEVELS = "levels.csv"
+LEVELS_HEADER = "coarse,m,code,held_v"
+
+
+def write_levels(directory, part, volts):
+    reads = stimulus.fine(part).reads
+    if len(volts) != len(reads):
+        raise MeasureError(f"{len(volts)} levels for the {len(reads)} reads of part {part}")
+    lines = [LEVELS_HEADER] + [f"{read['coarse']},{read['m']},{read['code']},{volt:.9f}"
+                               for read, volt in zip(reads, volts)]
+    (pathlib.Path(directory) / LEVELS).write_text("\n".join(lines) + "\n")
+
+
+def read_levels(path, part):
+    """Held levels in read order from a table of write_levels, checked against the part's reads."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no levels table {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != LEVELS_HEADER:
+        raise MeasureError(f"{path} does not begin with {LEVELS_HEADER}")
+    reads = stimulus.fine(part).reads
+    if len(lines) - 1 != len(reads):
+        raise MeasureError(f"{path} holds {len(lines) - 1} levels, part {part} reads {len(reads)}")
+    volts = []
+    for number, (line, read) in enumerate(zip(lines[1:], reads), start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 4:
+                raise ValueError(f"{len(fields)} fields, not 4")
+            coarse, m, code, volt = int(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if (coarse, m, code) != (read["coarse"], read["m"], read["code"]):
+            raise MeasureError(f"{path}:{number}: code {code} where part {part} reads {read['code']}")
+        if not math.isfinite(volt):
+            raise MeasureError(f"{path}:{number}: level {fields[3]} is not finite")
+        volts.append(volt)
     return volts
 
 
