@@ -29,8 +29,8 @@ SHIFT = SKIP_CYCLES * stimulus.CYCLE
 
 STOP_MARGIN = 20e-9
 
-# A single fine step moves by up to 0.12 LSB between the 2 ns and 1 ns grids, and lies within
-# 0.034 LSB of a 0.25 ns run at 1 ns (doc/agree.md).
+# A single fine step moves by up to 0.12 LSB between the 2 ns and 1 ns grids. At 1 ns it lies
+# within 0.034 LSB of a 0.25 ns run at tt, and within 0.052 LSB at ff_hot (doc/agree.md).
 LARGEST_STEP = 1e-9
 
 

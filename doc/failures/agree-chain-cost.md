@@ -34,7 +34,16 @@ it was stopped, more than the uniform 0.5 ns grid.
 The 1 ns run had 116 fF on H, before the output buffer's load was measured at the read
 instant (127 fF). The other three are the committed chain.
 
-**Still open.** The committed bench keeps the fine bench's 2 ns grid (LARGEST_STEP in
-benches/agree_stim.py), so that its steps compare with fine's, and agree stays pending. A
-0.1 LSB row needs the transistor side known to a few hundredths of an LSB, which takes the
-0.5 ns grid and about 11 CPU-s/us, 128 CPU-minutes for the 16 runs.
+**Attempt 4.** Conversion windows (benches/windows.py, doc/agree.md): each of a part's 20
+conversions from cycle 22.5 to its read, from an operating point, at a 1 ns largest step. A part
+is 13 us in place of 51 us, and fine and agree both run on it. On the machine of these runs
+(work tree at f750337, where the whole circuit costs about three times as much a time point as
+in the runs above) a part took 347 to 369 s of analysis at tt, ss_hot and ff_hot, against 852 s
+for the full-length chain and 733 s for the whole circuit at 2 ns. The windows keep every switch
+edge, so a time point costs about 21 ms against 15 ms on the full-length chain, and the time
+falls to 0.43 of it, not to a quarter.
+
+**Still open.** fine and agree run the windows at 1 ns. One run of fine takes about 370 CPU-s
+and one of agree about 475 CPU-s with the model's deck, so the 16 runs of each take about 99
+and 127 CPU-minutes against the 30 and 40 of the CI budget. At ff_hot a single step at 1 ns
+still lies up to 0.052 LSB from a 0.25 ns run of the windows.
