@@ -2,7 +2,8 @@
 
 The agree row compares the Python model's fine steps with the transistors' at the 16 coarse
 codes of the fine bench, in the same four parts, to 0.1 LSB. The transistor side is a
-core-level chain, not the whole circuit, so that 16 runs fit the CI budget.
+core-level chain, not the whole circuit, and only each conversion's window of it is simulated.
+The fine row runs on the same windows.
 
 ## Chain
 
@@ -49,31 +50,136 @@ At tt, in the work tree of commit c61bed8:
 The read of a fine step comes 52.5 ns after S_out closes, so the middle value at that instant
 is used. The spread of 13 fF against C_X of 4 pF moves a fine step by under 0.01 LSB.
 
-## Bench
+## Conversion windows
 
-`agree` in `signoff/katri.toml` is a command bench (`benches/agree.py`), one run for each part
-at each corner. It writes a deck that includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs
-ngspice in `$SIGNOFF_DIR`, reads H at the 20 instants where bench_fine reads the whole
-circuit, and prints the held levels, the fine steps and the CPU time. A failed run or read exits
-non-zero and prints no figure.
+`benches/windows.py` simulates the chain only where a fine step is made. Each of the 20 reads
+of a part gets one window, from cycle 22.5 of its conversion (half a cycle before TRK opens) to
+2 ns past the read, which lies 52.5 ns after S_out closes. A window is about 0.65 us long, and
+a part adds up to 13 us.
 
-| Function | Returns |
-|---|---|
-| `chain_steps(part, directory)` | held levels (V) and fine steps (LSB at H, 0.488 mV) by coarse code |
-| `fine_error(steps)` | the statistic of fine.err_lsb, printed as `chain_err_lsb` |
-| `model_steps(part, directory)` | the model's fine steps by coarse code, from the model's own deck run in the same folder at the same corner and sample, each level on the capacitor whose S_out is closed at its read |
-| `agreement(model, chain)` | the largest difference between a model step and the chain's, printed as `err_lsb` |
+Every window starts from its own operating point, with each control at the level that the
+sequencer holds at that instant:
 
-The capacitor of each read comes from the chain's own control waveforms
-(`agree_stim.holding_capacitors`), so a write of the code already held (512 at coarse codes 127
-and 128) keeps the pairing that the sequencer gives.
+- C_X is precharged to V_REF(n) through R, with S_topX and S_botX closed and the taps at n.
+- H sits on vb(n) through TRK.
+- arm is low, so the pulse latch and the replica are cleared.
+- The idle capacitor's top plate holds the code written before. It floats at cycle 22.5, and an
+  operating point would leave it at a leakage balance, so a B source holds it there through
+  100 ohm at t = 0 and carries no current afterwards.
 
-The first run with the model (part 1 at tt, work tree of commit e110b17 with this bench) gave
-err_lsb 0.345 against 0.1. The model's steps at coarse codes 0, 15, 40 and 63 are about 1.07,
-1.00, 0.99 and 0.92 LSB, the chain's 1.07, 0.90, 0.95 and 1.07, and at the row boundaries
-(coarse codes 15 and 63) the chain's fourth step is 1.27 and 1.15 LSB. The model therefore
-misses a shortening of the second pulse and the residual of the row change as the chain sees
+The controls of each window are cut from `build/agree/agree_partN.spice`, so every edge is the
+sequencer's own. All 20 windows run in one ngspice process: `alter` sets each control's PWL and
+the idle plate, and `tran` runs at a 1 ns largest step. Plain Newton does not converge on the
+chain, so `.option noopiter` starts gmin stepping at once (about 1 s an operating point at tt).
+
+The schedule of `stimulus.fine` gives every read a conversion of its own. Two opening writes
+put both capacitors near the first code, and where two reads hold the same code (512 at coarse
+codes 127 and 128) another code is written between them.
+
+| Script | Bench | Prints |
+|---|---|---|
+| `benches/fine.py` | fine (katri.toml) | held levels, each step against a quarter coarse step, `err_lsb` |
+| `benches/agree.py` | agree (katri.toml) | held levels, the chain's and the model's steps, `chain_err_lsb` (the fine statistic), `err_lsb` (largest difference between a model step and the chain's) |
+| `benches/windows_check.py` | windows_check (benches/checks.toml) | the windows against the full-length chain, `diff_lsb` |
+
+fine also leaves `levels.csv` in its run folder (coarse code, m, code, held level in V), which
+`benches/plot_datasheet.py` reads for the datasheet's fine curve. agree runs the model's own
+deck in the same folder at the same corner and sample, and takes each model level on the
+capacitor whose S_out is closed at its read (`agree_stim.holding_capacitors`). A failed run or
+read exits non-zero and prints no figure.
+
+## Runs
+
+Work tree at f750337, katri_core extracted, every other block schematic. CPU time is that of
+the ngspice process from rusage, and the analysis time is ngspice's own.
+
+| Command | Figure | Analysis time | CPU time | Wall time |
+|---|---|---|---|---|
+| `signoff sim signoff/katri.toml fine --corner tt --at part=2 --out build/fine-tt-2` | fine.err_lsb 0.135 | 369 s | 371 s | 6 min 16 s |
+| `signoff sim signoff/katri.toml fine --corner ss_hot --at part=1 --out build/fine-ss_hot-1` | fine.err_lsb 0.114 | 350 s | 355 s | 6 min 1 s |
+| `signoff sim signoff/katri.toml agree --corner tt --at part=2 --out build/agree-tt-2` | agree.err_lsb 0.218, chain_err_lsb 0.135 | 369 s chain, 89 s model | 377 s chain, 476 s with the model and signoff | 7 min 56 s |
+
+The three ran side by side. The held levels are sane: at tt the coarse steps of part 2 are
+1.951 to 1.953 mV (4 LSB at H), and every fine step lies between 0.91 and 1.13 LSB. The whole
+circuit (extracted core) gave fine.err_lsb 0.148 (tt, part 2) and 0.122 (ss_hot, part 1) in the
+clean-clone run of eb58cc3 at its 2 ns largest step. agree's model side is the model of this
+work tree, whose steps at coarse codes 80 and 128 are equal to the fourth decimal, so err_lsb
+measures that model and not the chain.
+
+The first run with the model, on the full-length chain at 2 ns (part 1 at tt, work tree of
+commit e110b17), gave err_lsb 0.345. The model's steps at coarse codes 0, 15, 40 and 63 were
+about 1.07, 1.00, 0.99 and 0.92 LSB, the chain's 1.07, 0.90, 0.95 and 1.07, and at the row
+boundaries (coarse codes 15 and 63) the chain's fourth step was 1.27 and 1.15 LSB. The model
+missed a shortening of the second pulse and the residual of the row change as the chain sees
 it. Both are open, with the agree row in signoff/pending.
+
+## Windows against the full-length chain
+
+A window leaves out the precharge before cycle 22.5 and every state that the conversions
+before it leave behind. `make windows-check` runs part 2 through the windows and through the
+full-length chain (51 us, from cycle 14 of reset to 20 ns past the last read) on the same
+control edges and the same 1 ns largest step, and prints the largest difference of a single
+fine step as diff_lsb (stretch row windows_check in benches/checks.toml, 0.034 LSB). Work tree
+at f750337, katri_core extracted:
+
+| Corner | Command | diff_lsb | err_lsb, windows | err_lsb, full length | Levels at m = 0 and 4 | Levels at m = 1 to 3 |
+|---|---|---|---|---|---|---|
+| tt | `make windows-check` | 0.018 | 0.135 | 0.129 | within 0.6 uV | within 9.6 uV |
+| ff_hot | `make windows-check CHECK_CORNER=ff_hot` | 0.031 | 0.157 | 0.159 | within 1.3 uV | within 15.4 uV |
+
+Steps in LSB at H, part 2:
+
+| Coarse code | Step | tt, windows | tt, full length | Difference | ff_hot, windows | ff_hot, full length | Difference |
+|---|---|---|---|---|---|---|---|
+| 80 | 0 to 1 | 1.0101 | 1.0006 | +0.0095 | 1.0081 | 1.0030 | +0.0052 |
+| 80 | 1 to 2 | 0.9408 | 0.9493 | -0.0085 | 0.9363 | 0.9521 | -0.0157 |
+| 80 | 2 to 3 | 0.9108 | 0.9181 | -0.0073 | 0.9156 | 0.9057 | +0.0099 |
+| 80 | 3 to 4 | 1.1342 | 1.1279 | +0.0064 | 1.1369 | 1.1366 | +0.0003 |
+| 111 | 0 to 1 | 1.0157 | 1.0164 | -0.0008 | 0.9843 | 0.9535 | +0.0308 |
+| 111 | 1 to 2 | 0.9367 | 0.9544 | -0.0178 | 0.9374 | 0.9648 | -0.0274 |
+| 111 | 2 to 3 | 0.9298 | 0.9202 | +0.0096 | 0.9187 | 0.9233 | -0.0046 |
+| 111 | 3 to 4 | 1.1178 | 1.1023 | +0.0155 | 1.1565 | 1.1587 | -0.0022 |
+| 127 | 0 to 1 | 1.1016 | 1.0999 | +0.0017 | 1.0521 | 1.0652 | -0.0131 |
+| 127 | 1 to 2 | 0.9438 | 0.9441 | -0.0003 | 0.9357 | 0.9358 | -0.0001 |
+| 127 | 2 to 3 | 0.9174 | 0.9250 | -0.0077 | 0.9231 | 0.9014 | +0.0217 |
+| 127 | 3 to 4 | 1.0341 | 1.0276 | +0.0065 | 1.0872 | 1.0955 | -0.0083 |
+| 128 | 0 to 1 | 1.1207 | 1.1251 | -0.0044 | 1.0570 | 1.0777 | -0.0207 |
+| 128 | 1 to 2 | 0.9420 | 0.9365 | +0.0055 | 0.9351 | 0.9278 | +0.0073 |
+| 128 | 2 to 3 | 0.9104 | 0.9181 | -0.0078 | 0.9212 | 0.9009 | +0.0204 |
+| 128 | 3 to 4 | 1.0241 | 1.0176 | +0.0065 | 1.0852 | 1.0927 | -0.0075 |
+
+No state is lost at the window's start. The conversions without a pulse (m = 0 and 4) land
+within 1.3 uV (0.003 LSB) of the full-length run at both corners, and they carry everything
+that a window could lose: the precharge residual, the idle plate and its leakage at 100 C, H
+and the bias. The differences sit on the pulsed codes alone, where a held level moves by 5 to
+16 uV for each ns of pulse width at tt, and they are as large as the 1 ns grid's own error. To
+see that, we ran the same two scripts by hand on the run folders of the check (work tree at
+bc6c422, whose windows are those of f750337), with the windows' `tran` and the full-length
+deck's `.tran` at a 0.25 ns largest step and ngspice's default reltol on both:
+
+| Part 2, largest single-step difference | tt | ff_hot |
+|---|---|---|
+| windows against the full-length chain, both at 1 ns (`make windows-check`) | 0.018 LSB | 0.031 LSB |
+| windows at 1 ns against windows at 0.25 ns | 0.019 LSB | 0.052 LSB |
+| full-length chain at 1 ns against the full-length chain at 0.25 ns | | 0.078 LSB |
+| windows against the full-length chain, both at 0.25 ns | | 0.003 LSB |
+
+At 0.25 ns the windows and the full-length chain agree to 0.003 LSB a step and 1.6 uV a level
+at ff_hot, so the 0.031 LSB of the check at 1 ns is the grid's and not a lost state. At
+0.25 ns the windows gave err_lsb 0.139 at tt and 0.110 at ff_hot, and the full-length chain
+0.112 at ff_hot. The 1 ns grid sets every pulsed level of the windows low, by 0.5 to 9 uV at
+tt and by 12 to 22 uV at ff_hot, where tau is shortest and a level moves fastest at the pulse's
+end. At ff_hot it also moves both unpulsed levels of coarse code 111 by 10 uV at the swap. The
+first step of each coarse code loses 0.014 to 0.018 LSB at tt and 0.041 to 0.046 LSB at ff_hot,
+and the other three gain it back. A single step at 1 ns is therefore known to about 0.05 LSB
+at ff_hot on the windows (0.08 LSB on the full-length chain), not to the 0.034 LSB that part 1
+at tt gave, and fine.err_lsb of part 2 at ff_hot reads 0.047 LSB above its value at 0.25 ns.
+
+The whole circuit at tt (`make fine-circuit`, `signoff sim benches/checks.toml fine_circuit
+--corner tt --at part=2`, work tree at f750337, 2 ns largest step, `xtrtol=6`) gave
+fine_circuit.err_lsb 0.185 in 733 s of analysis (12 min 20 s of wall time). Its held levels lie
+within 23 uV of the windows' and its steps within 0.069 LSB, inside the 0.12 LSB by which a 2
+ns grid moves a single step.
 
 ## Chain against the whole circuit
 
@@ -150,3 +256,26 @@ matrix, extracted core, comparators) are most of the whole circuit, and the kit 
 33 tap selects cost nothing measurable (doc/failures/agree-chain-cost.md). The 3 CPU-s/us that
 the CI budget assumed is not reached. Sixteen runs at the 2 ns grid take about 70 CPU-minutes,
 and at 0.5 ns about 128.
+
+The windows and the runs against which they were checked (part 2 unless named, work tree at
+f750337, on a machine on which the whole circuit now costs about three times as much a time
+point as in the rows above):
+
+| Run | Simulated | Analysis time | Time points | CPU-s per us |
+|---|---|---|---|---|
+| windows, fine part 2, tt, 1 ns | 12.96 us in 20 windows | 369 s | 17,387 | 28.5 |
+| windows, fine part 1, ss_hot, 1 ns | 12.96 us | 350 s | 17,221 | 27.0 |
+| windows, ff_hot, 1 ns (windows_check) | 12.96 us | 347 s | 17,143 | 26.8 |
+| windows, tt, 0.25 ns | 12.96 us | 737 s | 55,321 | 56.9 |
+| windows, ff_hot, 0.25 ns | 12.96 us | 807 s | 55,112 | 62.3 |
+| full-length chain, tt, 1 ns (windows_check) | 51.0 us | 852 s | 57,829 | 16.7 |
+| full-length chain, ff_hot, 1 ns (windows_check) | 51.0 us | 862 s | 57,515 | 16.9 |
+| full-length chain, ff_hot, 0.25 ns | 51.0 us | 2446 s | 208,928 | 48.0 |
+| whole circuit, fine_circuit, tt, 2 ns | 52.0 us | 733 s | 48,900 | 14.1 |
+
+The windows hold a quarter of the full-length chain's simulated time but cost 0.43 of its
+analysis time, since they keep every switch edge and leave out only the quiet precharge. A time
+point of a window costs about 21 ms against 15 ms on the full-length chain, with its operating
+point about 1 s of each window. One run of fine takes about 370 CPU-s and one of agree about
+475 CPU-s with the model's deck, so sixteen runs take about 99 and 127 CPU-minutes, against the
+30 and 40 of the CI budget.

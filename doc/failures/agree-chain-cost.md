@@ -46,4 +46,5 @@ falls to 0.43 of it, not to a quarter.
 **Still open.** fine and agree run the windows at 1 ns. One run of fine takes about 370 CPU-s
 and one of agree about 475 CPU-s with the model's deck, so the 16 runs of each take about 99
 and 127 CPU-minutes against the 30 and 40 of the CI budget. At ff_hot a single step at 1 ns
-still lies up to 0.052 LSB from a 0.25 ns run of the windows.
+still lies up to 0.052 LSB from a 0.25 ns run of the windows, and up to 0.078 LSB on the
+full-length chain.
