@@ -77,7 +77,8 @@ main: all
 	$(PYTHON) benches/plot_func.py build/signoff/katri.sim.func/spec/func/tt/func.dat doc/func_tt.png
 
 # DATASHEET CURVES
-# From the waveforms of the last `make signoff`, which must have run katri.toml whole
+# From the last `make signoff`, which must have run katri.toml whole: the whole-circuit
+# waveforms, and the table of held levels that each fine run leaves in its folder
 datasheet-plots:
 	$(PYTHON) benches/plot_datasheet.py --spec build/signoff/katri/spec --out doc
 
