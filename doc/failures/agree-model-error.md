@@ -1,0 +1,52 @@
+# agree: the model's fine steps miss the chain's by more than 0.1 LSB
+
+**Case.** The agree row compares the model's 16 fine steps of each part with those of the
+core-level chain, to 0.1 LSB. Three attempts have been run, and none meets it.
+
+**Attempt 1.** The model read the plate at cycle 29.9, before S_top opens, with P, J and the
+tap-change residuals from code 128 and the row change 127 to 128 only. The chain ran its whole
+stimulus at a 2 ns largest step. The clean-clone run of eb58cc3 gave 0.127 to 0.389 LSB over
+four parts at four corners. The model's second step was about 0.1 LSB long, and its fourth step
+at the row boundaries (coarse codes 15 and 63) up to 0.3 LSB short.
+
+**Attempt 2.** The model reads H where fine does, 52.5 ns after S_out closes: S_top's step, the
+share of the top plate's parasitic when S_bot closes (zero for m = 0), and the swap onto H with
+eps_X and S_out's own offset, each measured in the model's deck. P, J, the freeze offset, the
+post-pulse share and both residuals come from conversions at three levels and three row
+boundaries (near coarse codes 8, 128 and 248), with each m's own logic delay, at reltol 1e-4
+(doc/model.md). Against the same 2 ns chain, part 3 at tt gave 0.153 LSB (0.187 in attempt 1),
+and the row-change code 175 agreed within 0.02 LSB (work tree at dfdbfc7).
+
+**Attempt 3.** The same model against the chain's conversion windows at a 1 ns largest step
+(doc/agree.md), where a single step lies within 0.019 LSB (tt) and 0.052 LSB (ff_hot) of a
+0.25 ns run. `signoff sim signoff/katri.toml agree`, work tree at the merge of the windows
+(2026-12-26):
+
+| Corner, part | agree.err_lsb | chain_err_lsb (the fine statistic) |
+|---|---|---|
+| tt, 1 | 0.304 | 0.311 |
+| tt, 2 | 0.126 | 0.135 |
+| ss_cold, 1 | 0.337 | 0.286 |
+| ff_hot, 3 | 0.147 | 0.176 |
+
+The pulsed levels (m = 1, 2, 3) of a coarse code now agree among themselves within 0.013 LSB at
+tt part 1. What is left is one offset between them and the unpulsed levels (m = 0 and the next
+code's m = 0). Taking the chain minus the model, with m = 1 as the reference, the two m = 0
+levels sit 0.30, 0.24, 0.13 and 0.11 LSB high at coarse codes 0, 40, 80 and 111 (in a row), and
+0.11, 0.07 and 0.02 LSB high at 15, 63 and 127 (row changes). It shrinks with the level and is
+smaller over a row change.
+
+**Cause, not yet shown by a run.** Two differences between the model's deck and the chain fit
+the pattern, and neither has been tested alone:
+
+- The model takes the m = 0 level 6 ns after S_bot opens and carries it to where X settles by
+  the floating bottom plate's share. In the chain the m = 0 plate floats for six cycles before
+  S_top opens, with X still settling through R.
+- Only the pulsed conversions change taps at the freeze. The model's deck drives the tap selects
+  straight from PWL sources with 1 ns edges, while the chain drives them through the kit's
+  sky130_fd_sc_hd__buf_2 on VDDD with the sequencer's edges, so the tap change's charge on VA,
+  and through the string buffer on X and the floating bottom plate, is not the chain's.
+
+**Next.** A model run with the m = 0 plate held to cycle 30, and one with the chain's drivers and
+edges on every select and control (design review V6 and V17), each against the same agree part,
+tell the two apart. The row stays in signoff/pending with its best figure.
