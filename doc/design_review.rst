@@ -175,15 +175,16 @@ here are in the README's results table, with the run that made them.
      - major
      - The fault moves to katri_ladder, which stays schematic and which the model reads.
      - fault ``ladder_unit`` (R16 left out, ``tests/faults/ladder_unit.patch``) on the own row
-       ``dnl_nominal`` (model bench without mismatch, at most 0.27 LSB): 0.288 to 0.299 LSB with
-       the fault against 0.067 to 0.118 LSB without, at every corner (``doc/model.md``)
+       ``dnl_nominal`` (model bench without mismatch, at most 0.27 LSB): 0.290 to 0.349 LSB with
+       the fault against 0.181 to 0.217 LSB without, at every corner (clean-clone run of
+       3c6e5de, the model that reads H after the swap; ``doc/model.md``)
    * - W9
      - agree on the whole circuit would cost as much as fine again.
      - major
      - agree runs the core-level chain without the sequencer's cosim or the output buffer.
-     - ``agree`` bench (``doc/agree.md``). The chain costs 5.4 to 6.6 CPU-s per us, about as
-       much as fine, since it keeps the string, the matrix and the extracted core; its CPU time
-       is in the README's CI note
+     - ``agree`` bench (``doc/agree.md``). It now runs only each conversion's window of the
+       chain, as fine does, at a 1 ns largest step: 536 to 679 CPU-s a run with the model's deck
+       in the clean-clone run of 3c6e5de (README, CI note)
    * - W10
      - Letting every update restart the conversion could leave H undriven under a stream of
        writes.

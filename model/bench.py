@@ -33,7 +33,10 @@ TAP_CHANGE = ZERO_READ + 1e-9   # taps to n + 1, two cycles before STEP as at cy
 STEP_AT = TAP_CHANGE + 2 * CYCLE   # replica starts (cycle 26)
 STOP_MARGIN = 4e-9              # plate read this long after the pulse ends
 STOP_GUARD = 1e-9               # run past that read
-STOP_ROOM = 3e-9                # the first conversion's room for its predicted pulse end
+# The first conversion's room past its predicted pulse end. The prediction takes m = 2's
+# comparator, and a mismatch sample moves m = 3's crossing by up to 9 ns against it (pulse_match);
+# 3 ns of room fell short on 12 of 120 samples of the clean-clone run of 3c6e5de.
+STOP_ROOM = 25e-9
 RAMP_POINTS = (30e-9, 70e-9, 110e-9)   # replica samples after STEP in the swap runs
 FIT_FROM = 8e-9                 # pulse trajectory fitted from here, past S_bot's closing
 FIT_SPACING = 1e-9

@@ -31,24 +31,32 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 The datasheet is `doc/datasheet.md`.
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit eb58cc3, 2026-12-25,
-8 cores), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF FAIL for katri.toml: the
-row ladder_taps failed because its bench still expected the start tap at 10.5 units. Commit
-7386a20 sets it to 11 units, and `signoff sim` of the ladder bench then met the row (0.011 to
-0.123 % over 30 samples, work tree). Everything else that failed is on the pending list. No
-clean-clone run of 7386a20 or later was made. katri.toml simulates katri_core extracted from
-its drawn layout (capacitance only) and every other block from its schematic; the sequencer
-runs through d_cosim (the current bench runs its gates). dnl, inl and dnl_nominal come from
-the model, whose parameters its bench simulates at the same corner and sample.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 3c6e5de, 2026-12-26,
+8 cores, empty HOME), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF FAIL for
+katri.toml, so that run did not pass. The model bench stopped short on 12 of its 120 mismatch
+samples (the first conversion, from tap 8 on C_A, ended 0.17 to 3.5 ns after its pulse, short of
+the 4 ns its read needs, or before the pulse ended), so the rows dnl, inl and dnl_stretch gave no figure. Their columns below are the
+mean + 3 sigma of the samples that finished (26 to 28 at each corner), which is not the row's
+statistic. The commit that follows it gives the first conversion 25 ns of room past its
+predicted pulse end in place of 3 ns. That fix was run only on samples 1 to 10 at ss_hot
+(`signoff sim signoff/katri.toml model --corner ss_hot --samples 10`): all ten finished,
+samples 4, 7 and 9 among them, and the seven that had finished in the CI run gave the same DNL
+to four places. It has not been run in a clean clone. Everything else that failed is on the
+pending list. katri.toml simulates katri_core extracted from its drawn layout (capacitance only)
+and every other block from its schematic. fine and agree run the core-level chain's conversion
+windows at a 1 ns largest step (doc/agree.md), and the other whole-circuit rows run the
+sequencer through d_cosim (the current bench runs its gates). dnl, inl and dnl_nominal come
+from the model, whose parameters its bench simulates at the same corner and sample
+(doc/model.md).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.225, 0.148, 0.161, 0.162 | 0.270, 0.158, 0.147, 0.157 | 0.122, 0.158, 0.130, 0.116 | 0.123, 0.160, 0.185, 0.164 | 0.080 | met |
-| dnl, model, mean + 3 sigma of 30 | at most 0.5 LSB | 0.240 | 0.228 | 0.219 | 0.252 | 0.248 | met |
-| inl, model, mean + 3 sigma of 30 | at most 1.5 LSB | 0.466 | 0.470 | 0.474 | 0.541 | 0.959 | met |
-| dnl_stretch (stretch) | at most 0.25 LSB | 0.240 | 0.228 | 0.219 | 0.252 | -0.002 | missed at ff_hot, printed |
-| dnl_nominal, model without mismatch (own row) | at most 0.27 LSB | 0.097 | 0.087 | 0.067 | 0.118 | 0.152 | met |
-| agree, parts 1 to 4 | at most 0.1 LSB | 0.345, 0.160, 0.187, 0.185 | 0.389, 0.197, 0.139, 0.232 | 0.183, 0.255, 0.158, 0.127 | 0.259, 0.185, 0.242, 0.212 | -0.289 | missed, pending (doc/agree.md) |
+| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.311, 0.135, 0.145, 0.140 | 0.286, 0.179, 0.134, 0.116 | 0.114, 0.181, 0.123, 0.111 | 0.201, 0.157, 0.176, 0.209 | 0.039 | met |
+| dnl, model, mean + 3 sigma of the samples that finished | at most 0.5 LSB | 0.342 | 0.406 | 0.362 | 0.335 | 0.094 | no figure: 12 of 120 samples failed |
+| inl, model, mean + 3 sigma of the samples that finished | at most 1.5 LSB | 0.631 | 0.642 | 0.616 | 0.663 | 0.837 | no figure: 12 of 120 samples failed |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.342 | 0.406 | 0.362 | 0.335 | -0.156 | no figure, printed |
+| dnl_nominal, model without mismatch (own row) | at most 0.27 LSB | 0.181 | 0.217 | 0.193 | 0.197 | 0.053 | met |
+| agree, parts 1 to 4 | at most 0.1 LSB | 0.304, 0.126, 0.135, 0.141 | 0.337, 0.227, 0.071, 0.162 | 0.147, 0.191, 0.153, 0.058 | 0.170, 0.171, 0.147, 0.183 | -0.237 | missed, pending after three attempts (doc/failures/agree-model-error.md) |
 | settle (settle.t_us) | at most 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | 0.29 | met |
 | hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.193 | | 0.210 | 0.274 | 0.226 | met |
 | hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.259 | 0.241 | met |
@@ -73,20 +81,19 @@ the model, whose parameters its bench simulates at the same corner and sample.
 | string_sigma, 30 samples at tt (own row) | at most 0.5 % | 0.396 to 0.490 | | | | 0.010 | met |
 | tau_ratio_a, 30 samples (own row) | within 3 % | -0.31 to 0.91 | | | | 2.09 | met |
 | tau_ratio_b, 30 samples (own row) | within 3 % | -0.31 to 0.66 | | | | 2.34 | met |
-| tau_ab, 30 samples (own row) | within 1 % | -0.60 to 0.23 | | | | 0.40 | met |
+| tau_ab, 30 samples (own row) | within 1 % | -0.60 to 0.22 | | | | 0.40 | met |
 | pulse_match, 30 samples (own row) | at most 1.5 ns | 0.46 to 9.04 | | | | -7.54 | missed, pending |
-| ladder_taps, 30 samples (own row) | at most 0.2 % | 4.69 to 4.87 in the run; 0.011 to 0.123 with the bench of 7386a20 | | | | 0.077 | met after 7386a20 (work tree) |
+| ladder_taps, 30 samples (own row) | at most 0.2 % | 0.011 to 0.123 | | | | 0.077 | met |
 | sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 | | | | 0.6 | reported |
 | obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
 | vout_offset, 30 samples (stretch) | within 18.6 mV | -27.5 to 22.7 | | | | -8.9 | reported |
 
 The three planted faults of katri.toml (seq_row_boundary, obuf_half_miller and ladder_unit,
 which leaves R16 of katri_ladder out and is caught by dnl_nominal) and the layout fault of
-katri_core.toml were caught in that run. The start tap of the pulse generator's ladder now sits
-at 11 units, half a unit higher, which shortens every pulse by the drawn core's pre-step error
-(doc/failures/katri_ladder-start-tap-prestep.md). `signoff run --release` on katri_core.toml
-(work tree of 2e647a5, the core unchanged since) ended in SIGNOFF PASS. On katri.toml it was
-not run: it takes a whole CI run, and the rows in signoff/pending keep it from passing.
+katri_core.toml were caught in that run. `signoff run --release` on katri_core.toml (a clean
+clone of 3c6e5de) ended in SIGNOFF PASS. On katri.toml it was not run: it takes as long as a
+whole CI run (125 minutes on this machine), which did not fit after the CI run, and the rows
+in signoff/pending keep it from passing.
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
 at VOUT is -1.06 to -0.21 mV untrimmed and the gain 0.9760 to 0.9761 mV a code (func). `doc/func_tt.png` is
@@ -128,63 +135,78 @@ which CI prints.
 
 ## CI note
 
-`.ci/run` in a clean clone with an empty HOME took 53.7 minutes on 8 cores (3221 s, commit
-eb58cc3), over the 45 minutes that we hold CI to, so ci-time stands in `signoff/pending`. The
-spec check of katri.toml took 3045 s of it. The model bench adds 124 runs (30 samples at four
-corners and the nominal run of dnl_nominal at each) of 39 to 66 CPU-s each, and agree 16 runs
-of 283 to 372 s of chain simulation, each with the model's own deck at the same corner. The
-run before them, of commit 3e13a41, took 25.2 minutes (1512 s). Analysis time of each
-whole-circuit run in that earlier run (`rusage time` in its log), extracted core:
+`.ci/run` in a clean clone with an empty HOME took 125.3 minutes on 8 cores (7520 s, commit
+3c6e5de, 2026-12-26), over the 45 minutes that we hold CI to and over CI's own limit of 120
+minutes, so ci-time stands in `signoff/pending`. For its first 2.5 minutes of simulation
+another signoff run shared the machine. The ngspice analysis time of its runs, from each run's
+own log (`python3 benches/cpu_report.py build/signoff/katri/spec`; benches that print no
+`rusage` figure have no column):
 
-| Bench | Simulated | Runs | Analysis time of one run | CPU-s per us, slowest corner |
-|---|---|---|---|---|
-| fine, one part | 45.6 us | 16 | 230 to 297 s | 6.5 (tt) |
-| func | 36.6 us | 4 | 191 to 200 s | 5.4 (ss_hot) |
-| update | 37.3 us | 4 | 164 to 185 s | 5.0 (ff_hot) |
-| wake | 27.9 us | 4 | 126 to 147 s | 5.3 (ff_hot) |
-| settle | 21.3 us | 4 | 114 to 134 s | 6.3 (ff_hot) |
-| hold, 100 C | 29.6 us | 3 | 132 to 150 s | 5.1 (ff_hot) |
-| hold_m0, hold_m3, 100 C | 29.6 us | 1 + 1 | 105 s, 130 s | 3.6, 4.4 (ff_hot) |
-| current (sequencer as gates) | 13.6 us | 1 | 632 s | 46.4 (tt) |
+| Bench | Runs | Runs without an ngspice log | Least (s) | Greatest (s) | Slowest run | Sum (CPU-min) |
+|---|---|---|---|---|---|---|
+| agree | 16 | 0 | 536 | 679 | ss_cold_part_4 | 159.4 |
+| cmp | 4 | 4 | | | | |
+| core_nhold | 4 | 4 | | | | |
+| core_swap | 4 | 4 | | | | |
+| core_tau | 30 | 30 | | | | |
+| current | 1 | 0 | 1159 | 1159 | tt | 19.3 |
+| fine | 16 | 0 | 396 | 632 | tt_part_1 | 141.5 |
+| flow | 1 | 1 | | | | |
+| func | 4 | 0 | 522 | 633 | tt | 38.6 |
+| hold | 3 | 0 | 358 | 379 | ss_hot_temp_100 | 18.3 |
+| hold_m0 | 1 | 0 | 365 | 365 | ff_hot_temp_100 | 6.1 |
+| hold_m3 | 1 | 0 | 367 | 367 | ff_hot_temp_100 | 6.1 |
+| ladder | 30 | 30 | | | | |
+| model | 124 | 0 | 125 | 210 | tt_sample_18 | 331.2 |
+| noise | 4 | 4 | | | | |
+| obuf_step | 4 | 4 | | | | |
+| offset | 30 | 30 | | | | |
+| pulse_match | 30 | 30 | | | | |
+| pulsegen | 4 | 4 | | | | |
+| seq | 1 | 1 | | | | |
+| settle | 4 | 0 | 296 | 319 | ss_cold | 20.4 |
+| stability | 4 | 4 | | | | |
+| string | 30 | 30 | | | | |
+| update | 4 | 0 | 552 | 591 | tt | 38.1 |
+| wake | 4 | 0 | 358 | 393 | ff_hot | 24.6 |
 
-In the run of eb58cc3 fine took 265 to 364 s a part (47.8 us, with its opening write), agree's
-chain 283 to 372 s (46.7 us, 6.1 to 8.0 CPU-s per us), and the current bench 709 s.
+ngspice analysis time in all: 803.5 CPU-minutes
 
-No run took over 709 s, against the 15 minutes that one run may take. pulsegen and core_nhold
-now take a largest step of 1 and 2 ns, which cut them to a quarter of their time and moved
-their figures by 0.008 ns and 0.0002 LSB at most.
+This machine costs about twice the CPU time a time point of the one that made the earlier
+records: func at tt took 414 s of analysis run alone, against 191 to 200 s in the run of
+eb58cc3, at the same figure. With eight runs at once each run costs a further 1.3 to 1.5 times
+its time alone (a model sample 112 to 119 CPU-s alone, 125 to 210 CPU-s here; a fine part 350
+to 370 CPU-s alone, 396 to 632 CPU-s here).
+
+Three benches take most of it. The model bench runs 124 times (30 samples at four corners and
+the nominal run of dnl_nominal at each), and a sample now simulates six conversions and two
+swap runs at reltol 1e-4 (doc/model.md, "Cost of a sample"). fine and agree each run 16 parts of
+20 conversion windows at a 1 ns largest step, agree with the model's own deck besides. Windows
+cost about 21 ms a time point against 15 ms on the full-length chain, since they keep every
+switch edge, so a part costs 0.43 of the full-length chain rather than a quarter
+(doc/failures/agree-chain-cost.md). Getting back under 45 minutes, and under 200 CPU-minutes,
+needs each of the three several times cheaper.
 
 The whole-circuit benches cost this little for three reasons:
 
 - The stimulus drives the digital input pins straight, since in the d_cosim benches they end
   in adc_bridge, which loads nothing. With kit buffers on those pins the fine figure had not
-  settled even at a 1 ns step. Without them it lies within 0.016 LSB of its value at 0.5 ns,
-  and every run takes about a third of its time (doc/failures/fine-time-grid.md). The current
-  bench keeps the buffers, from their own supply, because there the pins reach gates.
+  settled even at a 1 ns step (doc/failures/fine-time-grid.md). The current bench keeps the
+  buffers, from their own supply, because there the pins reach gates.
 - The 33 tap selects (row[16:0], col[15:0]) come straight from the dac_bridge
   (benches/seq_taps.py writes that view of the sequencer into build/rtl/). They only set VA,
   which settles early in each conversion, and moved fine.err_lsb by 0.00002 LSB.
 - `set xtrtol=6` in every deck that runs the sequencer through d_cosim restores most of the time
-  step that XSPICE takes away. On fine part 1 at tt with the pins driven straight (work tree of
-  commit 0432f21, run side by side) it gave 0.2059 LSB in 219 s against 0.1986 LSB in 285 s
-  without it, 0.0073 LSB apart.
+  step that XSPICE takes away.
 
 Settle reads 3 us after its strobe and wake 4.5 us after its release. Each update case waits the
 2.5 us that a full-scale update needs before the next strobe, and the first case waits for the
 first refresh at cycle 154. Every read of func lies 2.55 us after its strobe, just past the
-slowest settle. The hold rows name three refresh swaps, 8 us apart, and fine reads H one cycle
-after S_out connects. signoff takes the rows in turn, so katri.toml lists its own rows with the
-longest runs first.
+slowest settle. The hold rows name three refresh swaps, 8 us apart. signoff takes the rows in
+turn, so katri.toml lists its own rows with the longest runs first.
 
-The flow bench takes about 120 CPU-seconds (90 s on its two threads) and the noise bench about
-18 CPU-seconds at each corner. Getting back under 45 minutes needs the model sample and the
-agree chain cheaper: a model sample costs 45 CPU-s against the 30 of the plan, and the chain
-costs as much a time point as the whole circuit, since it keeps the string, the matrix and the
-extracted core (doc/failures/agree-chain-cost.md).
-
-Earlier clean-clone runs took 56.5 minutes (f5566eb) and 44.3 minutes (3e1c178) with the kit
-buffers on the input pins, and 79 minutes (059c0e2, on a loaded machine) before the tap selects
-came from the bridge.
+Earlier clean-clone runs took 53.7 minutes (eb58cc3), 25.2 minutes (3e13a41), 56.5 minutes
+(f5566eb) and 44.3 minutes (3e1c178).
 
 ## Layout of the repository
 

@@ -11,15 +11,17 @@ live while its core is powered, and is valid again within 4 us of a power-down r
 | Output range | 0.25 V to 1.249 V | 5 pF load |
 | Full-scale settling to 0.5 LSB | 2.21 us at most | from the update strobe, every corner |
 | Wake to 1 LSB | 2.60 us at most | from power-down release, every corner |
-| Fine steps | within 0.27 LSB of a quarter coarse step | 16 coarse codes, every corner |
-| DNL, INL | DNL 0.252 LSB, INL 0.541 LSB (mean + 3 sigma) | model, 30 mismatch samples, worst corner |
+| Fine steps | within 0.32 LSB of a quarter coarse step | 16 coarse codes, every corner |
+| DNL, INL | DNL 0.406 LSB, INL 0.663 LSB (mean + 3 sigma) | model, the 26 to 28 of 30 mismatch samples that finished, worst corner |
 | Active current | 266.9 uA | tt, 1.8 V, 27 C, string included |
-| Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of eb58cc3 |
+| Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of 3c6e5de |
 
 Every figure on this page names the run that made it and whether it comes from the schematic,
 the extracted core or the model. Unless a row says otherwise, the figures come from the
-clean-clone CI run of commit eb58cc3, in which katri_core was simulated from its extracted
-layout (capacitance only) and every other block from its schematic.
+clean-clone CI run of commit 3c6e5de, in which katri_core was simulated from its extracted
+layout (capacitance only) and every other block from its schematic. That run did not pass: the
+model bench stopped short on 12 of its 120 mismatch samples, so DNL and INL have no row figure
+and the table gives the samples that finished.
 
 ## How it works
 
@@ -80,11 +82,11 @@ at ss_cold it equals ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Fine step against a quarter coarse step, parts 1 to 4 (largest) | 0.35 LSB | 0.225 | 0.270 | 0.158 | 0.185 | extracted core |
-| DNL, mean + 3 sigma of 30 samples | 0.5 LSB | 0.240 | 0.228 | 0.219 | 0.252 | model |
-| INL after endpoint correction, mean + 3 sigma of 30 | 1.5 LSB | 0.466 | 0.470 | 0.474 | 0.541 | model |
-| DNL without mismatch | | 0.097 | 0.087 | 0.067 | 0.118 | model |
-| Model against the core-level chain, parts 1 to 4 (largest) | 0.1 LSB | 0.345 | 0.389 | 0.255 | 0.259 | model, extracted core (missed) |
+| Fine step against a quarter coarse step, parts 1 to 4 (largest) | 0.35 LSB | 0.311 | 0.286 | 0.181 | 0.209 | extracted core, chain's conversion windows |
+| DNL, mean + 3 sigma of the 26 to 28 of 30 samples that finished | 0.5 LSB | 0.342 | 0.406 | 0.362 | 0.335 | model (no row figure, see below) |
+| INL after endpoint correction, mean + 3 sigma of the same samples | 1.5 LSB | 0.631 | 0.642 | 0.616 | 0.663 | model (no row figure, see below) |
+| DNL without mismatch | 0.27 LSB | 0.181 | 0.217 | 0.193 | 0.197 | model |
+| Model against the core-level chain, parts 1 to 4 (largest) | 0.1 LSB | 0.304 | 0.337 | 0.191 | 0.183 | model, extracted core (missed) |
 | Full-scale settling to 0.5 LSB | 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | extracted core |
 | Held code across three refresh swaps, 100 C | 0.5 LSB | 0.193 | | 0.210 | 0.274 | extracted core |
 | Held code 0 and 1023, 100 C | 0.5 LSB | | | | 0.259, 0.366 | extracted core |
@@ -114,8 +116,8 @@ block and IBIAS are off.
 
 ## Curves
 
-Fine steps at the 16 coarse codes of the fine bench, extracted core, every corner (run of
-eb58cc3):
+Fine steps at the 16 coarse codes of the fine bench, on the core-level chain's conversion
+windows with the core extracted, every corner (clean-clone run of 3c6e5de):
 
 ![fine steps](datasheet_fine.png)
 
@@ -132,7 +134,8 @@ A held code across three refresh swaps at 100 C (hold, hold_m0 and hold_m3 bench
 
 ![held code](datasheet_hold.png)
 
-DNL and INL of the model over all codes, 30 samples at ff_hot, are in `model_mc.png` (doc/model.md). That plot predates the start tap at 11 units.
+DNL and INL of the model over all codes at ff_hot, the 28 of 30 samples that finished in the
+clean-clone run of 3c6e5de, with the nominal run (doc/model.md):
 
 ![model DNL and INL](model_mc.png)
 
@@ -149,9 +152,13 @@ What the runs above do not show, or show as missed:
   wire loads, and no layout of the whole IP, its supply network or its pins exists.
 - DNL and INL come from the model over 30 mismatch samples at each corner, not from
   transistor runs of all 1024 codes. The model's fine steps miss the core-level chain by up to
-  0.389 LSB (agree, against 0.1), so its DNL figures carry that uncertainty.
-- A single fine step of a transistor run is known to about 0.1 LSB at the benches' 2 ns time
-  grid, and the fine_step figure to about 0.025 LSB (doc/failures/fine-time-grid.md).
+  0.337 LSB (agree, against 0.1): its pulsed levels follow the chain within about 0.015 LSB,
+  but its m = 0 levels sit up to 0.30 LSB low against them at the bottom of the range
+  (doc/failures/agree-model-error.md), so its DNL figures carry that uncertainty.
+- fine and agree run the core-level chain's conversion windows at a 1 ns largest step. There a
+  single fine step lies within 0.019 LSB of a 0.25 ns run at tt and within 0.052 LSB at ff_hot
+  (part 2, doc/agree.md), and the windows match the full-length chain within 0.018 LSB (tt) and
+  0.031 LSB (ff_hot).
 - VOUT passes its final value by 2.43 LSB at ff_hot after a wake to code 0 with an update at
   cycle 8, against the 2 LSB that the regulator was given (wake_overshoot).
 - Comparator offsets move the pulse widths by up to 9.1 ns over 30 samples at tt, against a

@@ -146,6 +146,17 @@ of them cost 75 to 79 CPU-s, which is already more than twice the plan's sample,
 swap runs 32 to 34 CPU-s. At reltol 1e-3 a sample cost 74 CPU-s at tt (work tree at a393c71),
 with the errors given above. Only fewer levels or boundaries would bring a sample to 29 CPU-s.
 
+Most of a run's time goes into time points that the truncation-error control places at the
+switch and comparator edges: the first swap run takes 1109 time points, 295 of them rejected,
+over 145 ns. A looser trtol cuts that, but moves the crossings. The same nominal run at tt with
+trtol 20 took 57.8 s of analysis (48.6 s with trtol 50) against 113 s, and moved tau' by 1.1 ns,
+the comparator delays by up to 2.1 ns, DNL from 0.181 to 0.206 LSB and the fine error from
+0.141 to 0.166 LSB (deck of the tt run above, rerun by hand with only trtol changed). The
+default is kept.
+
+In the clean-clone CI run, with eight runs at once, a sample cost 145 to 217 CPU-s (README, CI
+note).
+
 ## What the model leaves out
 
 - The precharge residual. Every conversion starts from an exact precharge, so the hold
@@ -228,17 +239,19 @@ the DNL could catch that unit.
 
 ## Mismatch
 
-The block below comes from `make model-mc` and predates the model as it now is: it ran the
-bench of commit 06066d9, which read the plate before S_top opened and fitted P, J and the
-residual at code 128 alone.
+The block below was written by `model/report.py` from the ff_hot samples of the clean-clone
+CI run, not by `make model-mc`. The 300 samples of `make model-mc` have not been run with this
+model: at 125 to 210 CPU-s a sample that is 10 to 17 CPU-hours. Samples 7 and 9 stopped short of
+their read in that run (the first conversion's stop, since given more room), so 28 samples
+make the figures. The nominal curve is the run of dnl_nominal at ff_hot in the same CI run.
 
 <!-- model-mc begin -->
-Mismatch run of the model bench at ff_hot, 30 samples (model bench, work tree at 06066d9, katri_core extracted).
+Mismatch run of the model bench at ff_hot, 28 samples (the 28 of 30 samples that finished in the clean-clone run of 3c6e5de; samples 7 and 9 stopped short).
 
 | Figure | Mean | Sigma | Mean + 3 sigma | Largest sample |
 |---|---|---|---|---|
-| dnl_lsb | 0.240 | 0.047 | 0.381 | 0.341 |
-| inl_lsb | 0.359 | 0.077 | 0.591 | 0.564 |
+| dnl_lsb | 0.227 | 0.036 | 0.335 | 0.294 |
+| inl_lsb | 0.375 | 0.096 | 0.663 | 0.642 |
 
 `doc/model_mc.png` shows DNL and INL over all codes for the same run.
 <!-- model-mc end -->
