@@ -154,8 +154,8 @@ the comparator delays by up to 2.1 ns, DNL from 0.181 to 0.206 LSB and the fine 
 0.141 to 0.166 LSB (deck of the tt run above, rerun by hand with only trtol changed). The
 default is kept.
 
-In the clean-clone CI run, with eight runs at once, a sample cost 145 to 217 CPU-s (README, CI
-note).
+In the clean-clone CI run of 3c6e5de, with eight runs at once, the 112 runs that finished cost
+138 to 217 CPU-s each (`cpu_s`; README, CI note).
 
 ## What the model leaves out
 
