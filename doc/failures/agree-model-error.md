@@ -36,8 +36,8 @@ levels sit 0.30, 0.24, 0.13 and 0.11 LSB high at coarse codes 0, 40, 80 and 111 
 0.11, 0.07 and 0.02 LSB high at 15, 63 and 127 (row changes). It shrinks with the level and is
 smaller over a row change.
 
-**Cause, not yet shown by a run.** Two differences between the model's deck and the chain fit
-the pattern, and neither has been tested alone:
+**Cause, narrowed by one run.** Two differences between the model's deck and the chain fit the
+pattern:
 
 - The model takes the m = 0 level 6 ns after S_bot opens and carries it to where X settles by
   the floating bottom plate's share. In the chain the m = 0 plate floats for six cycles before
@@ -47,6 +47,14 @@ the pattern, and neither has been tested alone:
   sky130_fd_sc_hd__buf_2 on VDDD with the sequencer's edges, so the tap change's charge on VA,
   and through the string buffer on X and the floating bottom plate, is not the chain's.
 
-**Next.** A model run with the m = 0 plate held to cycle 30, and one with the chain's drivers and
-edges on every select and control (design review V6 and V17), each against the same agree part,
-tell the two apart. The row stays in signoff/pending with its best figure.
+The first was run and ruled out. Window 1 of fine part 1 at tt (code 0 on C_A, m = 0), rerun by
+hand from the deck of the clean-clone run of 3c6e5de with the plates saved, moves the plate by
+-12 uV (-0.025 LSB) from 6 ns after S_bot opens to cycle 30, while the top plate moves by
+-340 uV. That is the floating bottom plate's share (about 0.035) which the model already
+applies, so the m = 0 read accounts for under 0.01 LSB of the 0.30 LSB at that code.
+
+**Next.** A model run with the chain's drivers and edges on every select and control (design
+review V6 and V17), against agree part 1 at tt, tests the second. The pulsed terms are measured
+at taps 8, 128 and 248, and the offset is 0.24 LSB at coarse code 40 between two of them, so a
+term that is not linear in the level between those taps is the next suspect. The row stays in
+signoff/pending with its best figure.
