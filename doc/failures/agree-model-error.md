@@ -53,8 +53,15 @@ hand from the deck of the clean-clone run of 3c6e5de with the plates saved, move
 -340 uV. That is the floating bottom plate's share (about 0.035) which the model already
 applies, so the m = 0 read accounts for under 0.01 LSB of the 0.30 LSB at that code.
 
-**Next.** A model run with the chain's drivers and edges on every select and control (design
-review V6 and V17), against agree part 1 at tt, tests the second. The pulsed terms are measured
-at taps 8, 128 and 248, and the offset is 0.24 LSB at coarse code 40 between two of them, so a
-term that is not linear in the level between those taps is the next suspect. The row stays in
+The second was run too, and moves the figure by 0.02 LSB at most. The model's deck of agree part
+1 at tt (clean-clone run of 3c6e5de) was rerun by hand with each of the 33 tap selects driven
+through sky130_fd_sc_hd__buf_2 on VDDD, as the chain does, with the PWL edges left at 1 ns. The
+largest step difference against the chain went from 0.304 to 0.321 LSB, and the offset of the
+m = 0 levels stayed at 0.31, 0.12, 0.24 and 0.06 LSB at coarse codes 0, 15, 40 and 63.
+
+**Next.** Neither candidate explains the offset. It falls from 0.30 LSB at 0.125 V to nothing at
+0.375 V, although the pulsed terms are measured at taps 8, 128 and 248, so the next runs compare
+the chain's and the model's plate trajectories of one pulsed conversion at coarse code 0
+step by step: vb's residual after the tap change (the string buffer has least gain at the
+bottom of its range, doc/failures/katri_sbuf-gain-at-low-output.md), P and J. The row stays in
 signoff/pending with its best figure.
