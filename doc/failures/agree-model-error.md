@@ -36,7 +36,7 @@ levels sit 0.30, 0.24, 0.13 and 0.11 LSB high at coarse codes 0, 40, 80 and 111 
 0.11, 0.07 and 0.02 LSB high at 15, 63 and 127 (row changes). It shrinks with the level and is
 smaller over a row change.
 
-**Cause, narrowed by one run.** Two differences between the model's deck and the chain fit the
+**Cause, narrowed by two runs.** Two differences between the model's deck and the chain fit the
 pattern:
 
 - The model takes the m = 0 level 6 ns after S_bot opens and carries it to where X settles by
