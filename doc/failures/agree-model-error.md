@@ -59,9 +59,27 @@ through sky130_fd_sc_hd__buf_2 on VDDD, as the chain does, with the PWL edges le
 largest step difference against the chain went from 0.304 to 0.321 LSB, and the offset of the
 m = 0 levels stayed at 0.31, 0.12, 0.24 and 0.06 LSB at coarse codes 0, 15, 40 and 63.
 
-**Next.** Neither candidate explains the offset. It falls from 0.30 LSB at 0.125 V to nothing at
-0.375 V, although the pulsed terms are measured at taps 8, 128 and 248, so the next runs compare
-the chain's and the model's plate trajectories of one pulsed conversion at coarse code 0
-step by step: vb's residual after the tap change (the string buffer has least gain at the
-bottom of its range, doc/failures/katri_sbuf-gain-at-low-output.md), P and J. The row stays in
-signoff/pending with its best figure.
+A third run splits the level into its steps. Windows 1 and 2 of agree part 1 at tt (code 0 on
+C_A with m = 0, code 1 on C_B with m = 1), rerun by hand with the plates saved, against the
+model of the same agree run (levels in mV):
+
+| Step | Chain, code 0 | Model, code 0 | Chain, code 1 | Model, code 1 |
+|---|---|---|---|---|
+| plate before S_top opens, L | 125.2544 | 124.9738 | 125.7770 | 125.5026 |
+| S_top opens (t) | -0.2833 | -0.4226 | -0.3620 | -0.4329 |
+| S_bot closes (C_t share) | -0.2639 | 0 | -0.2700 | +0.0529 |
+| S_out closes (swap onto H) | +0.2495 | +0.1884 | +0.2341 | +0.1741 |
+| H at the read | 124.9567 | 124.7395 | 125.3790 | 125.2967 |
+
+The step in L from code 0 to code 1 agrees within 6 uV (0.013 LSB), so P, J, c and the residual
+are right there. The miss comes after S_top opens. In the chain S_top's opening drags the
+floating bottom plate to -7.5 mV (code 0) and -7.7 mV (code 1, from +1.44 mV, a kick of -9.2 mV),
+and S_bot's closing then moves the plate by that bottom level times C_t / (C_X + C_t). The
+model's share takes the bottom plate at (1 - f) s alone, and its S_top step from a swap run in
+which nothing else switches. For every pulsed code the sequencer drops STEP and ARM at the same
+edge as S_top (cycle 30, 469.27 ns in these windows), and for m = 0 it does not, which fits an
+offset common to m = 1, 2 and 3.
+
+**Next.** The model's swap runs open S_top with STEP and ARM falling at the same edge, as the
+sequencer does for m = 1 to 3, and take the C_t share from the bottom plate's level after
+S_top's kick. The row stays in signoff/pending with its best figure.
