@@ -80,6 +80,13 @@ which nothing else switches. For every pulsed code the sequencer drops STEP and 
 edge as S_top (cycle 30, 469.27 ns in these windows), and for m = 0 it does not, which fits an
 offset common to m = 1, 2 and 3.
 
+Moving STEP's and ARM's fall in window 2 from 469.27 ns to 440 ns, and nothing else, shrinks
+S_top's step from -0.3620 to -0.3353 mV and the bottom plate's level from -7.72 to -7.06 mV,
+and raises H at the read by 49 uV (0.10 LSB). The coincident edge is therefore about 0.10 LSB
+of the 0.26 LSB offset between code 1 and code 0 here. The rest lies in S_top's step and the
+share at S_bot's closing too, and has not yet been split between the capacitor (A or B) and the
+bottom plate's level at S_top's opening.
+
 **Next.** The model's swap runs open S_top with STEP and ARM falling at the same edge, as the
-sequencer does for m = 1 to 3, and take the C_t share from the bottom plate's level after
-S_top's kick. The row stays in signoff/pending with its best figure.
+sequencer does for m = 1 to 3, with a second opening for m = 0, on both capacitors, and take
+the C_t share from the bottom plate's level after S_top's kick. The row stays in signoff/pending with its best figure.
