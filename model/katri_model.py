@@ -269,24 +269,26 @@ def plate_level(params, code, capacitor):
     return level + float_step(params, code, capacitor)
 
 
-def float_step(params, code, capacitor):
-    """Level moved after the pulse, while X ends the coarse step with S_bot open and the bottom
-    plate's parasitic draws its share. Zero for m = 0, where X never moves."""
+def _uncharged_step(params, code, capacitor, share):
+    """The part of the coarse step that the pulse left uncharged, times a share. Zero for m = 0,
+    where the taps never move."""
     n, m = _code(code)
     if m == 0:
         return 0.0
     _, step = coarse_step(params, n)
-    return (1 - fraction(params, capacitor, m)) * step * _pick(params, capacitor, "float_share")
+    return (1 - fraction(params, capacitor, m)) * step * _pick(params, capacitor, share)
+
+
+def float_step(params, code, capacitor):
+    """Level moved after the pulse, while X ends the coarse step with S_bot open and the bottom
+    plate's parasitic draws its share."""
+    return _uncharged_step(params, code, capacitor, "float_share")
 
 
 def top_share_step(params, code, capacitor):
     """Level moved by S_bot closing onto the isolated top plate, with the bottom plate still
-    holding the part of the coarse step that the pulse did not charge. Zero for m = 0."""
-    n, m = _code(code)
-    if m == 0:
-        return 0.0
-    _, step = coarse_step(params, n)
-    return (1 - fraction(params, capacitor, m)) * step * _pick(params, capacitor, "top_share")
+    holding the part of the coarse step that the pulse did not charge."""
+    return _uncharged_step(params, code, capacitor, "top_share")
 
 
 def shared_level(params, code, capacitor):
