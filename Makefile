@@ -62,7 +62,8 @@ $(AGREE_STIMULI) &: benches/agree_stim.py benches/agree_tb.sv benches/stimulus.p
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first: its DRC, LVS and extraction take a minute, the whole circuit 25 minutes
+# The drawn core first: its DRC, LVS and extraction take about a minute, katri.toml a whole CI
+# run (125 minutes in the clean-clone run of 3c6e5de, README CI note)
 signoff: all
 	signoff run signoff/katri_core.toml
 	signoff run signoff/katri.toml
