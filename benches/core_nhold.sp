@@ -63,11 +63,13 @@ xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d hclr
 xpg VDDA VSSA en ib0 ib1 ib2 ib3 d arm m0 m1 pulse katri_pulsegen
 cobuf h VSSA 100f
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13 method=gear
 .control
 set num_threads=1
 save v(xcore.ta) v(xcore.ba) v(xcore.tb) v(xcore.bb)
-* A 2 ns largest step moved nhold_spread_lsb by 0.0002 LSB at most against 0.2 ns, at a quarter of the time
+* A 2 ns largest step moved nhold_spread_lsb by 0.0002 LSB at most against 0.2 ns, at a quarter of the time.
+* reltol 1e-4 moved it by 0.00001 LSB and each fine step by 0.003 LSB at most against 1e-5 at ff_hot,
+* for two thirds of the time.
 tran 0.2n 20u 0 2n
 
 * capacitor voltage just before the swap of each conversion, cycle 30.9

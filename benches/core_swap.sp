@@ -65,7 +65,7 @@ meas dc vth_cc_v find v(probe_g) when id=667n
 echo "vth_cc_v = $&vth_cc_v"
 
 save v(xcore.goa) v(xcore.gob) v(xcore.gtrk) v(xcore.ghl) v(h)
-tran 0.01n 10.5u 0 0.1n
+tran 0.01n 10.5u 0 1n
 
 * GAPS
 * A gap runs from the old gate falling through 0.3 V to the new one rising through 0.3 V.

@@ -51,7 +51,8 @@ cobuf h VSSA 100f
 .control
 set num_threads=1
 save v(xcore.ta) v(xcore.ba) v(xcore.tb) v(xcore.bb) v(d)
-tran 0.5n 6u
+* A 2 ns largest step moved each ratio by 0.01 % at most against 0.5 ns, for half the time
+tran 0.5n 6u 0 2n
 
 * TIME CONSTANTS FROM 25 % TO 75 % OF EACH CHARGE
 let va = v(xcore.ta) - v(xcore.ba)

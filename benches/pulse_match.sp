@@ -42,7 +42,8 @@ xpg VDDA VSSA en ib0 ib1 ib2 ib3 d arm m0 m1 pulse katri_pulsegen
 .control
 set num_threads=1
 save v(d) v(xpg.cs) v(xpg.c1) v(xpg.c2) v(xpg.c3) v(vdda)
-tran 0.1n 0.9u
+* A 0.5 ns largest step moved width_err_ns by 4 ps at most against 0.1 ns, for a third of the time
+tran 0.1n 0.9u 0 0.5n
 
 * REPLICA TIME CONSTANT FROM THREE EQUALLY SPACED POINTS OF THE RAMP
 meas tran d0 find v(d) at=0.36u
