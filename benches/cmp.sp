@@ -57,5 +57,6 @@ end
 echo "delay_slow_ns = $slow"
 echo "delay_fast_ns = $fast"
 echo "delay_spread_ns = $signed"
+rusage time
 .endc
 .end

@@ -70,5 +70,6 @@ let step34 = 2*(level4 - level3)/lsb
 let worst12 = (abs(step12) + abs(step23) + abs(abs(step12) - abs(step23)))/2
 let swap_step_lsb = (worst12 + abs(step34) + abs(worst12 - abs(step34)))/2
 print swap_step_lsb step12 step23 step34
+rusage time
 .endc
 .end

@@ -125,5 +125,6 @@ let step2_lsb = 2*(level7 - level6)/lsb
 let step3_lsb = 2*(level8 - level7)/lsb
 let step4_lsb = 2*(level9 - level8)/lsb
 print nhold_spread_lsb step_err_lsb step1_lsb step2_lsb step3_lsb step4_lsb
+rusage time
 .endc
 .end

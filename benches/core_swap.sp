@@ -96,5 +96,6 @@ meas tran h_clamped find v(h) at=0.45u
 meas tran h_tracked find v(h) at=1.4u
 print wake_ns refresh_ns update_ns wake_connect_ns update_connect_ns h_clamped h_tracked
 echo "gap_ns = $&gap_ns"
+rusage time
 .endc
 .end

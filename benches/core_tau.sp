@@ -84,5 +84,6 @@ let ratio_a_err_pct = 100*(tau_r_ns/tau_a_ns - 1)
 let ratio_b_err_pct = 100*(tau_r_ns/tau_b_ns - 1)
 let tau_ab_pct = 100*(tau_a_ns/tau_b_ns - 1)
 print tau_a_ns tau_b_ns tau_r_ns ratio_a_err_pct ratio_b_err_pct tau_ab_pct
+rusage time
 .endc
 .end

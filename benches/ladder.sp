@@ -27,5 +27,6 @@ let worst[2] = abs(t2_err_pct)
 let worst[3] = abs(t3_err_pct)
 let tap_err_pct = vecmax(worst)
 print ts_err_pct t1_err_pct t2_err_pct t3_err_pct tap_err_pct
+rusage time
 .endc
 .end

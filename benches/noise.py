@@ -99,6 +99,7 @@ setplot noise4
 echo "BEGIN output"
 print all
 echo "END output"
+rusage time
 .endc
 .end
 """

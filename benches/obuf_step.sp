@@ -49,5 +49,6 @@ end
 let overshoot_lsb = worst
 let startup_v = startup_peak
 print overshoot_lsb up_over down_over half_over startup_v
+rusage time
 .endc
 .end

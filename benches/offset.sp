@@ -37,5 +37,6 @@ let obuf_low_mv = obuf_mv[0]
 let obuf_high_mv = obuf_mv[2]
 let vout_top_mv = total_mv[2]
 print sbuf_offset_mv obuf_offset_mv vout_offset_mv sbuf_low_mv sbuf_high_mv obuf_low_mv obuf_high_mv vout_top_mv
+rusage time
 .endc
 .end

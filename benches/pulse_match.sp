@@ -78,5 +78,6 @@ let level2_lsb = 4*(error2/tau)*(2/4)
 let level3_lsb = 4*(error3/tau)*(1/4)
 let tau_replica_ns = 1e9*tau
 print tau_replica_ns width1_err_pct width2_err_pct width3_err_pct width_err_ns level1_lsb level2_lsb level3_lsb
+rusage time
 .endc
 .end

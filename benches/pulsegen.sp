@@ -76,5 +76,6 @@ let shortening_ns = 1e9*(tau*log(4/3) - width1)
 let replica_base_v = base
 let replica_swing_v = top - base
 print width1_ns width2_ns width3_ns width_err_ns tau_replica_ns shortening_ns replica_base_v replica_swing_v m0_pulse_v
+rusage time
 .endc
 .end

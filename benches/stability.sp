@@ -89,5 +89,6 @@ end
 
 echo "sbuf_pm_deg = $&sbuf_worst"
 echo "obuf_pm_deg = $&obuf_worst"
+rusage time
 .endc
 .end

@@ -32,5 +32,6 @@ let sigma_pct = 100 * sqrt(mean((segment - average) * (segment - average))) / av
 let total_kohm = 0.5 / abs(i(vrefh)) / 1000
 echo "seg_sigma_pct = $&sigma_pct"
 echo "string_kohm = $&total_kohm"
+rusage time
 .endc
 .end
