@@ -23,6 +23,11 @@ FORCE_SIEMENS = 1e-2
 # At reltol 1e-3 S_top's step and vb at the pulse start move by up to 0.1 LSB and 0.03 of a
 # coarse step; at 1e-4 every term lies within 0.002 LSB of a run at 1e-5.
 OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear noopiter"
+# The conversions' and the lower swap's terms are charges on the plates, H and vb, which hold
+# within 0.002 LSB when the charge tolerance of the small nodes is raised tenfold (m = 3's
+# logic delay moves by 0.25 ns, 0.002 LSB). The swap runs keep the default: there S_top's step
+# moves by 0.06 LSB and the logic delay of m = 1 by 0.37 ns.
+LOOSE_OPTIONS = "option chgtol=1e-13"
 
 # CONVERSIONS
 IN_ROW_TAPS = (8, 128, 248)     # C_A converts m = 3 from each, inside a row
@@ -49,15 +54,17 @@ TOP_OPEN = 2e-9                 # S_top opens (cycle 30)
 BOTTOM_CLOSE = TOP_OPEN + 6e-9  # S_bot closes onto the isolated top plate (cycle 31)
 SWAP_FIRST = BOTTOM_CLOSE + 6e-9   # S_out closes onto H held above the plate
 READ_DELAY = 52.5e-9            # fine and agree read H this long after S_out closes
-SWAP_OPEN = SWAP_FIRST + READ_DELAY + 1.5e-9
-TRACK_ON = SWAP_OPEN + 2e-9
-TRACK_OFF = TRACK_ON + 18e-9
-SWAP_SECOND = TRACK_OFF + 4e-9  # onto H that TRK left below the plate
-SWAP_STOP = SWAP_SECOND + READ_DELAY + 1e-9
+# Each swap starts from an operating point, with H quiet and the output buffer settled as fine,
+# agree and a refresh see it. The swap onto H below the plate therefore has a run of its own, from
+# cycle 31.5 with S_bot closed: one onto H that TRK had moved 22 ns before gave S_out's own charge
+# 0.06 LSB more on C_B than on C_A at ss_hot.
+SWAP_BELOW = 2e-9               # S_out closes onto H held below the plate (cycle 32)
 SWAP_TAP = 128
-BELOW = -0.04                   # vb against the plate's tap for the second swap, V
+SWAP_PLATE = 0.125 + 0.5 * SWAP_TAP / model.COARSE - BOTTOM_LEVEL   # plate once S_bot has closed, V
 SWAP_PULSES = {"a": 1, "b": 2}  # the replica times the pulse of this m during each swap run
 PULSE_START = BOTTOM_CLOSE + 3e-9   # after S_bot closes: STEP's edge would move the floating bottom plate
+# The pulses for m = 1 and 2 end 78 ns and 136 ns into their runs at ss_hot.
+SWAP_STOP = {1: 85.5e-9, 2: 145.5e-9}
 
 FORCED = {"ta": "xcore.ta", "ba": "xcore.ba", "tb": "xcore.tb", "bb": "xcore.bb", "h": "h"}
 LOGIC = ["topa", "topb", "bota", "botb", "step", "arm", "outa", "outb", "trk", "selb", "m0", "m1", "hclr"]
@@ -91,7 +98,7 @@ def tap_selects(tap, changes=()):
     return waves
 
 
-def case(logic=None, taps=(SWAP_TAP, ()), shift=None, forces=None):
+def case(logic=None, taps=(SWAP_TAP, ()), forces=None):
     """Every control source of one analysis: precharging and idle unless changed."""
     levels = {name: waveform(0) for name in LOGIC}
     for name in ("topa", "topb", "bota", "botb"):
@@ -99,7 +106,6 @@ def case(logic=None, taps=(SWAP_TAP, ()), shift=None, forces=None):
     levels.update(logic or {})
     sources = {name: ("logic", wave) for name, wave in levels.items()}
     sources.update(tap_selects(*taps))
-    sources["shift"] = ("volts", shift or waveform(0.0))
     for node in FORCED:
         level = (forces or {}).get(node)
         sources[f"force_{node}"] = ("volts", waveform(0 if level is None else 1))
@@ -134,19 +140,28 @@ def conversion_case(capacitor, tap):
 
 def swap_case(capacitor):
     """From cycle 29.9: S_top closed on a plate whose bottom floats above VSSA, H held above the
-    plate, both set for the operating point. S_top opens, S_bot closes, S_out swaps onto H, then
-    TRK puts H below the plate and S_out swaps again. The replica meanwhile times the pulse of
-    another m, routed to the idle capacitor, whose S_bot is closed already."""
+    plate, both set for the operating point. S_top opens, S_bot closes and S_out swaps onto H.
+    The replica meanwhile times the pulse of another m, routed to the idle capacitor, whose
+    S_bot is closed already."""
     other = other_side(capacitor)
     m = SWAP_PULSES[capacitor]
     logic = {f"top{capacitor}": waveform(1, [(TOP_OPEN, 0)]),
              f"bot{capacitor}": waveform(0, [(BOTTOM_CLOSE, 1)]),
-             f"out{capacitor}": waveform(0, [(SWAP_FIRST, 1), (SWAP_OPEN, 0), (SWAP_SECOND, 1)]),
-             "trk": waveform(0, [(TRACK_ON, 1), (TRACK_OFF, 0)]), f"top{other}": waveform(0),
+             f"out{capacitor}": waveform(0, [(SWAP_FIRST, 1)]), f"top{other}": waveform(0),
              "selb": waveform(int(other == "b")), "m0": waveform(m & 1), "m1": waveform(m >> 1),
              "step": waveform(0, [(PULSE_START, 1)]), "arm": waveform(0, [(PULSE_START, 1)])}
     forces = {f"b{capacitor}": BOTTOM_LEVEL, "h": ideal_tap(SWAP_TAP), f"t{other}": ideal_tap(SWAP_TAP)}
-    return case(logic, forces=forces, shift=waveform(0.0, [(SWAP_OPEN, BELOW)]))
+    return case(logic, forces=forces)
+
+
+def below_case(capacitor):
+    """From cycle 31.5: S_top open on a top plate held where S_bot's closing leaves it in the
+    swap run, S_bot closed, and H held below the plate. S_out swaps onto H."""
+    other = other_side(capacitor)
+    logic = {f"top{capacitor}": waveform(0), f"top{other}": waveform(0),
+             f"out{capacitor}": waveform(0, [(SWAP_BELOW, 1)])}
+    forces = {f"t{capacitor}": SWAP_PLATE, "h": SWAP_PLATE - BOTTOM_LEVEL, f"t{other}": ideal_tap(SWAP_TAP)}
+    return case(logic, forces=forces)
 
 
 def source_name(name):
@@ -183,7 +198,6 @@ def control_sources(sources, vdd):
 # one instance in this one deck, and all analyses run on that draw.
 def deck(header, netlist, root, vdd):
     first = swap_case("a")
-    kind, points = first["shift"]
     lines = ["Katri model bench: string, tap matrix, buffers, core and pulse generator of one sample",
              f".include {header}",
              f".include {netlist}",
@@ -198,15 +212,13 @@ def deck(header, netlist, root, vdd):
              "xbias VDDA VSSA ibias en ib_sbuf ib_obuf ib0 ib1 ib2 ib3 katri_bias",
              "",
              "* STRING, TAP MATRIX AND STRING BUFFER",
-             "* vshift lies between the matrix and the buffer input and moves vb in the swap runs.",
              "vrefl t0 0 0.125",
              "vrefh t256 0 0.625",
              "xstring " + " ".join(f"t{tap}" for tap in range(257)) + " VSSA katri_string",
              "xtapsel " + " ".join(f"t{tap}" for tap in range(257)) + " "
              + " ".join(f"row{row}" for row in range(17)) + " "
              + " ".join(f"col{column}" for column in range(16)) + " va VSSA katri_tapsel",
-             f"vshift va_in va pwl({pwl(kind, points, vdd)})",
-             "xsbuf VDDA VSSA en ib_sbuf va_in vb katri_sbuf",
+             "xsbuf VDDA VSSA en ib_sbuf va vb katri_sbuf",
              "",
              "* CORE, PULSE GENERATOR AND OUTPUT BUFFER",
              "xcore VDDA VSSA en vb h topa topb bota botb outa outb trk selb pulse step d hclr katri_core",
@@ -229,7 +241,7 @@ def plate(side):
 def transfer_point(label):
     """The buffers' levels at the operating point that starts a run."""
     lines = []
-    for name, node in (("in", "va_in"), ("vb", "vb"), ("h", "h"), ("vout", "vout")):
+    for name, node in (("in", "va"), ("vb", "vb"), ("h", "h"), ("vout", "vout")):
         lines += [f"let xfer_{label}_{name} = v({node})[0]", f"print xfer_{label}_{name}"]
     return lines
 
@@ -261,21 +273,26 @@ def predicted_stop():
     return lines
 
 
+def measures(label, probes):
+    lines = [f"meas tran {label}_{name} find {vector} at={time:.5g}" for name, (vector, time) in probes.items()]
+    return lines + ["print " + " ".join(f"{label}_{name}" for name in probes)]
+
+
 def control_script(vdd):
     # Sources change by alter between analyses, never by reset, so the circuit and its
     # mismatch draw are read once. The swap runs come first: the pulse for m = 2 that one of
     # them times sets how long every conversion must run.
     lines = ["save " + " ".join(f"v(t{tap})" for tap in range(257)) + " "
              + " ".join(f"v(xpg.{name})" for name in LADDER + COMPARATORS)
-             + " v(vb) v(va_in) v(vout) v(h) v(d) v(pulse) v(xcore.ta) v(xcore.ba) v(xcore.tb)"
+             + " v(vb) v(va) v(vout) v(h) v(d) v(pulse) v(xcore.ta) v(xcore.ba) v(xcore.tb)"
              " v(xcore.bb) v(vdda)"]
 
     for capacitor in ("a", "b"):
         label = f"swap{capacitor}"
         m = SWAP_PULSES[capacitor]
-        lines += ["", f"* C_{capacitor.upper()} FROM S_TOP OPENING TO TWO SWAPS, AND THE PULSE FOR M = {m}"]
+        lines += ["", f"* C_{capacitor.upper()} FROM S_TOP OPENING TO ITS SWAP ONTO H ABOVE, AND THE PULSE FOR M = {m}"]
         lines += alter(swap_case(capacitor), vdd)
-        lines += [f"tran {STEP_SIZE} {SWAP_STOP:.5g}", "rusage time"]
+        lines += [f"tran {STEP_SIZE} {SWAP_STOP[m]:.5g}", "rusage time"]
         if capacitor == "a":
             lines += ["* TAPS AND LADDER AT THE OPERATING POINT"]
             for tap in range(257):
@@ -286,13 +303,9 @@ def control_script(vdd):
         lines += [f"let level = {plate(capacitor)}", f"let bottom = v(xcore.b{capacitor})"]
         probes = {"open_level": ("level", TOP_OPEN - 0.5e-9), "open_bottom": ("bottom", TOP_OPEN - 0.5e-9),
                   "close_level": ("level", BOTTOM_CLOSE - 0.5e-9), "close_bottom": ("bottom", BOTTOM_CLOSE - 0.5e-9),
-                  "plate_1": ("level", SWAP_FIRST - 0.5e-9), "h_1": ("v(h)", SWAP_FIRST - 0.5e-9),
-                  "read_1": ("v(h)", SWAP_FIRST + READ_DELAY),
-                  "plate_2": ("level", SWAP_SECOND - 0.5e-9), "h_2": ("v(h)", SWAP_SECOND - 0.5e-9),
-                  "read_2": ("v(h)", SWAP_SECOND + READ_DELAY)}
-        for name, (vector, time) in probes.items():
-            lines.append(f"meas tran {label}_{name} find {vector} at={time:.5g}")
-        lines.append("print " + " ".join(f"{label}_{name}" for name in probes))
+                  "plate_above": ("level", SWAP_FIRST - 0.5e-9), "h_above": ("v(h)", SWAP_FIRST - 0.5e-9),
+                  "read_above": ("v(h)", SWAP_FIRST + READ_DELAY)}
+        lines += measures(label, probes)
         lines += ["let half = v(vdda)/2",
                   f"meas tran width_{m} trig v(pulse) val={HALF} rise=1 targ v(pulse) val={HALF} fall=1",
                   f"meas tran cross_{m}_cs when v(xpg.cs)=half rise=1",
@@ -301,6 +314,17 @@ def control_script(vdd):
         if m == 2:
             lines += predicted_stop()
         lines.append("destroy all")
+
+    lines += ["", LOOSE_OPTIONS]
+    for capacitor in ("a", "b"):
+        label = f"swap{capacitor}"
+        lines += ["", f"* C_{capacitor.upper()} SWAPPED ONTO H BELOW"]
+        lines += alter(below_case(capacitor), vdd)
+        lines += [f"tran {STEP_SIZE} {SWAP_BELOW + READ_DELAY + 1e-9:.5g}", "rusage time",
+                  f"let level = {plate(capacitor)}"]
+        probes = {"plate_below": ("level", SWAP_BELOW - 0.5e-9), "h_below": ("v(h)", SWAP_BELOW - 0.5e-9),
+                  "read_below": ("v(h)", SWAP_BELOW + READ_DELAY)}
+        lines += measures(label, probes) + ["destroy all"]
 
     for capacitor, tap in conversion_runs():
         label = conversion_label(capacitor, tap)
@@ -514,19 +538,19 @@ def swap_terms(values, capacitor):
     charge from the swaps onto H above and below the plate."""
     label = f"swap{capacitor}"
     get = {name: need(values, f"{label}_{name}") for name in
-           ("open_level", "open_bottom", "close_level", "close_bottom", "plate_1", "h_1", "read_1",
-            "plate_2", "h_2", "read_2")}
+           ("open_level", "open_bottom", "close_level", "close_bottom",
+            "plate_above", "h_above", "read_above", "plate_below", "h_below", "read_below")}
     if get["close_bottom"] < BOTTOM_LEVEL / 2:
         raise BenchError(f"the bottom plate of C_{capacitor.upper()} was not held ({get['close_bottom']} V)")
-    top_share = (get["plate_1"] - get["close_level"]) / get["close_bottom"]
+    top_share = (get["plate_above"] - get["close_level"]) / get["close_bottom"]
     top_step = (get["close_level"] - get["open_level"]) \
         + top_share * (get["close_bottom"] - get["open_bottom"])
-    above = get["h_1"] - get["plate_1"]
-    below = get["h_2"] - get["plate_2"]
+    above = get["h_above"] - get["plate_above"]
+    below = get["h_below"] - get["plate_below"]
     if not (above > BOTTOM_LEVEL / 2 and below < -BOTTOM_LEVEL / 2):
         raise BenchError(f"H was not on both sides of C_{capacitor.upper()} ({above:.4g}, {below:.4g} V)")
-    moved_above = get["read_1"] - get["plate_1"]
-    moved_below = get["read_2"] - get["plate_2"]
+    moved_above = get["read_above"] - get["plate_above"]
+    moved_below = get["read_below"] - get["plate_below"]
     share = (moved_above - moved_below) / (above - below)
     offset = moved_above - share * above
     return {"top_step": top_step, "top_share": top_share, "swap_share": share, "swap_offset": offset}

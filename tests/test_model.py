@@ -311,17 +311,17 @@ def test_conversion_case_converts_the_chosen_capacitor(capacitor, other):
 
 
 @pytest.mark.parametrize("capacitor, other", [("a", "b"), ("b", "a")])
-def test_swap_case_opens_s_top_then_closes_s_bot_then_swaps_twice(capacitor, other):
+def test_swap_case_opens_s_top_then_closes_s_bot_then_swaps(capacitor, other):
     sources = bench.swap_case(capacitor)
     wave = {name: points for name, (_, points) in sources.items()}
     top, bottom, out = wave[f"top{capacitor}"], wave[f"bot{capacitor}"], wave[f"out{capacitor}"]
     assert level_at(top, 0) == 1 and level_at(top, bench.TOP_OPEN + 1.5e-9) == 0
     assert level_at(bottom, bench.TOP_OPEN + 1.5e-9) == 0 and level_at(bottom, bench.SWAP_FIRST) == 1
     assert level_at(out, bench.SWAP_FIRST - 0.5e-9) == 0 and level_at(out, bench.SWAP_FIRST + 1.5e-9) == 1
-    assert level_at(out, bench.TRACK_ON) == 0 and level_at(wave["trk"], bench.TRACK_ON + 1.5e-9) == 1
-    assert level_at(wave["trk"], bench.SWAP_SECOND) == 0 and level_at(out, bench.SWAP_SECOND + 1.5e-9) == 1
-    assert level_at(wave[f"out{other}"], bench.SWAP_SECOND + 5e-9) == 0
-    assert level_at(wave["shift"], bench.TRACK_ON) == pytest.approx(bench.BELOW)
+    assert level_at(out, bench.SWAP_STOP[2]) == 1 and level_at(wave[f"out{other}"], bench.SWAP_STOP[2]) == 0
+    assert level_at(wave["trk"], bench.SWAP_STOP[2]) == 0
+    assert level_at(wave["force_h"], 0) == 1
+    assert level_at(wave["level_h"], 0) == pytest.approx(bench.ideal_tap(bench.SWAP_TAP))
 
     # the replica's pulse goes to the idle capacitor, and starts once S_bot has closed
     assert level_at(wave["selb"], 0) == (other == "b") and level_at(wave[f"bot{other}"], 50e-9) == 1
@@ -332,21 +332,48 @@ def test_swap_case_opens_s_top_then_closes_s_bot_then_swaps_twice(capacitor, oth
     assert level_at(wave[f"force_b{capacitor}"], 0) == 1 and level_at(wave[f"level_b{capacitor}"], 0) == bench.BOTTOM_LEVEL
 
 
+@pytest.mark.parametrize("capacitor, other", [("a", "b"), ("b", "a")])
+def test_below_case_swaps_onto_h_held_below_the_plate(capacitor, other):
+    sources = bench.below_case(capacitor)
+    wave = {name: points for name, (_, points) in sources.items()}
+    out = wave[f"out{capacitor}"]
+    assert level_at(wave[f"top{capacitor}"], 0) == 0 and level_at(wave[f"bot{capacitor}"], 0) == 1
+    assert level_at(out, bench.SWAP_BELOW - 0.5e-9) == 0 and level_at(out, bench.SWAP_BELOW + 1.5e-9) == 1
+    assert level_at(wave[f"out{other}"], 1e-6) == 0 and level_at(wave["trk"], 1e-6) == 0
+    assert level_at(wave["step"], 1e-6) == 0 and level_at(wave["arm"], 1e-6) == 0
+    plate, held = level_at(wave[f"level_t{capacitor}"], 0), level_at(wave["level_h"], 0)
+    assert level_at(wave[f"force_t{capacitor}"], 0) == 1 and level_at(wave["force_h"], 0) == 1
+    assert plate == pytest.approx(bench.SWAP_PLATE) and plate - held == pytest.approx(bench.BOTTOM_LEVEL)
+
+
+def test_deck_measures_every_swap_term():
+    script = "\n".join(bench.control_script(1.8))
+    for capacitor in ("a", "b"):
+        for name in ("open_level", "open_bottom", "close_level", "close_bottom",
+                     "plate_above", "h_above", "read_above", "plate_below", "h_below", "read_below"):
+            assert script.count(f"meas tran swap{capacitor}_{name} ") == 1
+
+
+def test_swap_runs_alone_keep_the_default_charge_tolerance():
+    lines = bench.control_script(1.8)
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    option = lines.index(bench.LOOSE_OPTIONS)
+    assert runs[1] < option < runs[2] and len(runs) == 4 + len(bench.conversion_runs())
+    assert all("conversion_stop" in lines[index] for index in runs[4:])
+
+
 # SWAP TERMS
 
 def swap_values(capacitor, eps, offset, top_share, top_step):
-    """What the swap run prints for a capacitor with these terms."""
+    """What the swap run and the run below print for a capacitor with these terms."""
     open_level, open_bottom, close_bottom = 0.3550, 0.0200, 0.0150
     close_level = open_level + top_step - top_share * (close_bottom - open_bottom)
-    plate_1 = close_level + top_share * close_bottom
-    h_1 = plate_1 + 0.0195
-    read_1 = plate_1 + eps * (h_1 - plate_1) + offset
-    plate_2 = read_1 + 0.0003
-    h_2 = plate_2 - 0.0170
-    read_2 = plate_2 + eps * (h_2 - plate_2) + offset
     names = dict(open_level=open_level, open_bottom=open_bottom, close_level=close_level,
-                 close_bottom=close_bottom, plate_1=plate_1, h_1=h_1, read_1=read_1,
-                 plate_2=plate_2, h_2=h_2, read_2=read_2)
+                 close_bottom=close_bottom)
+    plates = {"above": close_level + top_share * close_bottom, "below": bench.SWAP_PLATE}
+    for side, distance in (("above", 0.0195), ("below", -0.0200)):
+        names.update({f"plate_{side}": plates[side], f"h_{side}": plates[side] + distance,
+                      f"read_{side}": plates[side] + eps * distance + offset})
     return {f"swap{capacitor}_{name}": value for name, value in names.items()}
 
 
@@ -361,10 +388,10 @@ def test_swap_terms_recover_eps_offset_and_shares():
 
 def test_swap_terms_fail_when_h_is_not_on_both_sides():
     values = swap_values("a", eps=0.034, offset=170e-6, top_share=0.032, top_step=-350e-6)
-    values["swapa_h_2"] = values["swapa_plate_2"] + 0.005
+    values["swapa_h_below"] = values["swapa_plate_below"] + 0.005
     with pytest.raises(bench.BenchError):
         bench.swap_terms(values, "a")
-    del values["swapa_h_2"]
+    del values["swapa_h_below"]
     with pytest.raises(bench.BenchError):
         bench.swap_terms(values, "a")
 
