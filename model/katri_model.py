@@ -310,11 +310,8 @@ def update_level(params, code, capacitor):
     return swap(params, capacitor, shared_level(params, code, capacitor), tracked)
 
 
-def held_level(params, code, capacitor):
-    """Level on H once refreshes have swapped the two capacitors in turn, each onto the level
-    that the other left, with this capacitor's swap the latest."""
+def _refreshed(params, capacitor, own, theirs):
     other = _other(capacitor)
-    own, theirs = shared_level(params, code, capacitor), shared_level(params, code, other)
     eps, eps_other = _pick(params, capacitor, "swap_share"), _pick(params, other, "swap_share")
     offset, offset_other = _pick(params, capacitor, "swap_offset"), _pick(params, other, "swap_offset")
     # H_X = (1 - eps_X) Q_X + eps_X H_Y + d_X and H_Y = (1 - eps_Y) Q_Y + eps_Y H_X + d_Y
@@ -322,11 +319,20 @@ def held_level(params, code, capacitor):
         / (1 - eps * eps_other)
 
 
+def held_level(params, code, capacitor):
+    """Level on H once refreshes have swapped the two capacitors in turn, each onto the level
+    that the other left, with this capacitor's swap the latest."""
+    own, theirs = shared_level(params, code, capacitor), shared_level(params, code, _other(capacitor))
+    return _refreshed(params, capacitor, own, theirs)
+
+
 def held_levels(params):
     """Static levels of all codes on both capacitors, shape (2, 1024)."""
     params.check()
-    return np.array([[held_level(params, code, capacitor) for code in range(CODES)]
-                     for capacitor in CAPACITORS])
+    shared = np.array([[shared_level(params, code, capacitor) for code in range(CODES)]
+                       for capacitor in CAPACITORS])
+    return np.array([_refreshed(params, "A", shared[0], shared[1]),
+                     _refreshed(params, "B", shared[1], shared[0])])
 
 
 def vout(params, levels):

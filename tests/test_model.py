@@ -159,6 +159,15 @@ def test_refresh_swap_shares_with_the_other_capacitor():
     assert model.held_level(params, code, "A") > model.held_level(params, code, "B")
 
 
+def test_held_levels_match_each_code_on_either_capacitor():
+    params = model.with_changes(model.ideal(), swap_share_a=0.03, swap_share_b=0.05, swap_offset_a=20e-6,
+                                swap_offset_b=-10e-6, top_step_a=-300e-6, top_share_b=0.03, offset_a=40e-6)
+    levels = model.held_levels(params)
+    for code in (0, 1, 511, 1023):
+        assert levels[0, code] == model.held_level(params, code, "A")
+        assert levels[1, code] == model.held_level(params, code, "B")
+
+
 # RESIDUAL
 
 def decay(times, start, constant):
