@@ -23,10 +23,10 @@ FORCE_SIEMENS = 1e-2
 # At reltol 1e-3 S_top's step and vb at the pulse start move by up to 0.1 LSB and 0.03 of a
 # coarse step; at 1e-4 every term lies within 0.002 LSB of a run at 1e-5.
 OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear noopiter"
-# The conversions' and the lower swap's terms are charges on the plates, H and vb, which hold
-# within 0.002 LSB when the charge tolerance of the small nodes is raised tenfold (m = 3's
-# logic delay moves by 0.25 ns, 0.002 LSB). The swap runs keep the default: there S_top's step
-# moves by 0.06 LSB and the logic delay of m = 1 by 0.37 ns.
+# The terms of the conversions and of the swaps below are charges on the plates, H and vb,
+# which hold within 0.0022 LSB when the charge tolerance of the small nodes is raised tenfold
+# (m = 3's logic delay moves by 0.25 ns, 0.002 LSB). The swap runs keep the default: there
+# S_top's step moves by 0.06 LSB and the logic delay of m = 1 by 0.37 ns.
 LOOSE_OPTIONS = "option chgtol=1e-13"
 
 # CONVERSIONS
