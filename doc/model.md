@@ -264,7 +264,7 @@ if both m = 0 levels sat 0.1 to 0.15 LSB higher in the chain.
 Part 1 at tt (`--at part=1 -j 1`) gave err_lsb 0.291 with the work tree at 9275d1f, against
 0.304 from a copy of 06800d6, and chain_err_lsb 0.311 in both.
 The largest difference lies at coarse code 0, where the chain's steps are 0.837 and 1.311 LSB
-and the model's 1.128 and 1.025. The model's steps moved by up to 0.013 LSB, alternately up and
+and the model's 1.128 and 1.025. The model's steps moved by up to 0.014 LSB, alternately up and
 down, as d_X of the two capacitors came together.
 
 ## Planted fault
