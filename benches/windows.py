@@ -1,4 +1,5 @@
 """Conversion windows of the core-level chain: the held level of H at every fine read of a part."""
+import collections
 import math
 import os
 import pathlib
@@ -23,20 +24,37 @@ DRIVER = "sky130_fd_sc_hd__buf_2"
 VREFL = 0.125
 VREFH = 0.625
 
-# A window opens in cycle 22, half a cycle before TRK opens, and closes at its read, 52.5 ns
-# after S_out closes. The run goes on a little past the read so that the read is interpolated.
-START_CYCLE = 22.5
+# A window opens in cycle 22, 6 ns before TRK opens, and closes at its read, 52.5 ns after S_out
+# closes. Nothing switches between its operating point and TRK, so an earlier start only adds
+# time points. The run goes on a little past the read so that the read is interpolated.
+START_CYCLE = 22.9
 READ_MARGIN = 2e-9
+
+# CONTROL DRIVERS
+# The kit's buf_2 with no load of its own, as benches/driver_edge.py measures it (signoff sim
+# benches/checks.toml driver_edge --corner CORNER). Delays run from the bridge's mid-ramp to half
+# of VDDD, edges from 10 to 90 %, and the resistances are those of the output resting high and
+# low. The chain's line loads add their own RC to these.
+Drive = collections.namedtuple("Drive", "delay_rise delay_fall rise fall r_up r_down")
+DRIVES = {
+    "tt": Drive(65.7e-12, 96.7e-12, 17.7e-12, 18.7e-12, 2138, 712),
+    "ss_cold": Drive(79.6e-12, 146.0e-12, 20.1e-12, 25.8e-12, 2641, 703),
+    "ss_hot": Drive(81.8e-12, 121.1e-12, 23.3e-12, 24.2e-12, 2659, 1082),
+    "ff_hot": Drive(56.5e-12, 72.7e-12, 18.5e-12, 16.8e-12, 1785, 712),
+}
 
 # The operating point holds the idle plate through this conductance and releases it at t > 0
 FORCE_SIEMENS = 1e-2
 
 PLATES = {"A": "xchain.xcore.ta", "B": "xchain.xcore.tb"}
 
+SELECTS = [f"row{bit}" for bit in range(17)] + [f"col{bit}" for bit in range(16)]
+HELD = ["msel0", "msel1", "en", "hclr"]     # static through every window
+DRIVEN = SELECTS + HELD                     # a source and resistance in place of the kit cell
+
 CONTROL_PORTS = " ".join(f"{name}_src" for name in
-                         [f"row{bit}" for bit in range(17)] + [f"col{bit}" for bit in range(16)]
-                         + ["topa", "topb", "bota", "botb", "outa", "outb", "trk", "selb", "step",
-                            "arm", "msel0", "msel1", "en", "hclr"])
+                         SELECTS + ["topa", "topb", "bota", "botb", "outa", "outb", "trk", "selb",
+                                    "step", "arm", "msel0", "msel1", "en", "hclr"])
 
 CIRCUIT = """Katri core-level chain: {title}
 .include {header}
@@ -68,7 +86,7 @@ xmref iref iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.
 xmout ibias iref vbench vbench sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 
 * CHAIN
-xchain vdda vssa vddd vssd vrefl vrefh ibias h {controls} katri_chain
+xchain vdda vssa vddd vssd vrefl vrefh ibias h {controls} katri_chain r_drive={r_drive:.0f}
 """
 
 WINDOWS = """
@@ -96,12 +114,56 @@ save v(h)
 """
 
 
-def circuit(title, directory):
+def circuit(title, directory, drive):
     """The chain with its supplies, references and bias, as every deck of it begins."""
     header, netlist = signoff_files()
     return CIRCUIT.format(title=title, header=header, netlist=netlist, root=ROOT,
                           driver=driver_cell(directory), controls=CONTROL_PORTS, vrefl=VREFL,
-                          vrefh=VREFH)
+                          vrefh=VREFH, r_drive=drive_resistance(drive))
+
+
+# DRIVERS
+
+def corner_drive():
+    """The corner's driver and VDDD, from the corner that signoff names."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in DRIVES:
+        raise MeasureError(f"no driver figures for corner {corner!r} (have {', '.join(DRIVES)})")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number: the chain runs under signoff") from None
+    return DRIVES[corner], vdd
+
+
+def drive_resistance(drive):
+    return (drive.r_up + drive.r_down) / 2
+
+
+def driven(wave, drive, vdd):
+    """A bridge PWL (0 or BRIDGE_HIGH, a ramp for each change) as the driver's source gives it:
+    each edge moved by the cell's delay, with the cell's own edge, at VDDD."""
+    times, volts = wave
+    high = agree_stim.BRIDGE_HIGH
+    if len(times) % 2 != 1 or any(volt not in (0.0, high) for volt in volts) \
+            or np.any(np.diff(times) <= 0):
+        raise MeasureError(f"not a bridge waveform: {len(times)} points, levels {sorted(set(volts))}")
+
+    # Rising and falling edges take the mean of the two delays and of the two edges, so edges
+    # that the sequencer makes at one instant keep one pair of breakpoints.
+    delay = (drive.delay_rise + drive.delay_fall) / 2
+    ramp = (drive.rise + drive.fall) / 2 / 0.8
+    points = [(0.0, volts[0] / high * vdd)]
+    level = volts[0]
+    for begin, end, before, after in zip(times[1::2], times[2::2], volts[1::2], volts[2::2]):
+        if before != level or before == after:
+            raise MeasureError(f"not a bridge edge at {begin:.4e} s: {before:g} V to {after:g} V")
+        start = (begin + end) / 2 + delay - ramp / 2
+        if start <= points[-1][0]:
+            raise MeasureError(f"edges overlap at {begin:.4e} s")
+        points += [(start, before / high * vdd), (start + ramp, after / high * vdd)]
+        level = after
+    return np.array([time for time, _ in points]), np.array([volt for _, volt in points])
 
 
 # WINDOWS
@@ -140,7 +202,7 @@ def held_level(code):
 
 
 def windows(part, waves):
-    """One dict for each read of the part: its times, its control PWLs and its idle plate."""
+    """One dict for each read of the part: its times, its capacitors and its idle plate."""
     schedule = stimulus.fine(part)
     high = agree_stim.BRIDGE_HIGH / 2
     result = []
@@ -153,25 +215,39 @@ def windows(part, waves):
             raise MeasureError(f"code {read['code']}: at the window's start S_top is closed on "
                                f"{converting or 'neither capacitor'}, trk {levels['trk']}, "
                                f"arm {levels['arm']}")
+        for name in HELD:
+            times = waves[name][0]
+            if np.any((times > start) & (times < stop)):
+                raise MeasureError(f"code {read['code']}: {name} switches inside the window")
         idle = "B" if converting == ["A"] else "A"
         previous = [code for cycle, code in schedule.writes if cycle < read["strobe"]]
         result.append({"code": read["code"], "coarse": coarse, "m": m, "start": start,
                        "read": instant - start, "stop": stop - start, "converting": converting[0],
-                       "idle": idle, "idle_level": held_level(previous[-1]),
-                       "sources": {name: cut(wave, start, stop) for name, wave in waves.items()}})
+                       "idle": idle, "idle_level": held_level(previous[-1])})
     return result
+
+
+def control_sources(waves, drive, vdd):
+    """The source of every control: the bridge's own for a kit cell, the cell's edges for the rest."""
+    return {name: driven(wave, drive, vdd) if name in DRIVEN else wave
+            for name, wave in waves.items()}
+
+
+def sources(window, waves, drive, vdd):
+    """The source of every control over one window, on the window's time axis."""
+    return {name: cut(wave, window["start"], window["start"] + window["stop"])
+            for name, wave in control_sources(waves, drive, vdd).items()}
 
 
 # DECK
 
 def pwl(points):
-    return " ".join(f"{time:.6e} {volt:g}" for time, volt in points)
+    return " ".join(f"{time:.9e} {volt:g}" for time, volt in points)
 
 
-def window_script(index, window):
+def window_script(index, window, controls):
     lines = [f"* WINDOW {index}: CODE {window['code']} ON C_{window['converting']}"]
-    lines += [f"alter @vctl_{name}[pwl] = [ {pwl(points)} ]"
-              for name, points in window["sources"].items()]
+    lines += [f"alter @vctl_{name}[pwl] = [ {pwl(points)} ]" for name, points in controls.items()]
     for side in "AB":
         held = window["idle"] == side
         lines.append(f"alter @vforce_{side.lower()}[dc] = {int(held)}")
@@ -188,10 +264,10 @@ def data_name(index):
     return f"window{index:02d}.dat"
 
 
-def deck(part, directory, cut_windows):
-    first = cut_windows[0]
-    sources = "\n".join(f"vctl_{name} {name}_src 0 pwl({pwl(points)})"
-                        for name, points in first["sources"].items())
+def deck(part, directory, cut_windows, waves, drive, vdd):
+    controls = [sources(window, waves, drive, vdd) for window in cut_windows]
+    first = "\n".join(f"vctl_{name} {name}_src 0 pwl({pwl(points)})"
+                      for name, points in controls[0].items())
     forces = []
     for side, node in PLATES.items():
         lower = side.lower()
@@ -200,10 +276,10 @@ def deck(part, directory, cut_windows):
                    f"bforce_{lower} {node} 0 i = {FORCE_SIEMENS:g} * (1 - u(time)) * v(force_{lower})"
                    f" * (v({node}) - v(level_{lower}))"]
     script = []
-    for index, window in enumerate(cut_windows, start=1):
-        script += window_script(index, window)
-    return (circuit(f"conversion windows of fine part {part}", directory)
-            + WINDOWS.format(sources=sources, forces="\n".join(forces), windows="\n".join(script)))
+    for index, (window, window_controls) in enumerate(zip(cut_windows, controls), start=1):
+        script += window_script(index, window, window_controls)
+    return (circuit(f"conversion windows of fine part {part}", directory, drive)
+            + WINDOWS.format(sources=first, forces="\n".join(forces), windows="\n".join(script)))
 
 
 # SIMULATION
@@ -257,11 +333,13 @@ def analysis_time(text, analyses):
 
 def simulate(part, directory):
     """Runs every window of the part in one ngspice process and prints its cost."""
-    cut_windows = windows(part, control_waves(stimulus_file(part)))
+    drive, vdd = corner_drive()
+    waves = control_waves(stimulus_file(part))
+    cut_windows = windows(part, waves)
     for index in range(1, len(cut_windows) + 1):
         (directory / data_name(index)).unlink(missing_ok=True)
     deck_path = directory / "windows.sp"
-    deck_path.write_text(deck(part, directory, cut_windows))
+    deck_path.write_text(deck(part, directory, cut_windows, waves, drive, vdd))
     cpu, text = run_ngspice(deck_path, directory / "windows.log")
     simulated = sum(window["stop"] for window in cut_windows)
     print(f"chain simulation: {analysis_time(text, len(cut_windows)):.1f} CPU-s for "

@@ -11,14 +11,15 @@ import windows  # noqa: E402
 from measure import LSB_CAP, MeasureError  # noqa: E402
 
 FULL = """
-.include {stimulus}
+* CONTROLS
+{sources}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(h)
-run
+tran 0.5n {stop:.6e} 0 {largest:g}
 rusage time
 wrdata full.dat v(h)
 .endc
@@ -28,9 +29,14 @@ wrdata full.dat v(h)
 
 def simulate_full(part, directory):
     (directory / "full.dat").unlink(missing_ok=True)
+    drive, vdd = windows.corner_drive()
+    waves = windows.control_waves(windows.stimulus_file(part))
+    sources = "\n".join(f"vctl_{name} {name}_src 0 pwl({windows.pwl(zip(*wave))})"
+                        for name, wave in windows.control_sources(waves, drive, vdd).items())
     deck_path = directory / "full.sp"
-    deck_path.write_text(windows.circuit(f"fine part {part} from the end of reset", directory)
-                         + FULL.format(stimulus=windows.stimulus_file(part)))
+    deck_path.write_text(windows.circuit(f"fine part {part} from the end of reset", directory, drive)
+                         + FULL.format(sources=sources, stop=agree_stim.stop_time(part),
+                                       largest=agree_stim.LARGEST_STEP))
     cpu, text = windows.run_ngspice(deck_path, directory / "full.log")
     print(f"full-length chain: {windows.analysis_time(text, 1):.1f} CPU-s for "
           f"{agree_stim.stop_time(part) * 1e6:.2f} us, {cpu:.1f} CPU-s for the whole process")

@@ -4,41 +4,53 @@
 + col7_src col8_src col9_src col10_src col11_src col12_src col13_src col14_src col15_src topa_src
 + topb_src bota_src botb_src outa_src outb_src trk_src selb_src step_src arm_src msel0_src
 + msel1_src en_src hclr_src
++ params: r_drive=1
 
-* CONTROL DRIVERS
-xdrv_row0 row0_src VSSD VSSD VDDD VDDD row0 sky130_fd_sc_hd__buf_2
-xdrv_row1 row1_src VSSD VSSD VDDD VDDD row1 sky130_fd_sc_hd__buf_2
-xdrv_row2 row2_src VSSD VSSD VDDD VDDD row2 sky130_fd_sc_hd__buf_2
-xdrv_row3 row3_src VSSD VSSD VDDD VDDD row3 sky130_fd_sc_hd__buf_2
-xdrv_row4 row4_src VSSD VSSD VDDD VDDD row4 sky130_fd_sc_hd__buf_2
-xdrv_row5 row5_src VSSD VSSD VDDD VDDD row5 sky130_fd_sc_hd__buf_2
-xdrv_row6 row6_src VSSD VSSD VDDD VDDD row6 sky130_fd_sc_hd__buf_2
-xdrv_row7 row7_src VSSD VSSD VDDD VDDD row7 sky130_fd_sc_hd__buf_2
-xdrv_row8 row8_src VSSD VSSD VDDD VDDD row8 sky130_fd_sc_hd__buf_2
-xdrv_row9 row9_src VSSD VSSD VDDD VDDD row9 sky130_fd_sc_hd__buf_2
-xdrv_row10 row10_src VSSD VSSD VDDD VDDD row10 sky130_fd_sc_hd__buf_2
-xdrv_row11 row11_src VSSD VSSD VDDD VDDD row11 sky130_fd_sc_hd__buf_2
-xdrv_row12 row12_src VSSD VSSD VDDD VDDD row12 sky130_fd_sc_hd__buf_2
-xdrv_row13 row13_src VSSD VSSD VDDD VDDD row13 sky130_fd_sc_hd__buf_2
-xdrv_row14 row14_src VSSD VSSD VDDD VDDD row14 sky130_fd_sc_hd__buf_2
-xdrv_row15 row15_src VSSD VSSD VDDD VDDD row15 sky130_fd_sc_hd__buf_2
-xdrv_row16 row16_src VSSD VSSD VDDD VDDD row16 sky130_fd_sc_hd__buf_2
-xdrv_col0 col0_src VSSD VSSD VDDD VDDD col0 sky130_fd_sc_hd__buf_2
-xdrv_col1 col1_src VSSD VSSD VDDD VDDD col1 sky130_fd_sc_hd__buf_2
-xdrv_col2 col2_src VSSD VSSD VDDD VDDD col2 sky130_fd_sc_hd__buf_2
-xdrv_col3 col3_src VSSD VSSD VDDD VDDD col3 sky130_fd_sc_hd__buf_2
-xdrv_col4 col4_src VSSD VSSD VDDD VDDD col4 sky130_fd_sc_hd__buf_2
-xdrv_col5 col5_src VSSD VSSD VDDD VDDD col5 sky130_fd_sc_hd__buf_2
-xdrv_col6 col6_src VSSD VSSD VDDD VDDD col6 sky130_fd_sc_hd__buf_2
-xdrv_col7 col7_src VSSD VSSD VDDD VDDD col7 sky130_fd_sc_hd__buf_2
-xdrv_col8 col8_src VSSD VSSD VDDD VDDD col8 sky130_fd_sc_hd__buf_2
-xdrv_col9 col9_src VSSD VSSD VDDD VDDD col9 sky130_fd_sc_hd__buf_2
-xdrv_col10 col10_src VSSD VSSD VDDD VDDD col10 sky130_fd_sc_hd__buf_2
-xdrv_col11 col11_src VSSD VSSD VDDD VDDD col11 sky130_fd_sc_hd__buf_2
-xdrv_col12 col12_src VSSD VSSD VDDD VDDD col12 sky130_fd_sc_hd__buf_2
-xdrv_col13 col13_src VSSD VSSD VDDD VDDD col13 sky130_fd_sc_hd__buf_2
-xdrv_col14 col14_src VSSD VSSD VDDD VDDD col14 sky130_fd_sc_hd__buf_2
-xdrv_col15 col15_src VSSD VSSD VDDD VDDD col15 sky130_fd_sc_hd__buf_2
+* SELECT AND STATIC CONTROL DRIVERS
+* Each comes through the output resistance of the kit's sky130_fd_sc_hd__buf_2 from a source that
+* carries the cell's delay and edge at VDDD (benches/windows.py). r_drive is the corner's mean of
+* the cell's pull-up and pull-down resistances. msel, en and hclr never switch inside a window.
+rdrv_row0 row0_src row0 {r_drive}
+rdrv_row1 row1_src row1 {r_drive}
+rdrv_row2 row2_src row2 {r_drive}
+rdrv_row3 row3_src row3 {r_drive}
+rdrv_row4 row4_src row4 {r_drive}
+rdrv_row5 row5_src row5 {r_drive}
+rdrv_row6 row6_src row6 {r_drive}
+rdrv_row7 row7_src row7 {r_drive}
+rdrv_row8 row8_src row8 {r_drive}
+rdrv_row9 row9_src row9 {r_drive}
+rdrv_row10 row10_src row10 {r_drive}
+rdrv_row11 row11_src row11 {r_drive}
+rdrv_row12 row12_src row12 {r_drive}
+rdrv_row13 row13_src row13 {r_drive}
+rdrv_row14 row14_src row14 {r_drive}
+rdrv_row15 row15_src row15 {r_drive}
+rdrv_row16 row16_src row16 {r_drive}
+rdrv_col0 col0_src col0 {r_drive}
+rdrv_col1 col1_src col1 {r_drive}
+rdrv_col2 col2_src col2 {r_drive}
+rdrv_col3 col3_src col3 {r_drive}
+rdrv_col4 col4_src col4 {r_drive}
+rdrv_col5 col5_src col5 {r_drive}
+rdrv_col6 col6_src col6 {r_drive}
+rdrv_col7 col7_src col7 {r_drive}
+rdrv_col8 col8_src col8 {r_drive}
+rdrv_col9 col9_src col9 {r_drive}
+rdrv_col10 col10_src col10 {r_drive}
+rdrv_col11 col11_src col11 {r_drive}
+rdrv_col12 col12_src col12 {r_drive}
+rdrv_col13 col13_src col13 {r_drive}
+rdrv_col14 col14_src col14 {r_drive}
+rdrv_col15 col15_src col15 {r_drive}
+rdrv_msel0 msel0_src msel0 {r_drive}
+rdrv_msel1 msel1_src msel1 {r_drive}
+rdrv_en en_src en {r_drive}
+rdrv_hclr hclr_src hclr {r_drive}
+
+* SWITCH CONTROL DRIVERS
+* A source and resistance in place of these ten moves a held level by up to 25 uV through the
+* injection of the core's switches, so they keep the cell itself.
 xdrv_topa topa_src VSSD VSSD VDDD VDDD topa sky130_fd_sc_hd__buf_2
 xdrv_topb topb_src VSSD VSSD VDDD VDDD topb sky130_fd_sc_hd__buf_2
 xdrv_bota bota_src VSSD VSSD VDDD VDDD bota sky130_fd_sc_hd__buf_2
@@ -49,10 +61,6 @@ xdrv_trk trk_src VSSD VSSD VDDD VDDD trk sky130_fd_sc_hd__buf_2
 xdrv_selb selb_src VSSD VSSD VDDD VDDD selb sky130_fd_sc_hd__buf_2
 xdrv_step step_src VSSD VSSD VDDD VDDD step sky130_fd_sc_hd__buf_2
 xdrv_arm arm_src VSSD VSSD VDDD VDDD arm sky130_fd_sc_hd__buf_2
-xdrv_msel0 msel0_src VSSD VSSD VDDD VDDD msel0 sky130_fd_sc_hd__buf_2
-xdrv_msel1 msel1_src VSSD VSSD VDDD VDDD msel1 sky130_fd_sc_hd__buf_2
-xdrv_en en_src VSSD VSSD VDDD VDDD en sky130_fd_sc_hd__buf_2
-xdrv_hclr hclr_src VSSD VSSD VDDD VDDD hclr sky130_fd_sc_hd__buf_2
 
 * BIAS
 xbias VDDA VSSA IBIAS en ib_sbuf ib_obuf ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 katri_bias

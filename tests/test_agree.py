@@ -3,6 +3,7 @@ import re
 import shutil
 import sys
 
+import numpy
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import agree  # noqa: E402
 import agree_stim  # noqa: E402
+import driver_edge  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 import windows  # noqa: E402
@@ -24,7 +26,7 @@ def instances(path):
 def subckt_ports(path, name):
     text = pathlib.Path(path).read_text().replace("\n+", " ")
     line = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
-    return line.split()[2:]
+    return line.split(" params:")[0].split()[2:]
 
 
 # CHAIN NETLIST
@@ -37,11 +39,18 @@ def test_chain_wires_the_blocks_as_the_whole_circuit_does():
     assert "xobuf" not in chain and "xseq" not in chain
 
 
-def test_every_control_has_a_kit_driver():
+def test_selects_have_the_driver_resistance_and_controls_a_kit_driver():
+    text = (ROOT / "netlist/katri_chain.spice").read_text()
     chain = instances(ROOT / "netlist/katri_chain.spice")
     for name in agree_stim.CONTROLS:
-        assert chain[f"xdrv_{name}"] == \
-            f"xdrv_{name} {name}_src VSSD VSSD VDDD VDDD {name} sky130_fd_sc_hd__buf_2"
+        if name in windows.DRIVEN:
+            assert f"\nrdrv_{name} {name}_src {name} {{r_drive}}\n" in text, name
+            assert f"xdrv_{name}" not in chain
+        else:
+            assert chain[f"xdrv_{name}"] == \
+                f"xdrv_{name} {name}_src VSSD VSSD VDDD VDDD {name} sky130_fd_sc_hd__buf_2"
+    assert sorted(windows.SELECTS) == sorted(name for name in agree_stim.CONTROLS
+                                             if name.startswith(("row", "col")))
 
 
 def test_deck_names_the_chain_ports_in_order():
@@ -102,6 +111,104 @@ def test_rtl_run_gives_the_fine_conversions(tmp_path):
     assert len(re.findall(r"^vctl_", text, re.M)) == len(agree_stim.CONTROLS)
 
 
+# CONTROL DRIVERS
+
+def bridge_wave(*edges):
+    """A bridge PWL from 0 V with a change at each instant, as agree_stim writes it."""
+    points = [(0.0, 0.0)]
+    for instant in edges:
+        level = agree_stim.BRIDGE_HIGH - points[-1][1]
+        start = instant + agree_stim.BRIDGE_DELAY
+        points += [(start, points[-1][1]), (start + agree_stim.BRIDGE_RAMP, level)]
+    return numpy.array([time for time, _ in points]), numpy.array([volt for _, volt in points])
+
+
+def test_driven_edges_carry_the_cell_delay_and_edge_at_vddd():
+    drive = windows.Drive(delay_rise=80e-12, delay_fall=120e-12, rise=20e-12, fall=28e-12,
+                          r_up=2600, r_down=1100)
+    times, volts = windows.driven(bridge_wave(100e-9, 300e-9), drive, 1.71)
+    # mid-ramp of the bridge plus the mean delay, a 30 ps linear ramp for a 24 ps edge
+    middle_rise = 100e-9 + 20e-12 + 50e-12 + 100e-12
+    middle_fall = 300e-9 + 20e-12 + 50e-12 + 100e-12
+    assert list(volts) == [0.0, 0.0, 1.71, 1.71, 0.0]
+    assert times[1] == pytest.approx(middle_rise - 15e-12)
+    assert times[2] == pytest.approx(middle_rise + 15e-12)
+    assert times[3] == pytest.approx(middle_fall - 15e-12)
+    assert times[4] == pytest.approx(middle_fall + 15e-12)
+    assert windows.drive_resistance(drive) == pytest.approx(1850)
+
+
+def test_driven_refuses_a_garbled_bridge_wave():
+    drive = windows.DRIVES["tt"]
+    times, volts = bridge_wave(100e-9)
+    with pytest.raises(measure.MeasureError):
+        windows.driven((times[:-1], volts[:-1]), drive, 1.8)
+    with pytest.raises(measure.MeasureError):
+        windows.driven((times, volts * 0.5), drive, 1.8)
+    with pytest.raises(measure.MeasureError):
+        windows.driven((times, numpy.array([0.0, 0.0, 0.0])), drive, 1.8)
+    with pytest.raises(measure.MeasureError):
+        windows.driven(bridge_wave(100e-9, 100.05e-9), drive, 1.8)
+    slow = drive._replace(rise=400e-12, fall=400e-12)
+    with pytest.raises(measure.MeasureError):
+        windows.driven(bridge_wave(100e-9, 100.2e-9), slow, 1.8)
+
+
+def test_every_corner_has_driver_figures():
+    corners = re.findall(r'^name = "(\w+)"\nprocess', (ROOT / "benches/checks.toml").read_text(),
+                         re.M)
+    assert sorted(corners) == sorted(windows.DRIVES)
+    for drive in windows.DRIVES.values():
+        assert all(value > 0 for value in drive)
+
+
+def test_corner_drive_needs_a_known_corner_and_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert windows.corner_drive() == (windows.DRIVES["ss_hot"], 1.71)
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf_hot")
+    with pytest.raises(measure.MeasureError):
+        windows.corner_drive()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(measure.MeasureError):
+        windows.corner_drive()
+
+
+def driver_waves(vdd, r_up, r_down, delay, edge):
+    """Input and output of an ideal driver on driver_edge's stimulus."""
+    time = numpy.arange(0, driver_edge.STOP, 1e-12)
+    vin = numpy.interp(time, [0, driver_edge.RISE_AT + 20e-12, driver_edge.RISE_AT + 120e-12,
+                              driver_edge.FALL_AT + 20e-12, driver_edge.FALL_AT + 120e-12,
+                              driver_edge.STOP], [0, 0, 1.8, 1.8, 0, 0])
+    rise = driver_edge.RISE_AT + 70e-12 + delay
+    fall = driver_edge.FALL_AT + 70e-12 + delay
+    ramp = edge / 0.8
+    vout = numpy.interp(time, [0, rise - ramp / 2, rise + ramp / 2, fall - ramp / 2,
+                               fall + ramp / 2, driver_edge.STOP], [0, 0, vdd, vdd, 0, 0])
+    current = driver_edge.TEST_CURRENT
+    vout[(time > driver_edge.PULL_OUT[0]) & (time < driver_edge.PULL_OUT[1])] -= current * r_up
+    vout[(time > driver_edge.PUSH_IN[0]) & (time < driver_edge.PUSH_IN[1])] += current * r_down
+    return time, vin, vout
+
+
+def test_driver_figures_of_a_known_driver():
+    time, vin, vout = driver_waves(1.71, 2600, 1100, 100e-12, 20e-12)
+    result = driver_edge.figures(time, vin, vout, 1.71)
+    assert result["delay_rise_ps"] == pytest.approx(100, abs=0.5)
+    assert result["delay_fall_ps"] == pytest.approx(100, abs=0.5)
+    assert result["rise_ps"] == pytest.approx(20, abs=0.5)
+    assert result["fall_ps"] == pytest.approx(20, abs=0.5)
+    assert result["r_up_ohm"] == pytest.approx(2600)
+    assert result["r_down_ohm"] == pytest.approx(1100)
+
+
+def test_driver_figures_need_an_output_edge():
+    time, vin, vout = driver_waves(1.71, 2600, 1100, 100e-12, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        driver_edge.figures(time, vin, numpy.zeros_like(vout), 1.71)
+
+
 # CONVERSION WINDOWS
 
 @pytest.fixture(scope="module")
@@ -111,7 +218,8 @@ def part_2(tmp_path_factory):
     changes = agree_stim.run_rtl(2, work)
     path = work / "agree_part2.spice"
     path.write_text(agree_stim.spice(2, changes))
-    return changes, windows.windows(2, windows.control_waves(path))
+    waves = windows.control_waves(path)
+    return changes, windows.windows(2, waves), waves
 
 
 def rtl_levels(changes, instant):
@@ -120,50 +228,78 @@ def rtl_levels(changes, instant):
     return {name: int(bit) for name, bit in zip(agree_stim.CONTROLS, bits)}
 
 
-def test_windows_open_at_cycle_22_5_and_close_at_their_read(part_2):
-    _, cut = part_2
+def test_windows_open_before_trk_and_close_at_their_read(part_2):
+    _, cut, _ = part_2
     reads = stimulus.fine(2).reads
     assert len(cut) == len(reads) == 20
     for window, read in zip(cut, reads):
         assert window["start"] + agree_stim.SHIFT == pytest.approx(
-            stimulus.edge_time(read["strobe"] + 22.5))
+            stimulus.edge_time(read["strobe"] + 22.9))
         assert window["start"] + window["read"] + agree_stim.SHIFT == pytest.approx(
             measure.at_cycle(read["cycle"]))
         assert window["stop"] - window["read"] == pytest.approx(windows.READ_MARGIN)
         assert window["stop"] < 0.7e-6
 
 
+DRIVE = windows.DRIVES["ss_hot"]
+VDD = 1.71
+
+
 def test_window_controls_start_at_the_rtl_levels(part_2):
-    changes, cut = part_2
+    changes, cut, waves = part_2
     for window in cut:
         levels = rtl_levels(changes, window["start"])
-        for name, points in window["sources"].items():
-            assert points[0] == (0.0, levels[name] * agree_stim.BRIDGE_HIGH), name
+        for name, points in windows.sources(window, waves, DRIVE, VDD).items():
+            high = VDD if name in windows.DRIVEN else agree_stim.BRIDGE_HIGH
+            assert points[0] == (0.0, levels[name] * high), name
         assert levels["trk"] == 1 and levels["arm"] == 0 and levels["step"] == 0
         converting = window["converting"].lower()
         assert levels[f"top{converting}"] == 1 and levels[f"bot{converting}"] == 1
 
 
-def test_window_edges_are_the_rtl_edges_shifted(part_2):
-    changes, cut = part_2
+def test_window_edges_are_the_rtl_edges_through_their_drivers(part_2):
+    changes, cut, waves = part_2
     window = cut[1]
-    for name, points in window["sources"].items():
+    delay = (DRIVE.delay_rise + DRIVE.delay_fall) / 2
+    selected = 0
+    for name, points in windows.sources(window, waves, DRIVE, VDD).items():
         ramps = list(zip(points[1::2], points[2::2]))
         assert len(points) == 1 + 2 * len(ramps), name
+        select = name in windows.DRIVEN
+        selected += select and bool(ramps)
+        high = VDD if select else agree_stim.BRIDGE_HIGH
         for (begin, before), (end, after) in ramps:
             assert 0 < begin < end <= window["stop"]
-            assert end - begin == pytest.approx(agree_stim.BRIDGE_RAMP)
-            change = window["start"] + begin - agree_stim.BRIDGE_DELAY
-            assert rtl_levels(changes, change - 1e-12)[name] * agree_stim.BRIDGE_HIGH == before
-            assert rtl_levels(changes, change + 1e-12)[name] * agree_stim.BRIDGE_HIGH == after
-    # TRK opens at cycle 23, half a cycle in
-    trk = window["sources"]["trk"]
+            if select:
+                assert end - begin == pytest.approx((DRIVE.rise + DRIVE.fall) / 2 / 0.8)
+                middle = (begin + end) / 2 - delay - agree_stim.BRIDGE_RAMP / 2
+            else:
+                assert end - begin == pytest.approx(agree_stim.BRIDGE_RAMP)
+                middle = begin
+            change = window["start"] + middle - agree_stim.BRIDGE_DELAY
+            assert rtl_levels(changes, change - 1e-12)[name] * high == before
+            assert rtl_levels(changes, change + 1e-12)[name] * high == after
+    # the taps move from n to n + 1 at the freeze
+    assert selected
+    # TRK opens at cycle 23, a tenth of a cycle in
+    trk = windows.sources(window, waves, DRIVE, VDD)["trk"]
     assert [level for _, level in trk] == [agree_stim.BRIDGE_HIGH, agree_stim.BRIDGE_HIGH, 0]
-    assert trk[1][0] == pytest.approx(stimulus.CYCLE / 2 + 0.5e-9 + agree_stim.BRIDGE_DELAY)
+    assert trk[1][0] == pytest.approx(0.1 * stimulus.CYCLE + 0.5e-9 + agree_stim.BRIDGE_DELAY)
+
+
+def test_a_static_control_that_switches_inside_a_window_is_refused(part_2):
+    _, cut, waves = part_2
+    times, volts = waves["en"]
+    middle = cut[3]["start"] + cut[3]["stop"] / 2
+    changed = dict(waves)
+    changed["en"] = (numpy.append(times, [middle, middle + agree_stim.BRIDGE_RAMP]),
+                     numpy.append(volts, [volts[-1], agree_stim.BRIDGE_HIGH - volts[-1]]))
+    with pytest.raises(measure.MeasureError):
+        windows.windows(2, changed)
 
 
 def test_the_idle_plate_is_the_other_capacitor_at_its_held_code(part_2):
-    changes, cut = part_2
+    changes, cut, _ = part_2
     schedule = stimulus.fine(2)
     for index, (window, read) in enumerate(zip(cut, schedule.reads)):
         levels = rtl_levels(changes, window["start"])
@@ -179,7 +315,7 @@ def test_the_idle_plate_is_the_other_capacitor_at_its_held_code(part_2):
 
 
 def test_both_capacitors_convert_before_the_first_window(part_2):
-    changes, cut = part_2
+    changes, cut, _ = part_2
     points = agree_stim.waveforms(changes)
     for name in ("topa", "topb"):
         closed = [time for time, level in points[name][1:] if level]
@@ -187,12 +323,12 @@ def test_both_capacitors_convert_before_the_first_window(part_2):
 
 
 def test_window_deck_runs_each_window_from_its_own_operating_point(part_2, tmp_path, monkeypatch):
-    _, cut = part_2
+    _, cut, waves = part_2
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     if not windows.KIT_CELLS.is_file():
         pytest.fail(f"no kit cell library {windows.KIT_CELLS}")
-    text = windows.deck(2, tmp_path, cut)
+    text = windows.deck(2, tmp_path, cut, waves, DRIVE, VDD)
     assert text.startswith("Katri core-level chain")
     assert len(re.findall(r"^tran 0.5n \S+ 0 1e-09$", text, re.M)) == 20
     assert "uic" not in text
@@ -205,6 +341,8 @@ def test_window_deck_runs_each_window_from_its_own_operating_point(part_2, tmp_p
     assert forced == [window["idle"].lower() for window in cut]
     assert re.search(r"^bforce_a xchain\.xcore\.ta 0 i = .*\(1 - u\(time\)\)", text, re.M)
     assert re.search(r"^bforce_b xchain\.xcore\.tb 0 i = .*\(1 - u\(time\)\)", text, re.M)
+    assert re.search(rf"^xchain .* katri_chain r_drive={windows.drive_resistance(DRIVE):.0f}$",
+                     text, re.M)
 
 
 def test_held_levels_need_every_window_file(part_2, tmp_path, monkeypatch):
