@@ -12,9 +12,11 @@ The fine row runs on the same windows.
 katri_pulsegen. signoff gives katri_core as its extraction (capacitance only) and the other
 blocks as schematics, as in fine. Two blocks are left out:
 
-- The sequencer. Every control (row[16:0], col[15:0], topa, topb, bota, botb, outa, outb, trk,
-  selb, step, arm, msel0, msel1, en, hclr) comes from a PWL source through the kit's
-  sky130_fd_sc_hd__buf_2 on VDDD, as in the d_cosim view.
+- The sequencer. Every control comes from a PWL source (see below). The ten switch controls
+  (topa, topb, bota, botb, outa, outb, trk, selb, step, arm) pass through the kit's
+  sky130_fd_sc_hd__buf_2 on VDDD, as in the d_cosim view. The 33 tap selects (row[16:0],
+  col[15:0]) and the four controls that never switch inside a window (msel0, msel1, en, hclr)
+  are driven as that cell drives them, by a source at VDDD through its output resistance.
 - The output buffer. H carries 127 fF to VSSA in its place, which draws as much charge from H
   by the read as katri_obuf's input does (see below). The buffer's bias output is tied to VSSA.
 
@@ -29,6 +31,34 @@ mirror are those of `benches/harness.spice`.
 crosses the adc_bridge threshold (half way up its 1 ns edge) and clocks the RTL where the deck's
 clock crosses it, so every output edge lands where d_cosim puts it. Each output change becomes
 a PWL edge 20 ps later (bridge and cosim delays) with the dac_bridge's 100 ps ramp to 1.8 V.
+
+### Control drivers
+
+The source of a tap select or a static control carries the kit cell's delay and edge at the
+corner's VDDD, and a resistor `r_drive` in the chain gives the cell's output resistance. The
+select line's own gates (16 row switches on a row line, one column switch on a column line)
+add their load to it. `benches/driver_edge.py` measures the cell with no load of its own at
+each corner (`signoff sim benches/checks.toml driver_edge --corner CORNER`, work tree at
+5f64f60, schematic kit cell): the delay from the bridge's mid-ramp to half of VDDD, the 10 to
+90 % edge, and the resistance from a 20 uA step at each resting level.
+
+| Corner | Delay, rise | Delay, fall | Edge, rise | Edge, fall | Pull-up | Pull-down | r_drive |
+|---|---|---|---|---|---|---|---|
+| tt | 65.7 ps | 96.7 ps | 17.7 ps | 18.7 ps | 2138 ohm | 712 ohm | 1425 ohm |
+| ss_cold | 79.6 ps | 146.0 ps | 20.1 ps | 25.8 ps | 2641 ohm | 703 ohm | 1672 ohm |
+| ss_hot | 81.8 ps | 121.1 ps | 23.3 ps | 24.2 ps | 2659 ohm | 1082 ohm | 1870 ohm |
+| ff_hot | 56.5 ps | 72.7 ps | 18.5 ps | 16.8 ps | 1785 ohm | 712 ohm | 1248 ohm |
+
+`benches/windows.py` holds these figures. Every edge takes the mean delay and the mean edge of
+the two directions, as a linear ramp of 1.25 times the edge, so the edges that the sequencer
+makes at one instant keep one pair of breakpoints. `r_drive` is the mean of the two
+resistances. A figure for a corner that the table lacks, or a control that the table calls
+static switching inside a window, stops the run.
+
+The ten switch controls keep the cell. A run of fine part 1 at ss_hot by hand with all 47
+controls on sources (the switch controls with the delay and edge of each direction, `r_drive`
+on every line, work tree at 5f64f60) moved the held levels of coarse codes 63 and 64 on C_B by
+23 uV against the cell, through the injection at S_out, and fine.err_lsb from 0.113 to 0.141.
 
 The chain drops the first 14 reset cycles, in which every output is constant and en is low.
 The generator refuses a change there, and it refuses an unknown output after it. Every
@@ -53,9 +83,10 @@ is used. The spread of 13 fF against C_X of 4 pF moves a fine step by under 0.01
 ## Conversion windows
 
 `benches/windows.py` simulates the chain only where a fine step is made. Each of the 20 reads
-of a part gets one window, from cycle 22.5 of its conversion (half a cycle before TRK opens) to
-2 ns past the read, which lies 52.5 ns after S_out closes. A window is about 0.65 us long, and
-a part adds up to 13 us.
+of a part gets one window, from cycle 22.9 of its conversion (6 ns before TRK opens) to 2 ns
+past the read, which lies 52.5 ns after S_out closes. A window is about 0.62 us long, and a
+part adds up to 12.5 us. Nothing switches between the operating point and TRK, so an earlier
+start would add time points and change nothing.
 
 Every window starts from its own operating point, with each control at the level that the
 sequencer holds at that instant:
@@ -63,14 +94,14 @@ sequencer holds at that instant:
 - C_X is precharged to V_REF(n) through R, with S_topX and S_botX closed and the taps at n.
 - H sits on vb(n) through TRK.
 - arm is low, so the pulse latch and the replica are cleared.
-- The idle capacitor's top plate holds the code written before. It floats at cycle 22.5, and an
+- The idle capacitor's top plate holds the code written before. It floats at cycle 22.9, and an
   operating point would leave it at a leakage balance, so a B source holds it there through
   100 ohm at t = 0 and carries no current afterwards.
 
 The controls of each window are cut from `build/agree/agree_partN.spice`, so every edge is the
 sequencer's own. All 20 windows run in one ngspice process: `alter` sets each control's PWL and
 the idle plate, and `tran` runs at a 1 ns largest step. Plain Newton does not converge on the
-chain, so `.option noopiter` starts gmin stepping at once (about 1 s an operating point at tt).
+chain, so `.option noopiter` starts gmin stepping at once (about 0.5 s an operating point).
 
 The schedule of `stimulus.fine` gives every read a conversion of its own. Two opening writes
 put both capacitors near the first code, and where two reads hold the same code (512 at coarse
@@ -90,21 +121,31 @@ read exits non-zero and prints no figure.
 
 ## Runs
 
-Work tree at f750337, katri_core extracted, every other block schematic. CPU time is that of
-the ngspice process from rusage, and the analysis time is ngspice's own.
+Each run below is `signoff sim signoff/katri.toml BENCH --corner CORNER --at part=N -j 1`, with
+katri_core extracted and every other block a schematic. The first column of figures is the work
+tree at 06800d6, where all 47 controls ran through the kit cell and a window opened at cycle
+22.5, and the second is the work tree at 5f64f60. CPU time is ngspice's analysis time for the
+20 windows, with the whole ngspice process in brackets. Every run shared the machine with other
+workers' simulations (load average 4 to 7 on 8 cores), and pairs that ran side by side are named.
 
-| Command | Figure | Analysis time | CPU time | Wall time |
-|---|---|---|---|---|
-| `signoff sim signoff/katri.toml fine --corner tt --at part=2 --out build/fine-tt-2` | fine.err_lsb 0.135 | 369 s | 371 s | 6 min 16 s |
-| `signoff sim signoff/katri.toml fine --corner ss_hot --at part=1 --out build/fine-ss_hot-1` | fine.err_lsb 0.114 | 350 s | 355 s | 6 min 1 s |
-| `signoff sim signoff/katri.toml agree --corner tt --at part=2 --out build/agree-tt-2` | agree.err_lsb 0.218, chain_err_lsb 0.135 | 369 s chain, 89 s model | 377 s chain, 476 s with the model and signoff | 7 min 56 s |
+| Bench, corner, part | Figure, 06800d6 | Figure, 5f64f60 | Largest level change | CPU, 06800d6 | CPU, 5f64f60 |
+|---|---|---|---|---|---|
+| fine, tt, 1 | err_lsb 0.3111 | err_lsb 0.3106 | 1.0 uV | 193.0 s (195.5 s) | 130.9 s (133.0 s) |
+| fine, ss_hot, 1 | err_lsb 0.1135 | err_lsb 0.1131 | 0.7 uV | 150.0 s (152.1 s) | 126.5 s (128.9 s) |
+| fine, ss_cold, 1 | err_lsb 0.2860 | err_lsb 0.2871 | 2.1 uV | 184.0 s (186.3 s) | 147.2 s (149.0 s) |
+| fine, ff_hot, 2 | err_lsb 0.1572 | err_lsb 0.1573 | 0.4 uV | 187.1 s (189.4 s) | 116.4 s (118.9 s) |
+| agree, tt, 1 | err_lsb 0.3041, chain_err_lsb 0.3111 | err_lsb 0.3033, chain_err_lsb 0.3106 | 1.0 uV | 188.0 s (190.3 s), model deck 57.5 s | 123.9 s (125.7 s), model deck 50.7 s |
+| fine, ss_hot, 1, the two work trees side by side | err_lsb 0.1135 | err_lsb 0.1131 | 0.7 uV | 196.9 s (199.6 s) | 156.9 s (159.1 s) |
 
-The three ran side by side. The held levels are sane: at tt the coarse steps of part 2 are
-1.951 to 1.953 mV (4 LSB at H), and every fine step lies between 0.91 and 1.13 LSB. The whole
-circuit (extracted core) gave fine.err_lsb 0.148 (tt, part 2) and 0.122 (ss_hot, part 1) in the
-clean-clone run of eb58cc3 at its 2 ns largest step. agree's model side is the model of this
-work tree, whose steps at coarse codes 80 and 128 are equal to the fourth decimal, so err_lsb
-measures that model and not the chain.
+In the first five rows the two fine runs at tt and ss_hot of each work tree ran side by side,
+and so did agree and ff_hot at 06800d6. The same runs cost up to a quarter more or less as the
+other workers' load changed, so the last row, in which both work trees ran at once, is the
+fairer measure of the change: 20 % less CPU time.
+
+The held levels of every run lie within 2.1 uV of the same run at 06800d6, and no step against
+a quarter coarse step moved by more than 0.005 LSB. agree's model side is the model of 06800d6
+in both columns. The whole circuit (extracted core) gave fine.err_lsb 0.148 (tt, part 2) and
+0.122 (ss_hot, part 1) in the clean-clone run of eb58cc3 at its 2 ns largest step.
 
 The first run with the model, on the full-length chain at 2 ns (part 1 at tt, work tree of
 commit e110b17), gave err_lsb 0.345. The model's steps at coarse codes 0, 15, 40 and 63 were
@@ -115,17 +156,23 @@ it. Both are open, with the agree row in signoff/pending.
 
 ## Windows against the full-length chain
 
-A window leaves out the precharge before cycle 22.5 and every state that the conversions
+A window leaves out the precharge before its start and every state that the conversions
 before it leave behind. `make windows-check` runs part 2 through the windows and through the
 full-length chain (51 us, from cycle 14 of reset to 20 ns past the last read) on the same
 control edges and the same 1 ns largest step, and prints the largest difference of a single
-fine step as diff_lsb (stretch row windows_check in benches/checks.toml, 0.034 LSB). Work tree
-at f750337, katri_core extracted:
+fine step as diff_lsb (stretch row windows_check in benches/checks.toml, 0.034 LSB). Both
+decks take the same control sources, with the tap selects and static controls driven as in
+the windows. katri_core extracted:
 
-| Corner | Command | diff_lsb | err_lsb, windows | err_lsb, full length | Levels at m = 0 and 4 | Levels at m = 1 to 3 |
-|---|---|---|---|---|---|---|
-| tt | `make windows-check` | 0.018 | 0.135 | 0.129 | within 0.6 uV | within 9.6 uV |
-| ff_hot | `make windows-check CHECK_CORNER=ff_hot` | 0.031 | 0.157 | 0.159 | within 1.3 uV | within 15.4 uV |
+| Work tree | Corner | Command | diff_lsb | err_lsb, windows | err_lsb, full length | Levels at m = 0 and 4 | Levels at m = 1 to 3 |
+|---|---|---|---|---|---|---|---|
+| f750337 | tt | `make windows-check` | 0.018 | 0.135 | 0.129 | within 0.6 uV | within 9.6 uV |
+| f750337 | ff_hot | `make windows-check CHECK_CORNER=ff_hot` | 0.031 | 0.157 | 0.159 | within 1.3 uV | within 15.4 uV |
+| 5f64f60 | tt | `make windows-check` | 0.022 | 0.134 | 0.130 | within 2.3 uV | within 9.6 uV |
+
+At 5f64f60 the windows took 125.4 s of analysis and the full-length chain 306.9 s. The largest
+difference is still the second step of coarse code 111, now 0.022 LSB against 0.018 LSB, inside
+the grid's own 0.034 LSB. The table of steps below is that of f750337.
 
 Steps in LSB at H, part 2:
 
@@ -149,13 +196,14 @@ Steps in LSB at H, part 2:
 | 128 | 3 to 4 | 1.0241 | 1.0176 | +0.0065 | 1.0852 | 1.0927 | -0.0075 |
 
 No state is lost at the window's start. The conversions without a pulse (m = 0 and 4) land
-within 1.3 uV (0.003 LSB) of the full-length run at both corners, and they carry everything
-that a window could lose: the precharge residual, the idle plate and its leakage at 100 C, H
-and the bias. The differences sit on the pulsed codes alone, where a held level moves by 5 to
-16 uV for each ns of pulse width at tt, and they are as large as the 1 ns grid's own error. To
-see that, we ran the same two scripts by hand on the run folders of the check (work tree at
-bc6c422, whose windows are those of f750337), with the windows' `tran` and the full-length
-deck's `.tran` at a 0.25 ns largest step and ngspice's default reltol on both:
+within 1.3 uV (0.003 LSB) of the full-length run at both corners at f750337, and within 2.3 uV
+at tt at 5f64f60, and they carry everything that a window could lose: the precharge residual,
+the idle plate and its leakage at 100 C, H and the bias. The differences sit on the pulsed codes
+alone, where a held level moves by 5 to 16 uV for each ns of pulse width at tt, and they are as
+large as the 1 ns grid's own error. To see that, we ran the same two scripts by hand on the run
+folders of the check (work tree at bc6c422, whose windows are those of f750337), with the
+windows' `tran` and the full-length deck's `.tran` at a 0.25 ns largest step and ngspice's
+default reltol on both:
 
 | Part 2, largest single-step difference | tt | ff_hot |
 |---|---|---|
@@ -253,9 +301,10 @@ Every run shared the machine with other ngspice runs, and the same chain took 17
 at the 2 ns grid as the load changed. The chain saves a third of the time points, since no
 XSPICE device lowers trtol, but not the cost of each: the blocks that it keeps (string, tap
 matrix, extracted core, comparators) are most of the whole circuit, and the kit buffers on the
-33 tap selects cost nothing measurable (doc/failures/agree-chain-cost.md). The 3 CPU-s/us that
-the CI budget assumed is not reached. Sixteen runs at the 2 ns grid take about 70 CPU-minutes,
-and at 0.5 ns about 128.
+33 tap selects cost nothing measurable on 8 us (doc/failures/agree-chain-cost.md). An
+instruction count of the windows later put all 47 buffers at a fifth of each Newton iteration
+(see below). The 3 CPU-s/us that the CI budget assumed is not reached. Sixteen runs at the 2 ns
+grid take about 70 CPU-minutes, and at 0.5 ns about 128.
 
 The windows and the runs against which they were checked (part 2 unless named, work tree at
 f750337, on a machine on which the whole circuit now costs about three times as much a time
@@ -279,3 +328,42 @@ point of a window costs about 21 ms against 15 ms on the full-length chain, with
 point about 1 s of each window. One run of fine takes about 370 CPU-s and one of agree about
 475 CPU-s with the model's deck, so sixteen runs take about 99 and 127 CPU-minutes, against the
 30 and 40 of the CI budget.
+
+### Where a window's time goes
+
+Profile of one run of fine part 1 at ss_hot, work tree at 06800d6 unless named. The instruction
+counts are from cachegrind on copies of the deck with window 4 alone, taken as the difference
+between a run to 120 ns and one to 240 ns, so that reading the deck and the operating point
+drop out.
+
+| Part of the cost | Figure |
+|---|---|
+| Time points | 862 a window on average, of which about 600 are held to the 1 ns largest step and the rest follow the switch edges (TRK, the freeze, the pulse, S_top, S_bot, S_out) |
+| Newton iterations | 2.5 to 3.2 a time point |
+| One Newton iteration, 47 kit cells | 13.3 M instructions |
+| The same, no kit cells | 10.0 M instructions |
+| The same, 47 kit cells and `.option bypass=1` | 10.7 M instructions |
+| The same, 10 kit cells (work tree at 5f64f60) | 10.5 M instructions |
+| Operating point | about 0.5 s a window, 8 % of the run |
+| Reading the deck | about 2 s a run |
+
+Matrix load is two thirds of ngspice's own analysis time and factoring an eighth. The 37 kit
+cells that 5f64f60 replaces cost a fifth of each iteration, and the window's later start saves
+about 20 time points of each window (16,839 in place of 17,241 in all at ss_hot). Three further
+levers were tried on the same run and left out, because each moved the held levels more than the
+grid's own error:
+
+| Lever, against the run it was copied from | Held levels moved by | fine.err_lsb | Time points | Analysis time |
+|---|---|---|---|---|
+| `.option bypass=1`, against the 33 selects alone on sources at cycle 22.5 (run side by side) | up to 31 uV | 0.113 to 0.166 | 17,339 to 17,353 | 123.5 s to 116.5 s |
+| `.option trtol=10`, against 5f64f60 | up to 43 uV | 0.113 to 0.181 | 16,839 to 16,240 | 126.5 s to 96.0 s |
+| the ten switch controls on sources too, against 5f64f60 | up to 23 uV | 0.113 to 0.141 | 16,839 to 16,902 | 126.5 s to 97.6 s |
+
+The analysis times of the last two came under another load than 5f64f60's own run and compare
+only roughly. Each lever ran by hand on a copy of the deck of a fine run.
+
+ngspice keeps one largest step through a whole `tran`, so the quiet stretches of a window (the
+hold after a pulse, the whole of cycles 24 to 30 at m = 0 and 4) run at 1 ns like the pulse
+itself. At 5f64f60 one run of fine takes about 125 to 160 CPU-s at ss_hot on this machine, so
+sixteen take about 33 to 43 CPU-minutes, against the 30 of the CI budget. agree runs the same
+windows and its model's deck (50.7 s at tt here), so it stays above its 40 as well.
