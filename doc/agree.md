@@ -58,7 +58,8 @@ static switching inside a window, stops the run.
 The ten switch controls keep the cell. A run of fine part 1 at ss_hot by hand with all 47
 controls on sources (the switch controls with the delay and edge of each direction, `r_drive`
 on every line, work tree at 5f64f60) moved the held levels of coarse codes 63 and 64 on C_B by
-23 uV against the cell, through the injection at S_out, and fine.err_lsb from 0.113 to 0.141.
+23 uV against the cell, which H takes up when S_out closes, and fine.err_lsb from 0.113 to
+0.141. Keeping the cell on outa, outb and trk alone moved them by as much.
 
 The chain drops the first 14 reset cycles, in which every output is constant and en is low.
 The generator refuses a change there, and it refuses an unknown output after it. Every
@@ -358,9 +359,11 @@ grid's own error:
 | `.option bypass=1`, against the 33 selects alone on sources at cycle 22.5 (run side by side) | up to 31 uV | 0.113 to 0.166 | 17,339 to 17,353 | 123.5 s to 116.5 s |
 | `.option trtol=10`, against 5f64f60 | up to 43 uV | 0.113 to 0.181 | 16,839 to 16,240 | 126.5 s to 96.0 s |
 | the ten switch controls on sources too, against 5f64f60 | up to 23 uV | 0.113 to 0.141 | 16,839 to 16,902 | 126.5 s to 97.6 s |
+| seven of them on sources (outa, outb and trk keep the cell), against 5f64f60 (run side by side) | up to 25 uV | 0.113 to 0.139 | 16,839 to 16,753 | 145.8 s to 141.0 s |
 
-The analysis times of the last two came under another load than 5f64f60's own run and compare
-only roughly. Each lever ran by hand on a copy of the deck of a fine run.
+The analysis times of the second and third rows came under another load than 5f64f60's own run
+and compare only roughly: the deck of 5f64f60 took 126.5 s in one run and 145.8 s in another.
+Each lever ran by hand on a copy of the deck of a fine run.
 
 ngspice keeps one largest step through a whole `tran`, so the quiet stretches of a window (the
 hold after a pulse, the whole of cycles 24 to 30 at m = 0 and 4) run at 1 ns like the pulse
