@@ -350,7 +350,7 @@ drop out.
 
 Matrix load is two thirds of ngspice's own analysis time and factoring an eighth. The 37 kit
 cells that 5f64f60 replaces cost a fifth of each iteration, and the window's later start saves
-about 20 time points of each window (16,839 in place of 17,241 in all at ss_hot). Three further
+about 20 time points of each window (16,839 in place of 17,241 in all at ss_hot). Four further
 levers were tried on the same run and left out, because each moved the held levels more than the
 grid's own error:
 
