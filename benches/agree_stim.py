@@ -29,9 +29,10 @@ SHIFT = SKIP_CYCLES * stimulus.CYCLE
 
 STOP_MARGIN = 20e-9
 
-# A single fine step moves by up to 0.12 LSB between the 2 ns and 1 ns grids. At 1 ns it lies
-# within 0.034 LSB of a 0.25 ns run at tt, and within 0.052 LSB at ff_hot (doc/agree.md).
-LARGEST_STEP = 1e-9
+# At reltol 1e-4 the step control sets the grid: 1 ns and 4 ns largest steps gave the same
+# levels within 0.6 uV, and the 4 ns grid takes a fifth less time (doc/agree.md).
+RELTOL = 1e-4
+LARGEST_STEP = 4e-9
 
 
 # SCHEDULE

@@ -66,6 +66,10 @@ CIRCUIT = """Katri core-level chain: {title}
 * INTEGRATION
 * Gear, as in every bench that holds katri_plogic (doc/failures/katri_plogic-trapezoidal-latch-flip.md)
 .option method=gear
+* At the default reltol of 1e-3 Newton stops 0.4 mV from the solution on a 0.4 V plate, and a
+* held level came out up to 100 uV (0.2 LSB) off at any largest step. At 1e-4 every level lies
+* within 6.4 uV of a run at 1e-5 and 0.25 ns (doc/agree.md).
+.option reltol={reltol:g}
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -118,6 +122,7 @@ def circuit(title, directory, drive):
     """The chain with its supplies, references and bias, as every deck of it begins."""
     header, netlist = signoff_files()
     return CIRCUIT.format(title=title, header=header, netlist=netlist, root=ROOT,
+                          reltol=agree_stim.RELTOL,
                           driver=driver_cell(directory), controls=CONTROL_PORTS, vrefl=VREFL,
                           vrefh=VREFH, r_drive=drive_resistance(drive))
 

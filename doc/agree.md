@@ -101,7 +101,8 @@ sequencer holds at that instant:
 
 The controls of each window are cut from `build/agree/agree_partN.spice`, so every edge is the
 sequencer's own. All 20 windows run in one ngspice process: `alter` sets each control's PWL and
-the idle plate, and `tran` runs at a 1 ns largest step. Plain Newton does not converge on the
+the idle plate, and `tran` runs at reltol 1e-4 and a 4 ns largest step (see Newton tolerance
+below). Plain Newton does not converge on the
 chain, so `.option noopiter` starts gmin stepping at once (about 0.5 s an operating point).
 
 The schedule of `stimulus.fine` gives every read a conversion of its own. Two opening writes
@@ -119,6 +120,45 @@ fine also leaves `levels.csv` in its run folder (coarse code, m, code, held leve
 deck in the same folder at the same corner and sample, and takes each model level on the
 capacitor whose S_out is closed at its read (`agree_stim.holding_capacitors`). A failed run or
 read exits non-zero and prints no figure.
+
+## Newton tolerance
+
+At ngspice's default reltol of 1e-3, Newton's iteration stops once a node moves by less than
+0.4 mV on a 0.4 V plate, about one LSB at the capacitors. The held levels then carry errors of
+up to 100 uV whatever the largest step, and a single fine step moved by up to 0.28 LSB against
+a run at reltol 1e-5 and 0.25 ns. Until then the windows ran at 1e-3 and a 1 ns grid, and every
+check of their accuracy above and below compared grids at that reltol only.
+
+Part 1 at tt, the windows deck of `signoff sim signoff/katri.toml fine --corner tt --at part=1`
+from the work tree at e5b7960, run by hand in copies of its run folder with only the options and
+the largest step changed. Each row is set against the run at 1e-5 and 0.25 ns. Analysis times
+were taken under changing load and compare only roughly; the last two rows of the table below
+ran side by side.
+
+| reltol | Largest step | err_lsb | Largest level difference | Largest step difference | Time points a window | Analysis time |
+|---|---|---|---|---|---|---|
+| 1e-5 | 0.25 ns | 0.116 | reference | reference | 3692 | 462 s |
+| 1e-4 | 1 ns | 0.095 | 6.4 uV | 0.023 LSB | 1231 | 176 s |
+| 1e-4 | 4 ns | 0.095 | 6.4 uV | 0.023 LSB | 851 | 143 s |
+| 1e-4 | 10 ns | 0.096 | 6.5 uV | 0.023 LSB | 794 | 173 s |
+| 3e-4 | 4 ns | 0.146 | 36.8 uV | 0.094 LSB | 583 | 124 s |
+| 1e-4, trtol 30 | 4 ns | 0.161 | 48.2 uV | 0.128 LSB | 516 | 95 s |
+| 1e-4, chgtol 1e-13 | 4 ns | 0.108 | 50.3 uV | 0.048 LSB | 445 | 100 s |
+| 1e-3 | 0.25 ns | 0.278 | 101.0 uV | 0.245 LSB | 2671 | 223 s |
+| 1e-3 | 1 ns (committed until e5b7960) | 0.311 | 89.9 uV | 0.278 LSB | 849 | 178 s |
+
+At 1e-4 the step control sets the grid, so the largest step barely matters between 1 and 10 ns,
+and we take 4 ns. Loosening reltol, trtol or chgtol from there moves the levels by 37 to 50 uV
+again. Run side by side on the same part, the windows took 182.5 s at 1e-4 and 4 ns against
+123.2 s at 1e-3 and 1 ns, half as much again: the edges of the switch controls each take 100 to
+250 time points at the tighter tolerance.
+
+The old tolerance lowered the first step of each coarse code and raised the fourth, most at
+coarse code 0 (first step 0.84 against 1.11 LSB, fourth 1.31 against 1.03), and that was most of
+the agree miss of doc/failures/agree-model-error.md: the model's deck has run at 1e-4 all along.
+With the windows at 1e-4 (work tree at e5b7960 with this change), agree gave 0.092 at tt part 1,
+0.067 at ss_cold part 1 and 0.072 at ff_hot part 4, and fine 0.089 at tt part 1 and 0.103 at
+ff_hot part 2.
 
 ## Runs
 
@@ -158,7 +198,8 @@ it. Both are open, with the agree row in signoff/pending.
 ## Windows against the full-length chain
 
 A window leaves out the precharge before its start and every state that the conversions
-before it leave behind. `make windows-check` runs part 2 through the windows and through the
+before it leave behind. The runs of this section were made at the default reltol of 1e-3, before
+the windows moved to 1e-4. `make windows-check` runs part 2 through the windows and through the
 full-length chain (51 us, from cycle 14 of reset to 20 ns past the last read) on the same
 control edges and the same 1 ns largest step, and prints the largest difference of a single
 fine step as diff_lsb (stretch row windows_check in benches/checks.toml, 0.034 LSB). Both

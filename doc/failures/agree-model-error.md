@@ -90,3 +90,16 @@ bottom plate's level at S_top's opening.
 **Next.** The model's swap runs open S_top with STEP and ARM falling at the same edge, as the
 sequencer does for m = 1 to 3, with a second opening for m = 0, on both capacitors, and take
 the C_t share from the bottom plate's level after S_top's kick. The row stays in signoff/pending with its best figure.
+
+## The chain's Newton tolerance
+
+The chain's windows ran at ngspice's default reltol of 1e-3, and the model's deck at 1e-4. At
+1e-3 a held level of the chain lies up to 100 uV from a run at 1e-5 and 0.25 ns, and a single
+step up to 0.28 LSB, most at the first and fourth steps of coarse code 0, where the miss was
+largest (doc/agree.md, Newton tolerance). The split above and the STEP edge's 0.10 LSB were
+measured at 1e-3 as well and have not been rerun.
+
+With the windows at reltol 1e-4 and a 4 ns largest step, and the model unchanged (work tree at
+e5b7960 with that change), agree gave 0.092 LSB at tt part 1 (0.304 before), 0.067 at ss_cold
+part 1 and 0.072 at ff_hot part 4. The coincident STEP edge is still missing from the model's
+swap runs. The figures at every part and corner come from the next whole run.
