@@ -173,16 +173,18 @@ def bench_func(time, columns):
 
 
 def bench_settle(time, columns):
+    schedule = stimulus.settle()
     vout = column(columns, "v(vout)")
     figures = {}
     worst = 0.0
-    for index, step in enumerate(stimulus.settle().reads):
+    for index, step in enumerate(schedule.reads):
         strobe = stimulus.edge_time(step["strobe"])
         end = at_cycle(step["end"])
         seconds = settle_time(time, vout, strobe, end, 0.5 * LSB)
         figures[f"t{index + 1}_us"] = seconds * 1e6
         worst = max(worst, seconds)
     figures["t_us"] = worst * 1e6
+    figures.update(band_figures(time, vout, schedule.updates))
     return figures
 
 
@@ -224,14 +226,15 @@ def band_excursion(t, v, low, high):
     return max(0.0, float(np.max(v)) - high, low - float(np.min(v))) / LSB
 
 
-def bench_update(time, columns):
-    vout = column(columns, "v(vout)")
-    cases = stimulus.update().reads
+def band_figures(time, vout, cases):
+    """Excursion of VOUT outside each update case's band, and the largest, in LSB at VOUT."""
+    if not cases:
+        raise MeasureError("no update case to judge")
     before = [value_at(time, vout, at_cycle(case["strobes"][0])) for case in cases]
     after = [value_at(time, vout, at_cycle(case["end"])) for case in cases]
 
     # Codes written inside a stream never settle, so their levels come from the line through
-    # every settled level of the run.
+    # the first case's starting level (code 0) and every settled level.
     codes = [0] + [case["codes"][-1] for case in cases]
     line = np.polyfit(codes, [before[0]] + after, 1)
 
@@ -289,8 +292,7 @@ def bench_fine(time, columns):
 BENCHES = {"func": bench_func, "settle": bench_settle, "hold": bench_hold,
            "hold_m0": lambda time, columns: bench_hold(time, columns, "hold_m0"),
            "hold_m3": lambda time, columns: bench_hold(time, columns, "hold_m3"),
-           "wake": bench_wake, "current": bench_current, "fine": bench_fine,
-           "update": bench_update}
+           "wake": bench_wake, "current": bench_current, "fine": bench_fine}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-Katri whole circuit: full-scale steps into 5 pF, time from the update strobe to 0.5 LSB
+Katri whole circuit: full-scale steps into 5 pF timed from the update strobe to 0.5 LSB, and update transients
 .include $ROOT/netlist/katri_pulsegen.spice
 .include $ROOT/netlist/katri_top.spice
 * tap selects without their kit buffers, a quarter less CPU time (README, CI note)

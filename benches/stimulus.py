@@ -27,6 +27,7 @@ class Schedule:
         self.cycles = cycles
         self.events = []        # (cycle, pin, level)
         self.reads = []         # dicts, meaning set by each bench
+        self.updates = []       # update cases judged by their band
         self.writes = []        # (cycle, code)
         self.code = 0
 
@@ -110,30 +111,55 @@ def func():
 
 WINDOW = 48                     # a step is settled against its value 3 us after the strobe
 GAP = 4                         # cycles between one window and the next write
+UPDATE_SLOT = 40                # a full-scale update has settled 2.5 us after its strobe
+REFRESH_START = 154             # first refresh after power-up: conversion from edge 26, 128 cycles
 
 
 def settle():
-    """Full-scale steps both ways, then second strobes late in a conversion."""
+    """Full-scale steps both ways and second strobes late in a conversion, then update cases.
+
+    The steps are in reads, the update cases in updates. Each update case is a run of strobes,
+    read from just before the first to just before the next case. The step up lands at cycle 12
+    of the first refresh, and the steps up and down are also the first two update cases.
+    """
     schedule = Schedule("settle", 0)
     release(schedule)
-    steps = []
 
+    # FULL-SCALE STEPS
     def step(cycle, code, label):
         schedule.write(cycle, code)
-        steps.append({"strobe": cycle, "end": cycle + WINDOW, "code": code, "case": label})
+        schedule.reads.append({"strobe": cycle, "end": cycle + WINDOW, "code": code, "case": label})
 
-    cycle = POWER_UP + 64
+    cycle = REFRESH_START + 12
     step(cycle, 1023, "up")
+    schedule.updates.append({"strobes": [cycle], "codes": [1023],
+                             "case": "0 to 1023 during a refresh", "end": cycle + WINDOW + GAP})
     cycle += WINDOW + GAP
     step(cycle, 0, "down")
+    schedule.updates.append({"strobes": [cycle], "codes": [0], "case": "to 0",
+                             "end": cycle + WINDOW + GAP})
     cycle += WINDOW + GAP
     schedule.write(cycle, 512)
     step(cycle + 26, 1021, "up, second strobe at cycle 26")
     cycle += 26 + WINDOW + GAP
     schedule.write(cycle, 700)
     step(cycle + 28, 1, "down, second strobe at cycle 28")
-    schedule.reads = steps
-    schedule.cycles = steps[-1]["end"] + 2
+    cycle += 28 + WINDOW + GAP
+
+    # UPDATE CASES
+    def case(strobes, codes, label):
+        for strobe, code in zip(strobes, codes):
+            schedule.write(strobe, code)
+        end = strobes[-1] + UPDATE_SLOT
+        schedule.updates.append({"strobes": strobes, "codes": codes, "case": label, "end": end})
+        return end
+
+    for code in (512, 1020, 1019, 0, 8):
+        cycle = case([cycle], [code], f"to {code}")
+    cycle = case([cycle, cycle + 6, cycle + 12], [101, 902, 203], "stream every 6 cycles")
+    cycle = case([cycle, cycle + 28, cycle + 56], [51, 953, 402],
+                 "stream every 28 cycles, each in the pulse window")
+    schedule.cycles = cycle + 2
     return schedule
 
 
@@ -182,52 +208,25 @@ def wake():
     return schedule
 
 
-UPDATE_SLOT = 40               # a full-scale update has settled 2.5 us after its strobe
-REFRESH_START = 154             # first refresh after power-up: conversion from edge 26, 128 cycles
-
-
-def update():
-    """Updates that find the converting capacitor far from the new code, then write streams.
-
-    Each case is a run of strobes, read from just before the first to just before the next
-    case. The first write lands at cycle 12 of the first refresh.
-    """
-    schedule = Schedule("update", 0)
-    release(schedule)
-    cases = []
-
-    def case(strobes, codes, label, pause=UPDATE_SLOT):
-        for strobe, code in zip(strobes, codes):
-            schedule.write(strobe, code)
-        cases.append({"strobes": strobes, "codes": codes, "case": label,
-                      "end": strobes[-1] + pause})
-        return strobes[-1] + pause
-
-    cycle = REFRESH_START + 12
-    cycle = case([cycle], [1023], "0 to 1023 during a refresh")
-    for code in (0, 512, 1020, 1019, 0, 8):
-        cycle = case([cycle], [code], f"to {code}")
-    cycle = case([cycle, cycle + 6, cycle + 12], [101, 902, 203], "stream every 6 cycles")
-    cycle = case([cycle, cycle + 28, cycle + 56], [51, 953, 402],
-                 "stream every 28 cycles, each in the pulse window")
-    schedule.reads = cases
-    schedule.cycles = cycle + 2
-    return schedule
+CURRENT_RESET = 4               # the analog blocks are off under reset, so it can be short
 
 
 def current():
     """Active current over one refresh period, then power-down current."""
     schedule = Schedule("current", 0)
-    release(schedule)
-    strobe = POWER_UP + 16
+    release(schedule, CURRENT_RESET)
+    strobe = CURRENT_RESET + 16
     schedule.write(strobe, 512)
+
     # the update restarts the wake conversion, and refreshes follow every 128 cycles
+    active_end = strobe + 128
+    power_down = active_end + 1
+    schedule.set(power_down, "PD", 1)
     schedule.reads = [
-        {"mode": "active", "start": strobe, "end": strobe + 128},
-        {"mode": "pd", "start": strobe + 128 + 24, "end": strobe + 128 + 56},
+        {"mode": "active", "start": strobe, "end": active_end},
+        {"mode": "pd", "start": power_down + 16, "end": power_down + 48},
     ]
-    schedule.set(strobe + 128 + 8, "PD", 1)
-    schedule.cycles = strobe + 128 + 58
+    schedule.cycles = power_down + 50
     return schedule
 
 
@@ -276,21 +275,33 @@ def fine(part=None):
 
 SCHEDULES = {"func": func, "settle": settle, "hold": hold,
              "hold_m0": lambda: hold("hold_m0"), "hold_m3": lambda: hold("hold_m3"), "wake": wake,
-             "current": current, "fine": fine, "update": update}
+             "current": current, "fine": fine}
+
+
+# LARGEST TIME STEP
+# Between clock edges the whole circuit is quiet, so the largest step sets most of its time
+# points, and 8 ns in place of 2 ns takes about a quarter off the Newton iterations. The hold
+# benches and the fine deck keep 2 ns, because their figures moved with the time grid: the level
+# after a refresh swap by up to 0.07 LSB at 4 ns (README, CI note), and the fine steps as in
+# doc/failures/fine-time-grid.md.
+WHOLE_STEP = 8e-9
+HOLD_STEP = 2e-9
+FINE_STEP = 2e-9
 
 
 def sources(schedule):
     return [f"vstim_{pin.lower()} {pin.lower()}_src 0 pwl({schedule.pwl(pin)})" for pin in PINS]
 
 
-def header(schedule):
+def header(schedule, largest_step=WHOLE_STEP):
     return [f"* generated by benches/stimulus.py for the {schedule.name} bench; do not edit",
-            f".tran 0.5n {schedule.stop:.6e} 0 2n",
+            f".tran 0.5n {schedule.stop:.6e} 0 {largest_step * 1e9:g}n",
             "vclk clk_src 0 pulse(0 1.8 31.25n 1n 1n 30.25n 62.5n)"]
 
 
 def spice(schedule):
-    return "\n".join(header(schedule) + sources(schedule)) + "\n"
+    step = HOLD_STEP if schedule.name in HOLD_CODES else WHOLE_STEP
+    return "\n".join(header(schedule, step) + sources(schedule)) + "\n"
 
 
 def level_after(points, instant):
@@ -328,7 +339,7 @@ def pwl_parts(schedules, pin):
 def spice_parts():
     """The fine bench's stimulus, one of four schedules by the deck's parameter fine_part."""
     parts = [fine(part) for part in range(1, FINE_PARTS + 1)]
-    lines = header(max(parts, key=lambda schedule: schedule.stop))
+    lines = header(max(parts, key=lambda schedule: schedule.stop), FINE_STEP)
     lines += [f"vstim_{pin.lower()} {pin.lower()}_src 0 pwl({pwl_parts(parts, pin)})" for pin in PINS]
     return "\n".join(lines) + "\n"
 

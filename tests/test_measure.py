@@ -104,6 +104,125 @@ def test_drift_takes_the_largest_excursion_of_either_sign():
     assert measure.drift(time, wave, 1e-6, 2e-6, 9e-6) == pytest.approx(0.45, abs=1e-6)
 
 
+# UPDATE BAND
+
+def test_band_excursion_takes_the_larger_side_in_either_order():
+    low, high = 0.5, 0.6
+    above = np.array([0.55, high + 0.7 * LSB, 0.55, low - 0.3 * LSB, 0.55])
+    below = np.array([0.55, high + 0.3 * LSB, 0.55, low - 0.7 * LSB, 0.55])
+    assert measure.band_excursion(None, above, low, high) == pytest.approx(0.7, abs=1e-9)
+    assert measure.band_excursion(None, below, low, high) == pytest.approx(0.7, abs=1e-9)
+    assert measure.band_excursion(None, above[::-1], low, high) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_band_excursion_is_zero_inside_the_band():
+    assert measure.band_excursion(None, np.array([0.5, 0.55, 0.6]), 0.5, 0.6) == 0.0
+
+
+SWAP = 2.0e-6                   # a write that no other restarts lands 2 us after its edge
+
+
+def ideal_settle_wave(taus=None, points=400001):
+    """VOUT of an ideal DAC on the settle schedule, each landed code reached with its own tau."""
+    schedule = stimulus.settle()
+    time = np.linspace(0, schedule.stop, points)
+    wave = np.full_like(time, 0.25)
+    writes = schedule.writes
+    landed = []
+    for index, (cycle, code) in enumerate(writes):
+        start = stimulus.edge_time(cycle)
+        if index + 1 < len(writes) and stimulus.edge_time(writes[index + 1][0]) < start + SWAP:
+            continue
+        landed.append((start + SWAP, code))
+    for instant, code in landed:
+        tau = (taus or {}).get(code, 0.03e-6)
+        after = time >= instant
+        wave[after] = wave[after] + (0.25 + code * LSB - wave[after]) * (
+            1 - np.exp(-(time[after] - instant) / tau))
+    return time, wave
+
+
+def settle_figures(tmp_path, capsys, time, wave):
+    write_dat(tmp_path / "settle.dat", ["time", "v(vout)"], np.column_stack([time, wave]))
+    assert measure.main(["settle", "--dir", str(tmp_path)]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_settle_bench_times_each_step_of_an_ideal_dac(tmp_path, capsys):
+    figures = settle_figures(tmp_path, capsys, *ideal_settle_wave())
+    steps = [1023, 1023, 1021, 1020]          # LSB moved by each step, second strobes included
+    for index, moved in enumerate(steps):
+        expected = SWAP + 0.03e-6 * math.log(moved / 0.5)
+        assert figures[f"t{index + 1}_us"] == pytest.approx(expected * 1e6, abs=0.01)
+    assert figures["t_us"] == pytest.approx(max(figures[f"t{n}_us"] for n in range(1, 5)))
+    assert figures["band_lsb"] == 0.0
+
+
+@pytest.mark.parametrize("slow", [1023, 1021])
+def test_settle_bench_takes_the_slowest_step_in_either_order(tmp_path, capsys, slow):
+    figures = settle_figures(tmp_path, capsys, *ideal_settle_wave(taus={slow: 0.06e-6}))
+    index = {1023: 1, 1021: 3}[slow]
+    assert figures["t_us"] == pytest.approx(figures[f"t{index}_us"])
+    assert figures["t_us"] > max(figures[f"t{n}_us"] for n in range(1, 5) if n != index) + 0.1
+
+
+@pytest.mark.parametrize("first, second", [(0, 8), (8, 0)])
+def test_settle_bench_takes_the_worst_band_in_either_order(tmp_path, capsys, first, second):
+    # the lowest level of case 0 is the code 0 it starts from, and of case 8 (the stream every
+    # 28 cycles) its unsettled code 51
+    schedule = stimulus.settle()
+    assert schedule.updates[0]["codes"] == [1023] and schedule.updates[8]["codes"] == [51, 953, 402]
+    lowest = {0: 0, 8: 51}
+    bumps = {first: -(2 + 1.5) * LSB, second: -(2 + 0.5) * LSB}
+    time, wave = ideal_settle_wave()
+    for index, volts in bumps.items():
+        case = schedule.updates[index]
+        low = 0.25 + lowest[index] * LSB
+        middle = 0.5 * (stimulus.edge_time(case["strobes"][0]) + stimulus.edge_time(case["end"]))
+        wave[np.abs(time - middle) < 20e-9] = low + volts
+    figures = settle_figures(tmp_path, capsys, time, wave)
+    assert figures[f"band{first + 1}_lsb"] == pytest.approx(1.5, abs=0.01)
+    assert figures[f"band{second + 1}_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert figures["band_lsb"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_band_of_a_stream_reaches_its_unsettled_codes(tmp_path, capsys):
+    # VOUT at the level of code 953 inside the stream 51, 953, 402 is inside its band
+    schedule = stimulus.settle()
+    time, wave = ideal_settle_wave()
+    case = schedule.updates[8]
+    middle = 0.5 * (stimulus.edge_time(case["strobes"][0]) + stimulus.edge_time(case["end"]))
+    wave[np.abs(time - middle) < 20e-9] = 0.25 + (953 + 1) * LSB
+    figures = settle_figures(tmp_path, capsys, time, wave)
+    assert figures["band9_lsb"] == 0.0
+
+
+def test_settle_bench_fails_on_a_short_waveform(tmp_path, capsys):
+    time, wave = ideal_settle_wave()
+    keep = time < stimulus.edge_time(stimulus.settle().updates[-1]["end"]) - 1e-6
+    write_dat(tmp_path / "settle.dat", ["time", "v(vout)"],
+              np.column_stack([time[keep], wave[keep]]))
+    assert measure.main(["settle", "--dir", str(tmp_path)]) == 1
+    assert "band_lsb" not in capsys.readouterr().out
+
+
+def test_settle_bench_fails_on_a_garbled_line(tmp_path, capsys):
+    time, wave = ideal_settle_wave(points=2001)
+    write_dat(tmp_path / "settle.dat", ["time", "v(vout)"], np.column_stack([time, wave]))
+    lines = (tmp_path / "settle.dat").read_text().splitlines()
+    lines[1000] = lines[1000].split()[0] + " 0.7x"
+    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
+    assert measure.main(["settle", "--dir", str(tmp_path)]) == 1
+    assert "t_us" not in capsys.readouterr().out
+
+
+def test_band_figures_need_a_case():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.band_figures(time, np.zeros_like(time), [])
+
+
 # FINE STEPS
 
 def fine_reads(levels_by_coarse):
@@ -147,6 +266,42 @@ def test_average_of_a_pulse_train():
     time = np.linspace(0, 8e-6, 8001)
     wave = np.where((time % 1e-6) < 0.25e-6, 40e-6, 0.0)
     assert measure.average(time, wave, 0, 8e-6) == pytest.approx(10e-6, rel=2e-3)
+
+
+def current_wave(active, pd, points=100001):
+    """Supply currents as ngspice reports them (sources negative), constant in each read."""
+    schedule = stimulus.current()
+    time = np.linspace(0, schedule.stop, points)
+    split = stimulus.edge_time(schedule.reads[0]["end"]) + 30e-9
+    names = ["i(vdda)", "i(vddd)", "i(vrefh)", "i(vrefl)", "i(vibias)"]
+    rows = [time]
+    for name in names:
+        rows.append(np.where(time < split, active[name], pd[name]))
+    return ["time"] + names, np.column_stack(rows)
+
+
+def test_current_bench_counts_what_the_sources_deliver(tmp_path, capsys):
+    # vrefl sinks the string's current and is left out, and vibias reads the current into the pin
+    active = {"i(vdda)": -230e-6, "i(vddd)": -7e-6, "i(vrefh)": -4.5e-6, "i(vrefl)": 4.5e-6,
+              "i(vibias)": 10e-6}
+    pd = {"i(vdda)": -0.4e-6, "i(vddd)": -4.6e-6, "i(vrefh)": -4.5e-6, "i(vrefl)": 4.5e-6,
+          "i(vibias)": 0.0}
+    names, rows = current_wave(active, pd)
+    write_dat(tmp_path / "current.dat", names, rows)
+    assert measure.main(["current", "--dir", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["active_ua"] == pytest.approx(230 + 7 + 4.5 + 10, rel=1e-4)
+    assert figures["active_vddd_ua"] == pytest.approx(7, rel=1e-4)
+    assert figures["pd_ua"] == pytest.approx(0.4 + 4.6 + 4.5, rel=1e-4)
+
+
+def test_current_bench_fails_on_a_missing_supply(tmp_path):
+    active = {"i(vdda)": -230e-6, "i(vddd)": -7e-6, "i(vrefh)": -4.5e-6, "i(vrefl)": 4.5e-6,
+              "i(vibias)": 10e-6}
+    names, rows = current_wave(active, active)
+    write_dat(tmp_path / "current.dat", names[:3] + names[4:], np.delete(rows, 3, axis=1))
+    assert measure.main(["current", "--dir", str(tmp_path)]) == 1
 
 
 # FILES

@@ -114,7 +114,7 @@ def test_every_pin_has_a_source_impedance_or_a_driver():
 
 def test_cosim_decks_take_the_pins_and_current_the_drivers():
     benches = pathlib.Path(__file__).parents[1] / "benches"
-    for deck in ["fine", "func", "hold", "hold_m0", "hold_m3", "settle", "update", "wake"]:
+    for deck in ["fine", "func", "hold", "hold_m0", "hold_m3", "settle", "wake"]:
         text = (benches / f"{deck}.sp").read_text()
         assert ".include $ROOT/benches/pins.spice" in text, deck
         assert "drivers.spice" not in text, deck
@@ -164,3 +164,59 @@ def test_two_opening_writes_come_before_the_first_read(part):
     assert len(opening) == 2
     assert len({code for _, code in opening} | {first["code"]}) == 3
     assert all(abs(code - first["code"]) <= 8 for _, code in opening)
+
+
+def test_settle_holds_every_update_case_in_order():
+    schedule = stimulus.settle()
+    assert [case["codes"] for case in schedule.updates] == [
+        [1023], [0], [512], [1020], [1019], [0], [8], [101, 902, 203], [51, 953, 402]]
+    # each case runs from its first strobe to the next write, and is written as listed
+    written = dict(schedule.writes)
+    strobes = [cycle for cycle, _ in schedule.writes]
+    for case in schedule.updates:
+        assert [written[strobe] for strobe in case["strobes"]] == case["codes"]
+        later = [cycle for cycle in strobes if cycle > case["strobes"][-1]]
+        assert case["end"] == (later[0] if later else schedule.cycles - 2)
+        assert case["end"] - case["strobes"][-1] >= stimulus.UPDATE_SLOT
+
+
+def test_settle_first_step_lands_in_the_first_refresh_from_code_0():
+    schedule = stimulus.settle()
+    first = schedule.writes[0]
+    assert first == (stimulus.REFRESH_START + 12, 1023)
+    assert schedule.updates[0]["strobes"] == [first[0]]
+    assert schedule.reads[0]["strobe"] == first[0]
+
+
+def test_settle_steps_keep_their_window_and_second_strobes():
+    schedule = stimulus.settle()
+    assert [read["code"] for read in schedule.reads] == [1023, 0, 1021, 1]
+    written = dict(schedule.writes)
+    assert written[schedule.reads[2]["strobe"] - 26] == 512
+    assert written[schedule.reads[3]["strobe"] - 28] == 700
+    strobes = [cycle for cycle, _ in schedule.writes]
+    for read in schedule.reads:
+        assert read["end"] - read["strobe"] == stimulus.WINDOW
+        assert not [cycle for cycle in strobes if read["strobe"] < cycle <= read["end"]]
+
+
+def test_current_reads_one_refresh_period_then_power_down():
+    schedule = stimulus.current()
+    active, pd = schedule.reads
+    assert active["mode"] == "active" and pd["mode"] == "pd"
+    assert schedule.writes == [(active["start"], 512)]
+    assert active["end"] - active["start"] == 128
+    # PD rises after the active window's last edge, and the power-down read starts 16 cycles later
+    rise = [cycle for cycle, pin, level in schedule.events if pin == "PD" and level == 1]
+    assert rise == [active["end"] + 1]
+    assert level_at(schedule, "PD", stimulus.edge_time(active["end"])) == 0
+    assert pd["start"] == rise[0] + 16 and pd["end"] - pd["start"] == 32
+    assert schedule.cycles >= pd["end"] + 1
+
+
+def test_largest_step_is_8_ns_but_2_ns_on_hold_and_fine():
+    steps = {"fine": "2n", "hold": "2n", "hold_m0": "2n", "hold_m3": "2n"}
+    for name, make in stimulus.SCHEDULES.items():
+        text = stimulus.spice_parts() if name == "fine" else stimulus.spice(make())
+        tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+        assert tran.split()[-1] == steps.get(name, "8n"), name

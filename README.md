@@ -199,14 +199,110 @@ The whole-circuit benches cost this little for three reasons:
 - `set xtrtol=6` in every deck that runs the sequencer through d_cosim restores most of the time
   step that XSPICE takes away.
 
-Settle reads 3 us after its strobe and wake 4.5 us after its release. Each update case waits the
-2.5 us that a full-scale update needs before the next strobe, and the first case waits for the
-first refresh at cycle 154. Every read of func lies 2.55 us after its strobe, just past the
-slowest settle. The hold rows name three refresh swaps, 8 us apart. signoff takes the rows in
-turn, so katri.toml lists its own rows with the longest runs first.
+Settle reads 3 us after its strobe and wake 4.5 us after its release. The settle deck also holds
+the update cases of update_band (settle.band_lsb). Each waits the 2.5 us that a full-scale
+update needs before the next strobe, and the first, which is also settle's step up, lands in
+cycle 12 of the first refresh at cycle 154. Every read of func lies 2.55 us after its strobe,
+just past the slowest settle. The hold rows name three refresh swaps, 8 us apart. signoff takes
+the rows in turn, so katri.toml lists its own rows with the longest runs first.
 
 Earlier clean-clone runs took 53.7 minutes (eb58cc3), 25.2 minutes (3e13a41), 56.5 minutes
 (f5566eb) and 44.3 minutes (3e1c178).
+
+### Whole-circuit benches
+
+The plan gives func, settle, wake, hold, hold_m0, hold_m3 and current 50 CPU-minutes of CI in
+all. We ran one of each at ss_hot in the work tree of 06800d6 and again with the changes below,
+two at a time, on this machine with other runs sharing its 8 cores. The table gives ngspice's
+analysis time (CPU time of the run) and its Newton iterations, which do not depend on the load:
+
+| Bench | Runs a CI | Before (s) | Iterations | After (s) | Iterations |
+|---|---|---|---|---|---|
+| func | 4 | 228.7 | 89,431 | 170.1 | 70,153 |
+| settle | 4 | 141.7 | 49,163 | 232.0 | 86,929 |
+| update | 4 | 202.4 | 86,244 | in settle | |
+| wake | 4 | 151.3 | 59,101 | 106.1 | 43,158 |
+| hold | 3 | 130.6 | 59,585 | 130.6 | 59,585 |
+| hold_m0 | 1 | 144.8 | 55,238 | 144.8 | 55,238 |
+| hold_m3 | 1 | 142.2 | 59,583 | 142.2 | 59,583 |
+| current | 1 | 692.4 | 57,365 | 578.1 | 44,479 |
+| Sum | 22, then 18 | 4,268 (71.1 min) | 1,486,697 | 3,290 (54.8 min) | 1,139,015 |
+
+The sum is 4.8 minutes over the 50. The hold decks are those of 06800d6, so their runs before
+stand for after. A run's CPU time per iteration moved between 2.0 and 3.6 ms with the load, so
+the iterations are the better measure of what changed (23 % fewer). At each bench's own CPU time
+per iteration before, the runs after sum to 54.3 minutes. The same decks at tt took as many
+iterations as at ss_hot, within 2 %, and current at tt took 688.8 s (690.9 s before).
+
+- The update cases run in the settle deck, after settle's four steps. Its step up moved to
+  cycle 12 of the first refresh, where it is also the first update case, and its step down is
+  the second. That saves the update deck's power-up and its wait for the first refresh.
+- func, settle, wake and current take an 8 ns largest step in place of 2 ns. A quiet clock
+  cycle of hold took 46 time points at 2 ns, 31 of them on the largest step, 34 at 4 ns and 28
+  at 8 ns. The rest follow the clock's edges, where ngspice restarts from a tenth of its step.
+  The hold benches keep 2 ns, because the level after each refresh swap moved with the step.
+  At 4 ns hold.drift_lsb went from 0.193 to 0.250 at tt and hold_m0.drift_lsb from 0.259 to
+  0.189 at ff_hot, a row's only corner, and at 8 ns hold at tt reached 0.473.
+- The current bench releases reset after 4 cycles in place of 16 and asserts PD one cycle after
+  its active read in place of eight. The analog blocks are off under reset, and the power-down
+  read still starts 16 cycles after PD and lasts 32, so the bench simulates 199 cycles in place
+  of 218.
+
+We also measured three options and took none of them:
+
+- `set xtrtol=7` in place of 6 saved 3 % of the iterations of settle and func at 4 ns and moved
+  settle.band_lsb by 0.01 LSB.
+- `.option minbreak=1.5n` merges the two corners of each clock edge. It halved the time points of
+  hold, but the sequencer then reported 31 outputs scheduled in the past.
+- A clock from an XSPICE oscillator through a dac_bridge gave CLK the same edges as the pulse
+  source (within 1e-17 s over 52 us) and cut the iterations of hold by 24 %, since it sets no
+  breakpoints. func and settle then stopped at 26 us with "Timestep too small".
+
+Reading power-down current over 8 cycles in place of 32 would take another 12 % off current,
+but it moves current.pd_ua from 9.57 to 9.78 uA at ss_hot, because VDDA's current is still
+falling then. That read stays as it was.
+
+Figures before (the runs above, or where noted the clean-clone run of 3c6e5de, whose decks are
+those of 06800d6) and after, from the work tree with the changes:
+
+| Row (figure) | Limit | Corner | Before | After |
+|---|---|---|---|---|
+| function, function_tt (func.err_lsb) | at most 1.5 LSB | tt | 0.195 (3c6e5de) | 0.178 |
+| | | ss_cold | 0.213 (3c6e5de) | 0.240 |
+| | | ss_hot | 0.123 | 0.119 |
+| | | ff_hot | 0.114 (3c6e5de) | 0.166 |
+| settle (settle.t_us) | at most 2.5 us | tt | 2.16 (3c6e5de) | 2.163 |
+| | | ss_cold | 2.16 (3c6e5de) | 2.161 |
+| | | ss_hot | 2.210 | 2.210 |
+| | | ff_hot | 2.16 (3c6e5de) | 2.157 |
+| update_band (update.band_lsb, now settle.band_lsb) | at most 2 LSB | tt | 1.49 (3c6e5de) | 1.505 |
+| | | ss_cold | 1.69 (3c6e5de) | 1.632 |
+| | | ss_hot | 1.715 | 1.728 |
+| | | ff_hot | 1.33 (3c6e5de) | 1.348 |
+| wake (wake.t_us) | at most 4 us | tt | 2.56 (3c6e5de) | 2.560 |
+| | | ss_cold | 1.77 (3c6e5de) | 1.769 |
+| | | ss_hot | 2.534 | 2.534 |
+| | | ff_hot | 2.595 | 2.595 |
+| wake_overshoot (wake.overshoot_lsb), pending | at most 2 LSB | tt | 1.77 (3c6e5de) | 1.654 |
+| | | ss_cold | 0.95 (3c6e5de) | 0.741 |
+| | | ss_hot | 1.142 | 1.120 |
+| | | ff_hot | 2.433 | 2.426 |
+| hold (hold.drift_lsb), 100 C | at most 0.5 LSB | tt | 0.193 (3c6e5de) | unchanged |
+| | | ss_hot | 0.210 | unchanged |
+| | | ff_hot | 0.274 (3c6e5de) | unchanged |
+| hold_m0 (hold_m0.drift_lsb), 100 C | at most 0.5 LSB | ff_hot | 0.259 | unchanged |
+| | | ss_hot | 0.167 | unchanged |
+| hold_m3 (hold_m3.drift_lsb), 100 C | at most 0.5 LSB | ff_hot | 0.366 (3c6e5de) | unchanged |
+| | | ss_hot | 0.265 | unchanged |
+| i_active (current.active_ua) | at most 300 uA | tt | 266.92 | 268.32 |
+| | | ss_hot | 262.66 | 262.71 |
+| i_pd (current.pd_ua), reported | | tt | 10.88 | 10.88 |
+| | | ss_hot | 9.572 | 9.544 |
+
+Every row on these benches that was met is met at every corner of its own. func.err_lsb at
+ff_hot rose by 0.052 LSB and update_band at ss_cold fell by 0.058 LSB, the largest moves, and
+the row's worst corner, ss_hot, rose by 0.013. wake_overshoot fell at every corner. i_active at
+tt rose by 1.4 uA (0.5 %), with the shorter reset and the 8 ns step together.
 
 ## Layout of the repository
 
