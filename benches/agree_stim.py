@@ -29,10 +29,10 @@ SHIFT = SKIP_CYCLES * stimulus.CYCLE
 
 STOP_MARGIN = 20e-9
 
-# At reltol 1e-4 the step control sets the grid: 1 ns and 4 ns largest steps gave the same
-# levels within 0.6 uV, and the 4 ns grid takes a fifth less time (doc/agree.md).
+# At reltol 1e-4 and a 2 ns largest step every held level lies within 7 uV of a run at 1e-5
+# and 0.25 ns, at tt and at ff_hot, where a 4 ns step left 33 uV (doc/agree.md).
 RELTOL = 1e-4
-LARGEST_STEP = 4e-9
+LARGEST_STEP = 2e-9
 
 
 # SCHEDULE

@@ -330,7 +330,7 @@ def test_window_deck_runs_each_window_from_its_own_operating_point(part_2, tmp_p
         pytest.fail(f"no kit cell library {windows.KIT_CELLS}")
     text = windows.deck(2, tmp_path, cut, waves, DRIVE, VDD)
     assert text.startswith("Katri core-level chain")
-    assert len(re.findall(r"^tran 0.5n \S+ 0 4e-09$", text, re.M)) == 20
+    assert len(re.findall(r"^tran 0.5n \S+ 0 2e-09$", text, re.M)) == 20
     assert re.search(r"^\.option reltol=0.0001$", text, re.M)
     assert "uic" not in text
     for index in range(1, 21):

@@ -101,7 +101,7 @@ sequencer holds at that instant:
 
 The controls of each window are cut from `build/agree/agree_partN.spice`, so every edge is the
 sequencer's own. All 20 windows run in one ngspice process: `alter` sets each control's PWL and
-the idle plate, and `tran` runs at reltol 1e-4 and a 4 ns largest step (see Newton tolerance
+the idle plate, and `tran` runs at reltol 1e-4 and a 2 ns largest step (see Newton tolerance
 below). Plain Newton does not converge on the
 chain, so `.option noopiter` starts gmin stepping at once (about 0.5 s an operating point).
 
@@ -147,18 +147,31 @@ ran side by side.
 | 1e-3 | 0.25 ns | 0.278 | 101.0 uV | 0.245 LSB | 2671 | 223 s |
 | 1e-3 | 1 ns (committed until e5b7960) | 0.311 | 89.9 uV | 0.278 LSB | 849 | 178 s |
 
-At 1e-4 the step control sets the grid, so the largest step barely matters between 1 and 10 ns,
-and we take 4 ns. Loosening reltol, trtol or chgtol from there moves the levels by 37 to 50 uV
-again. Run side by side on the same part, the windows took 182.5 s at 1e-4 and 4 ns against
-123.2 s at 1e-3 and 1 ns, half as much again: the edges of the switch controls each take 100 to
-250 time points at the tighter tolerance.
+At 1e-4 and tt the step control sets the grid, so the largest step barely matters between 1 and
+10 ns. Loosening reltol, trtol or chgtol from there moves the levels by 37 to 50 uV again. At
+ff_hot, where tau is shortest, the grid still counts at 1e-4. Part 2 at ff_hot, the windows deck
+of `signoff sim signoff/katri.toml fine --corner ff_hot --at part=2` from the work tree at
+06bdb30, run the same way:
+
+| reltol | Largest step | err_lsb | Largest level difference | Largest step difference | Analysis time |
+|---|---|---|---|---|---|
+| 1e-5 | 0.25 ns | 0.114 | reference | reference | 444 s |
+| 1e-5 | 4 ns | 0.114 | 0.6 uV | 0.001 LSB | 360 s |
+| 1e-4 | 1 ns | 0.109 | 6.3 uV | 0.014 LSB | 282 s |
+| 1e-4 | 2 ns | 0.108 | 6.7 uV | 0.015 LSB | 195 s |
+| 1e-4 | 4 ns | 0.103 | 32.7 uV | 0.045 LSB | 235 s |
+
+The windows therefore run at 1e-4 and 2 ns, within 7 uV a level and 0.023 LSB a step of the
+reference at both corners. Run side by side on part 1 at tt, the windows took 182.5 s at 1e-4
+and 4 ns against 123.2 s at 1e-3 and 1 ns, half as much again: the edges of the switch controls
+each take 100 to 250 time points at the tighter tolerance.
 
 The old tolerance lowered the first step of each coarse code and raised the fourth, most at
 coarse code 0 (first step 0.84 against 1.11 LSB, fourth 1.31 against 1.03), and that was most of
 the agree miss of doc/failures/agree-model-error.md: the model's deck has run at 1e-4 all along.
-With the windows at 1e-4 (work tree at e5b7960 with this change), agree gave 0.092 at tt part 1,
-0.067 at ss_cold part 1 and 0.072 at ff_hot part 4, and fine 0.089 at tt part 1 and 0.103 at
-ff_hot part 2.
+With the windows at 1e-4 and 4 ns (work tree at e5b7960 with this change), agree gave 0.039 to
+0.092 LSB at every part at tt, ss_cold and ss_hot, and 0.072 to 0.108 at ff_hot, where part 1
+missed. fine gave 0.089 at tt part 1 and 0.103 at ff_hot part 2.
 
 ## Runs
 

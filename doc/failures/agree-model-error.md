@@ -100,6 +100,10 @@ largest (doc/agree.md, Newton tolerance). The split above and the STEP edge's 0.
 measured at 1e-3 as well and have not been rerun.
 
 With the windows at reltol 1e-4 and a 4 ns largest step, and the model unchanged (work tree at
-e5b7960 with that change), agree gave 0.092 LSB at tt part 1 (0.304 before), 0.067 at ss_cold
-part 1 and 0.072 at ff_hot part 4. The coincident STEP edge is still missing from the model's
-swap runs. The figures at every part and corner come from the next whole run.
+e5b7960 with that change, `signoff sim signoff/katri.toml agree -j 8`), agree gave 0.039 to
+0.092 LSB at every part at tt, ss_cold and ss_hot (0.092 at tt part 1, 0.304 before), and
+0.072 to 0.108 at ff_hot. With the 2 ns grid that ff_hot needs (work tree at eba77b5 with it),
+ff_hot gave 0.108, 0.097, 0.080 and 0.072 for parts 1 to 4. Part 1 at ff_hot still misses:
+the model puts the first step of the row codes 15 and 63 at 1.16 LSB against the chain's
+1.06, and their fourth at 0.97 against 1.08, so the model's row-change residual is too large
+at the fastest corner. The coincident STEP edge is still missing from the model's swap runs.
