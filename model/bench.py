@@ -42,6 +42,9 @@ STOP_GUARD = 1e-9               # run past that read
 # comparator, and a mismatch sample moves m = 3's crossing by up to 9 ns against it (pulse_match);
 # 3 ns of room fell short on 12 of 120 samples of the clean-clone run of 3c6e5de.
 STOP_ROOM = 25e-9
+# The later conversions stop where the first one's pulse ended. Their own pulses ended up to
+# 1.3 ns later in the clean-clone run of e73b570, which left 3 of 120 samples 0.3 ns short.
+STOP_SPREAD = 5e-9
 RAMP_POINTS = (30e-9, 70e-9, 110e-9)   # replica samples after STEP in the swap runs
 FIT_FROM = 8e-9                 # pulse trajectory fitted from here, past S_bot's closing
 FIT_SPACING = 1e-9
@@ -333,7 +336,7 @@ def control_script(vdd):
         lines += [f"tran {STEP_SIZE} $conversion_stop", "rusage time"]
         if (capacitor, tap) == conversion_runs()[0]:
             lines += [f"meas tran pulse_end when v(pulse)={HALF} fall=1",
-                      f"let conversion_stop = pulse_end + {STOP_MARGIN + STOP_GUARD:.6g}",
+                      f"let conversion_stop = pulse_end + {STOP_MARGIN + STOP_GUARD + STOP_SPREAD:.6g}",
                       "set conversion_stop = $&conversion_stop"]
         lines += transfer_point(label)
         lines += [f"wrdata {label}.dat v(vb) v(xcore.t{capacitor}) v(xcore.b{capacitor}) v(pulse) v(d) "
