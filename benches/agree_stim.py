@@ -29,8 +29,8 @@ SHIFT = SKIP_CYCLES * stimulus.CYCLE
 
 STOP_MARGIN = 20e-9
 
-# At reltol 1e-4 and a 2 ns largest step every held level lies within 7 uV of a run at 1e-5
-# and 0.25 ns, at tt and at ff_hot, where a 4 ns step left 33 uV (doc/agree.md).
+# At reltol 1e-4 a 2 ns largest step left every held level within 6.7 uV of a run at 1e-5 and
+# 0.25 ns at ff_hot, where 4 ns left 33 uV. At tt 1 ns and 4 ns both lay within 6.4 uV.
 RELTOL = 1e-4
 LARGEST_STEP = 2e-9
 

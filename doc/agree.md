@@ -161,8 +161,9 @@ of `signoff sim signoff/katri.toml fine --corner ff_hot --at part=2` from the wo
 | 1e-4 | 2 ns | 0.108 | 6.7 uV | 0.015 LSB | 195 s |
 | 1e-4 | 4 ns | 0.103 | 32.7 uV | 0.045 LSB | 235 s |
 
-The windows therefore run at 1e-4 and 2 ns, within 7 uV a level and 0.023 LSB a step of the
-reference at both corners. Run side by side on part 1 at tt, the windows took 182.5 s at 1e-4
+The windows therefore run at 1e-4 and 2 ns. At ff_hot that lies within 6.7 uV a level and
+0.015 LSB a step of the reference, and at tt both 1 ns and 4 ns lie within 6.4 uV and 0.023 LSB
+(2 ns itself was not run against the reference at tt). Run side by side on part 1 at tt, the windows took 182.5 s at 1e-4
 and 4 ns against 123.2 s at 1e-3 and 1 ns, half as much again: the edges of the switch controls
 each take 100 to 250 time points at the tighter tolerance.
 

@@ -151,14 +151,17 @@ What the runs above do not show, or show as missed:
 - Only katri_core is drawn. Every other block is simulated from its schematic with estimated
   wire loads, and no layout of the whole IP, its supply network or its pins exists.
 - DNL and INL come from the model over 30 mismatch samples at each corner, not from
-  transistor runs of all 1024 codes. The model's fine steps miss the core-level chain by up to
-  0.337 LSB (agree, against 0.1): its pulsed levels follow the chain within about 0.015 LSB,
-  but its m = 0 levels sit up to 0.30 LSB low against them at the bottom of the range
-  (doc/failures/agree-model-error.md), so its DNL figures carry that uncertainty.
-- fine and agree run the core-level chain's conversion windows at a 1 ns largest step. There a
-  single fine step lies within 0.019 LSB of a 0.25 ns run at tt and within 0.052 LSB at ff_hot
-  (part 2, doc/agree.md), and the windows match the full-length chain within 0.018 LSB (tt) and
-  0.031 LSB (ff_hot).
+  transistor runs of all 1024 codes. The model's fine steps follow the core-level chain within
+  0.1 LSB at every part and corner but ff_hot part 1, where they miss by 0.108 LSB at the row
+  codes 15 and 63 (agree, doc/failures/agree-model-error.md).
+- fine and agree run the core-level chain's conversion windows at reltol 1e-4 and a 2 ns
+  largest step, where every held level lies within 7 uV and every fine step within 0.023 LSB of
+  a run at reltol 1e-5 and 0.25 ns (ff_hot part 2 at 2 ns, tt part 1 at 1 and 4 ns,
+  doc/agree.md). The windows were
+  last checked against the full-length chain at the default reltol of 1e-3 (within 0.022 LSB).
+- The other whole-circuit benches run at ngspice's default reltol of 1e-3, at which the chain's
+  held levels lay up to 100 uV (0.2 LSB) off, and hold moved by up to 0.28 LSB with the largest
+  step. Their figures have not been checked against a tighter run.
 - VOUT passes its final value by 2.43 LSB at ff_hot after a wake to code 0 with an update at
   cycle 8, against the 2 LSB that the regulator was given (wake_overshoot).
 - Comparator offsets move the pulse widths by up to 9.1 ns over 30 samples at tt, against a
