@@ -267,6 +267,12 @@ The largest difference lies at coarse code 0, where the chain's steps are 0.837 
 and the model's 1.128 and 1.025. The model's steps moved by up to 0.014 LSB, alternately up and
 down, as d_X of the two capacitors came together.
 
+Those chain figures were made at ngspice's default reltol of 1e-3, at which the chain's held
+levels lie up to 100 uV off (doc/agree.md, Newton tolerance). With the windows at 1e-4, the
+same part gave err_lsb 0.092 and chain_err_lsb 0.089 (work tree at e5b7960 with that change),
+and at coarse code 0 the chain's first and fourth steps became 1.072 and 1.083 LSB against the
+model's 1.128 and 1.025.
+
 ## Planted fault
 
 `tests/faults/ladder_unit.patch` leaves R16 of katri_ladder out, between VT1 and VT2. VT2 and
