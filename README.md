@@ -31,42 +31,35 @@ IBIAS 10 uA ─► katri_bias ─► every amplifier and comparator
 
 The datasheet is `doc/datasheet.md`.
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 3c6e5de, 2026-12-26,
-8 cores, empty HOME), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF FAIL for
-katri.toml, so that run did not pass. The model bench stopped short on 12 of its 120 mismatch
-samples (the first conversion, from tap 8 on C_A, ended 0.17 to 3.5 ns after its pulse, short of
-the 4 ns its read needs, or before the pulse ended), so the rows dnl, inl and dnl_stretch gave no figure. Their columns below are the
-mean + 3 sigma of the samples that finished (26 to 28 at each corner), which is not the row's
-statistic. The commit that follows it gives the first conversion 25 ns of room past its
-predicted pulse end in place of 3 ns. That fix was run only on samples 1 to 10 at ss_hot
-(`signoff sim signoff/katri.toml model --corner ss_hot --samples 10`): all ten finished,
-samples 4, 7 and 9 among them, and the seven that had finished in the CI run gave the same DNL
-to four places. It has not been run in a clean clone. Everything else that failed is on the
-pending list. katri.toml simulates katri_core extracted from its drawn layout (capacitance only)
-and every other block from its schematic. fine and agree run the core-level chain's conversion
-windows at a 1 ns largest step (doc/agree.md), and the other whole-circuit rows run the
-sequencer through d_cosim (the current bench runs its gates). dnl, inl and dnl_nominal come
-from the model, whose parameters its bench simulates at the same corner and sample
-(doc/model.md).
+Every figure below comes from one clean-clone run of `.ci/run` (commit c0f301a, 2026-12-26,
+8 cores, empty HOME), which ended in SIGNOFF PASS for katri_core.toml and SIGNOFF OPEN for
+katri.toml: everything that failed there is on the pending list. katri.toml simulates katri_core
+extracted from its drawn layout (capacitance only) and every other block from its schematic.
+fine and agree run the core-level chain's conversion windows at reltol 1e-4 and a 2 ns largest
+step (doc/agree.md, Newton tolerance). The other whole-circuit rows run the sequencer through
+d_cosim (the current bench runs its gates) at ngspice's default reltol of 1e-3, which has not
+been checked against a tighter run (whole-circuit-reltol in the pending list). dnl, inl and
+dnl_nominal come from the model, whose parameters its bench simulates at the same corner and
+sample (doc/model.md).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.311, 0.135, 0.145, 0.140 | 0.286, 0.179, 0.134, 0.116 | 0.114, 0.181, 0.123, 0.111 | 0.201, 0.157, 0.176, 0.209 | 0.039 | met |
-| dnl, model, mean + 3 sigma of the samples that finished | at most 0.5 LSB | 0.342 | 0.406 | 0.362 | 0.335 | 0.094 | no figure: 12 of 120 samples failed |
-| inl, model, mean + 3 sigma of the samples that finished | at most 1.5 LSB | 0.631 | 0.642 | 0.616 | 0.663 | 0.837 | no figure: 12 of 120 samples failed |
-| dnl_stretch (stretch) | at most 0.25 LSB | 0.342 | 0.406 | 0.362 | 0.335 | -0.156 | no figure, printed |
-| dnl_nominal, model without mismatch (own row) | at most 0.27 LSB | 0.181 | 0.217 | 0.193 | 0.197 | 0.053 | met |
-| agree, parts 1 to 4 | at most 0.1 LSB | 0.304, 0.126, 0.135, 0.141 | 0.337, 0.227, 0.071, 0.162 | 0.147, 0.191, 0.153, 0.058 | 0.170, 0.171, 0.147, 0.183 | -0.237 | missed, pending after three attempts (doc/failures/agree-model-error.md) |
+| fine_step, parts 1 to 4 (fine.err_lsb) | at most 0.35 LSB | 0.088, 0.119, 0.123, 0.148 | 0.093, 0.115, 0.119, 0.138 | 0.070, 0.090, 0.095, 0.115 | 0.098, 0.096, 0.120, 0.137 | 0.202 | met |
+| dnl, model, mean + 3 sigma of 30 samples | at most 0.5 LSB | 0.333 | 0.313 | 0.284 | 0.340 | 0.160 | met |
+| inl, model, mean + 3 sigma of 30 samples | at most 1.5 LSB | 0.622 | 0.611 | 0.593 | 0.660 | 0.840 | met |
+| dnl_stretch (stretch) | at most 0.25 LSB | 0.333 | 0.313 | 0.284 | 0.340 | -0.090 | missed, printed |
+| dnl_nominal, model without mismatch (own row) | at most 0.27 LSB | 0.187 | 0.164 | 0.138 | 0.203 | 0.067 | met |
+| agree, parts 1 to 4 | at most 0.1 LSB | 0.092, 0.074, 0.054, 0.046 | 0.067, 0.054, 0.039, 0.046 | 0.062, 0.062, 0.039, 0.033 | 0.108, 0.097, 0.080, 0.072 | -0.008 | missed at ff_hot part 1, pending (doc/failures/agree-model-error.md) |
 | settle (settle.t_us) | at most 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | 0.29 | met |
 | hold at 100 C (hold.drift_lsb) | at most 0.5 LSB | 0.193 | | 0.210 | 0.274 | 0.226 | met |
 | hold_m0, code 0 at 100 C (own row) | at most 0.5 LSB | | | | 0.259 | 0.241 | met |
 | hold_m3, code 1023 at 100 C (own row) | at most 0.5 LSB | | | | 0.366 | 0.134 | met |
 | wake (wake.t_us) | at most 4 us | 2.56 | 1.77 | 2.53 | 2.60 | 1.40 | met |
-| wake_overshoot (own row) | at most 2 LSB | 1.77 | 0.95 | 1.14 | 2.43 | -0.43 | missed at ff_hot, pending |
-| update_band (own row) | at most 2 LSB | 1.49 | 1.69 | 1.71 | 1.33 | 0.29 | met |
-| i_active (current.active_ua) | at most 300 uA | 266.9 | | | | 33.1 | met |
+| wake_overshoot (own row) | at most 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | -0.43 | missed at ff_hot, pending |
+| update_band (own row, settle.band_lsb) | at most 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | 0.27 | met |
+| i_active (current.active_ua) | at most 300 uA | 268.3 | | | | 31.7 | met |
 | i_pd (current.pd_ua), reported | | 10.9 | | | | | string current included |
-| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.195 | 0.213 | 0.123 | 0.114 | 1.29 | met |
+| function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.178 | 0.240 | 0.119 | 0.166 | 1.26 | met |
 | stab_sbuf (stability.sbuf_pm_deg) | at least 60 deg | 78.3 | 96.0 | 82.4 | 64.4 | 4.4 | met, H on vb in the load |
 | stab_obuf (stability.obuf_pm_deg) | at least 60 deg | 79.2 | 80.5 | 80.7 | 77.3 | 17.3 | met |
 | noise (stretch, estimate from .noise plus kT/C) | at most 0.15 LSB | 0.274 | 0.221 | 0.296 | 0.341 | -0.191 | missed, printed (doc/noise.md) |
@@ -75,14 +68,14 @@ from the model, whose parameters its bench simulates at the same corner and samp
 | interlock_gap (own row) | at least 0.02 ns | 1.03 | 1.54 | 1.29 | 0.73 | 0.71 | met |
 | cmp_delay_spread (own row) | within 1 ns | 0.177 | 0.507 | 0.119 | 0.009 | 0.49 | met |
 | pulse_width (own row) | at most 1.5 ns | 0.731 | 1.22 | 1.30 | 0.736 | 0.20 | met |
-| nhold_spread (own row) | at most 0.1 LSB | 0.057 | 0.047 | 0.056 | 0.072 | 0.028 | met |
+| nhold_spread (own row) | at most 0.1 LSB | 0.056 | 0.050 | 0.058 | 0.072 | 0.028 | met |
 | seq_bench, seq_reset | 0 | 0, 0 | | | | | met |
 | swap_step (katri_core.toml, own row) | at most 0.1 LSB | 0.028 | 0.032 | 0.041 | 0.034 | 0.059 | met |
 | string_sigma, 30 samples at tt (own row) | at most 0.5 % | 0.396 to 0.490 | | | | 0.010 | met |
-| tau_ratio_a, 30 samples (own row) | within 3 % | -0.31 to 0.91 | | | | 2.09 | met |
-| tau_ratio_b, 30 samples (own row) | within 3 % | -0.31 to 0.66 | | | | 2.34 | met |
-| tau_ab, 30 samples (own row) | within 1 % | -0.60 to 0.22 | | | | 0.40 | met |
-| pulse_match, 30 samples (own row) | at most 1.5 ns | 0.46 to 9.04 | | | | -7.54 | missed, pending |
+| tau_ratio_a, 30 samples (own row) | within 3 % | -0.31 to 0.92 | | | | 2.08 | met |
+| tau_ratio_b, 30 samples (own row) | within 3 % | -0.30 to 0.67 | | | | 2.33 | met |
+| tau_ab, 30 samples (own row) | within 1 % | -0.59 to 0.23 | | | | 0.41 | met |
+| pulse_match, 30 samples (own row) | at most 1.5 ns | 0.46 to 9.05 | | | | -7.55 | missed, pending |
 | ladder_taps, 30 samples (own row) | at most 0.2 % | 0.011 to 0.123 | | | | 0.077 | met |
 | sbuf_offset, 30 samples (stretch) | within 7.3 mV | -6.7 to 4.9 | | | | 0.6 | reported |
 | obuf_offset, 30 samples (stretch) | within 5.8 mV | -7.4 to 9.0 | | | | -3.2 | reported, set by the mirror load M6 and M7 (doc/mismatch.md) |
@@ -90,13 +83,12 @@ from the model, whose parameters its bench simulates at the same corner and samp
 
 The three planted faults of katri.toml (seq_row_boundary, obuf_half_miller and ladder_unit,
 which leaves R16 of katri_ladder out and is caught by dnl_nominal) and the layout fault of
-katri_core.toml were caught in that run. `signoff run --release` on katri_core.toml (a clean
-clone of 3c6e5de) ended in SIGNOFF PASS. On katri.toml it was not run: it takes as long as a
-whole CI run (125 minutes on this machine), which did not fit after the CI run, and the rows
-in signoff/pending keep it from passing.
+katri_core.toml were caught in that run. `signoff run --release` on katri_core.toml (the same
+clean clone of c0f301a, after CI) ended in SIGNOFF PASS. On katri.toml it was started in
+another clean clone of c0f301a after CI (RELEASE_VERDICT).
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
-at VOUT is -1.06 to -0.21 mV untrimmed and the gain 0.9760 to 0.9761 mV a code (func). `doc/func_tt.png` is
+at VOUT is -0.99 to +0.01 mV untrimmed and the gain 0.9759 to 0.9761 mV a code (func). `doc/func_tt.png` is
 VOUT of func at tt in that run: updates move from the old code to the new coarse level and
 then to the new code, with no swing toward an older one, and the write of 333 in the pulse
 window of 701 returns VOUT toward the code before it until its own cycle 8.
@@ -135,79 +127,66 @@ which CI prints.
 
 ## CI note
 
-`.ci/run` in a clean clone with an empty HOME took 125.3 minutes on 8 cores (7520 s, commit
-3c6e5de, 2026-12-26), over the 45 minutes that we hold CI to and over CI's own limit of 120
-minutes, so ci-time stands in `signoff/pending`. For its first 2.5 minutes of simulation
-another signoff run shared the machine. The ngspice analysis time of its runs, from each run's
-own log (`python3 benches/cpu_report.py build/signoff/katri/spec`; benches that print no
-`rusage` figure have no column):
+`.ci/run` in a clean clone with an empty HOME took 39.7 minutes on 8 cores (2380 s, commit
+c0f301a, 2026-12-26), with nothing else running on the machine. The `times` line that it prints
+at its end gave 298.9 CPU-minutes for everything that it ran (296.2 user, 2.7 system), the build,
+the tests and both signoff runs included. That is inside the 45 minutes that we hold CI to on 8
+cores, but over the 200 CPU-minutes in which a 2-core machine would finish inside CI's 120
+minutes: on 2 cores this run would take about two and a half hours, so ci-time stays in
+`signoff/pending`. The ngspice analysis time of its runs, from each run's own log
+(`python3 benches/cpu_report.py build/signoff/katri/spec`; seq and flow run no ngspice):
 
 | Bench | Runs | Runs without an ngspice log | Least (s) | Greatest (s) | Slowest run | Sum (CPU-min) |
 |---|---|---|---|---|---|---|
-| agree | 16 | 0 | 536 | 679 | ss_cold_part_4 | 159.4 |
-| cmp | 4 | 4 | | | | |
-| core_nhold | 4 | 4 | | | | |
-| core_swap | 4 | 4 | | | | |
-| core_tau | 30 | 30 | | | | |
-| current | 1 | 0 | 1159 | 1159 | tt | 19.3 |
-| fine | 16 | 0 | 396 | 632 | tt_part_1 | 141.5 |
+| agree | 16 | 0 | 196 | 280 | ss_cold_part_4 | 61.8 |
+| cmp | 4 | 0 | 2 | 2 | ss_hot | 0.1 |
+| core_nhold | 4 | 0 | 48 | 54 | tt | 3.5 |
+| core_swap | 4 | 0 | 25 | 67 | ss_cold | 2.4 |
+| core_tau | 30 | 0 | 8 | 11 | tt_sample_10 | 4.6 |
+| current | 1 | 0 | 568 | 568 | tt | 9.5 |
+| fine | 16 | 0 | 174 | 211 | tt_part_4 | 50.4 |
 | flow | 1 | 1 | | | | |
-| func | 4 | 0 | 522 | 633 | tt | 38.6 |
-| hold | 3 | 0 | 358 | 379 | ss_hot_temp_100 | 18.3 |
-| hold_m0 | 1 | 0 | 365 | 365 | ff_hot_temp_100 | 6.1 |
-| hold_m3 | 1 | 0 | 367 | 367 | ff_hot_temp_100 | 6.1 |
-| ladder | 30 | 30 | | | | |
-| model | 124 | 0 | 125 | 210 | tt_sample_18 | 331.2 |
-| noise | 4 | 4 | | | | |
-| obuf_step | 4 | 4 | | | | |
-| offset | 30 | 30 | | | | |
-| pulse_match | 30 | 30 | | | | |
-| pulsegen | 4 | 4 | | | | |
+| func | 4 | 0 | 180 | 219 | tt | 13.1 |
+| hold | 3 | 0 | 170 | 182 | tt_temp_100 | 8.9 |
+| hold_m0 | 1 | 0 | 129 | 129 | ff_hot_temp_100 | 2.2 |
+| hold_m3 | 1 | 0 | 148 | 148 | ff_hot_temp_100 | 2.5 |
+| ladder | 30 | 0 | 0 | 0 | tt_sample_23 | 0.0 |
+| model | 124 | 0 | 32 | 68 | ff_hot_sample_22 | 87.9 |
+| noise | 4 | 0 | 3 | 4 | ss_cold | 0.2 |
+| obuf_step | 4 | 0 | 2 | 3 | tt | 0.2 |
+| offset | 30 | 0 | 0 | 0 | tt_sample_1 | 0.0 |
+| pulse_match | 30 | 0 | 6 | 9 | tt_sample_14 | 3.4 |
+| pulsegen | 4 | 0 | 35 | 37 | ss_cold | 2.4 |
 | seq | 1 | 1 | | | | |
-| settle | 4 | 0 | 296 | 319 | ss_cold | 20.4 |
-| stability | 4 | 4 | | | | |
-| string | 30 | 30 | | | | |
-| update | 4 | 0 | 552 | 591 | tt | 38.1 |
-| wake | 4 | 0 | 358 | 393 | ff_hot | 24.6 |
+| settle | 4 | 0 | 233 | 283 | tt | 17.0 |
+| stability | 4 | 0 | 0 | 0 | ss_hot | 0.0 |
+| string | 30 | 0 | 0 | 0 | tt_sample_17 | 0.0 |
+| wake | 4 | 0 | 107 | 134 | tt | 8.0 |
 
-ngspice analysis time in all: 803.5 CPU-minutes
+ngspice analysis time in all: 277.9 CPU-minutes
 
-This machine costs about twice the CPU time a time point of the one that made the earlier
-records: func at tt took 414 s of analysis run alone, against 191 to 200 s in the run of
-eb58cc3, at the same figure. With eight runs at once each run costs a further 1.3 to 1.5 times
-its time alone (a model sample 112 to 119 CPU-s alone, 125 to 210 CPU-s here; a fine part 350
-to 370 CPU-s alone, 396 to 632 CPU-s here).
+The run before it (e73b570, the same benches but for 5 ns more at the end of the model's later
+conversions) took 45.7 minutes and 342.8 CPU-minutes while other runs still finished on the
+machine, and failed, because 3 of 120 model samples stopped 0.2 to 0.3 ns short of their read.
+The clean-clone run of 3c6e5de summed 804 CPU-minutes of analysis on a machine about twice as
+slow a time point. Since then:
 
-Three benches take most of it. The model bench runs 124 times (30 samples at four corners and
-the nominal run of dnl_nominal at each), and a sample now simulates six conversions and two
-swap runs at reltol 1e-4 (doc/model.md, "Cost of a sample"). fine and agree each run 16 parts of
-20 conversion windows at a 1 ns largest step, agree with the model's own deck besides. Windows
-cost about 21 ms a time point against 15 ms on the full-length chain, since they keep every
-switch edge, so a part costs 0.43 of the full-length chain rather than a quarter
-(doc/failures/agree-chain-cost.md). Getting back under 45 minutes, and under 200 CPU-minutes,
-needs each of the three several times cheaper.
+- The model sample (32 to 68 CPU-s in this run, 29 planned) runs its conversions at a charge
+  tolerance that moves no term by more than 0.003 LSB, and shorter swap runs (doc/model.md).
+- fine and agree drive the tap selects and static controls from sources with the kit buffer's
+  edge and resistance, and open each window at cycle 22.9. They now run at reltol 1e-4 and a
+  2 ns largest step, which costs half as much again as reltol 1e-3 at 1 ns, because at 1e-3 a
+  held level lay up to 100 uV off (doc/agree.md). fine costs 174 to 211 CPU-s a part and agree
+  196 to 280 with the model's deck, against the plan's 110 and 150.
+- The whole-circuit benches merge the update cases into the settle deck and take an 8 ns
+  largest step where their figures do not move (below), 61 CPU-minutes in all here against the
+  plan's 50.
+- The block benches take a larger step or reltol where their figures move by less than 1 ps or
+  0.01 % (core_swap, core_tau, pulse_match, core_nhold), and print their own analysis time.
 
-The whole-circuit benches cost this little for three reasons:
-
-- The stimulus drives the digital input pins straight, since in the d_cosim benches they end
-  in adc_bridge, which loads nothing. With kit buffers on those pins the fine figure had not
-  settled even at a 1 ns step (doc/failures/fine-time-grid.md). The current bench keeps the
-  buffers, from their own supply, because there the pins reach gates.
-- The 33 tap selects (row[16:0], col[15:0]) come straight from the dac_bridge
-  (benches/seq_taps.py writes that view of the sequencer into build/rtl/). They only set VA,
-  which settles early in each conversion, and moved fine.err_lsb by 0.00002 LSB.
-- `set xtrtol=6` in every deck that runs the sequencer through d_cosim restores most of the time
-  step that XSPICE takes away.
-
-Settle reads 3 us after its strobe and wake 4.5 us after its release. The settle deck also holds
-the update cases of update_band (settle.band_lsb). Each waits the 2.5 us that a full-scale
-update needs before the next strobe, and the first, which is also settle's step up, lands in
-cycle 12 of the first refresh at cycle 154. Every read of func lies 2.55 us after its strobe,
-just past the slowest settle. The hold rows name three refresh swaps, 8 us apart. signoff takes
-the rows in turn, so katri.toml lists its own rows with the longest runs first.
-
-Earlier clean-clone runs took 53.7 minutes (eb58cc3), 25.2 minutes (3e13a41), 56.5 minutes
-(f5566eb) and 44.3 minutes (3e1c178).
+Getting under 200 CPU-minutes needs the model sample, and fine and agree, each about half as
+costly again, which no option measured here gives without moving the figures (doc/agree.md,
+doc/model.md).
 
 ### Whole-circuit benches
 
@@ -263,7 +242,7 @@ but it moves current.pd_ua from 9.57 to 9.78 uA at ss_hot, because VDDA's curren
 falling then. That read stays as it was.
 
 Figures before (the runs above, or where noted the clean-clone run of 3c6e5de, whose decks are
-those of 06800d6) and after, from the work tree with the changes:
+those of 06800d6) and after, from the work tree at a6b654a:
 
 | Row (figure) | Limit | Corner | Before | After |
 |---|---|---|---|---|
@@ -275,7 +254,7 @@ those of 06800d6) and after, from the work tree with the changes:
 | | | ss_cold | 2.16 (3c6e5de) | 2.161 |
 | | | ss_hot | 2.210 | 2.210 |
 | | | ff_hot | 2.16 (3c6e5de) | 2.157 |
-| update_band (update.band_lsb, now settle.band_lsb) | at most 2 LSB | tt | 1.49 (3c6e5de) | 1.505 |
+| update_band (own row, settle.band_lsb) | at most 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | 0.27 | met |
 | | | ss_cold | 1.69 (3c6e5de) | 1.632 |
 | | | ss_hot | 1.715 | 1.728 |
 | | | ff_hot | 1.33 (3c6e5de) | 1.348 |
@@ -283,7 +262,7 @@ those of 06800d6) and after, from the work tree with the changes:
 | | | ss_cold | 1.77 (3c6e5de) | 1.769 |
 | | | ss_hot | 2.534 | 2.534 |
 | | | ff_hot | 2.595 | 2.595 |
-| wake_overshoot (wake.overshoot_lsb), pending | at most 2 LSB | tt | 1.77 (3c6e5de) | 1.654 |
+| wake_overshoot (own row) | at most 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | -0.43 | missed at ff_hot, pending |
 | | | ss_cold | 0.95 (3c6e5de) | 0.741 |
 | | | ss_hot | 1.142 | 1.120 |
 | | | ff_hot | 2.433 | 2.426 |
@@ -294,7 +273,7 @@ those of 06800d6) and after, from the work tree with the changes:
 | | | ss_hot | 0.167 | unchanged |
 | hold_m3 (hold_m3.drift_lsb), 100 C | at most 0.5 LSB | ff_hot | 0.366 (3c6e5de) | unchanged |
 | | | ss_hot | 0.265 | unchanged |
-| i_active (current.active_ua) | at most 300 uA | tt | 266.92 | 268.32 |
+| i_active (current.active_ua) | at most 300 uA | 268.3 | | | | 31.7 | met |
 | | | ss_hot | 262.66 | 262.71 |
 | i_pd (current.pd_ua), reported | | tt | 10.88 | 10.88 |
 | | | ss_hot | 9.572 | 9.544 |

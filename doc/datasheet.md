@@ -11,17 +11,16 @@ live while its core is powered, and is valid again within 4 us of a power-down r
 | Output range | 0.25 V to 1.249 V | 5 pF load |
 | Full-scale settling to 0.5 LSB | 2.21 us at most | from the update strobe, every corner |
 | Wake to 1 LSB | 2.60 us at most | from power-down release, every corner |
-| Fine steps | within 0.32 LSB of a quarter coarse step | 16 coarse codes, every corner |
-| DNL, INL | DNL 0.406 LSB, INL 0.663 LSB (mean + 3 sigma) | model, the 26 to 28 of 30 mismatch samples that finished, worst corner |
-| Active current | 266.9 uA | tt, 1.8 V, 27 C, string included |
-| Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of 3c6e5de |
+| Fine steps | within 0.15 LSB of a quarter coarse step | 16 coarse codes, every corner |
+| DNL, INL | DNL 0.340 LSB, INL 0.660 LSB (mean + 3 sigma) | model, 30 mismatch samples, worst corner (ff_hot) |
+| Active current | 268.3 uA | tt, 1.8 V, 27 C, string included |
+| Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of c0f301a |
 
 Every figure on this page names the run that made it and whether it comes from the schematic,
 the extracted core or the model. Unless a row says otherwise, the figures come from the
-clean-clone CI run of commit 3c6e5de, in which katri_core was simulated from its extracted
-layout (capacitance only) and every other block from its schematic. That run did not pass: the
-model bench stopped short on 12 of its 120 mismatch samples, so DNL and INL have no row figure
-and the table gives the samples that finished.
+clean-clone CI run of commit c0f301a, in which katri_core was simulated from its extracted
+layout (capacitance only) and every other block from its schematic. That run ended in SIGNOFF
+OPEN: every row that it missed is on the project's pending list and named below.
 
 ## How it works
 
@@ -82,20 +81,20 @@ at ss_cold it equals ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Fine step against a quarter coarse step, parts 1 to 4 (largest) | 0.35 LSB | 0.311 | 0.286 | 0.181 | 0.209 | extracted core, chain's conversion windows |
-| DNL, mean + 3 sigma of the 26 to 28 of 30 samples that finished | 0.5 LSB | 0.342 | 0.406 | 0.362 | 0.335 | model (no row figure, see below) |
-| INL after endpoint correction, mean + 3 sigma of the same samples | 1.5 LSB | 0.631 | 0.642 | 0.616 | 0.663 | model (no row figure, see below) |
-| DNL without mismatch | 0.27 LSB | 0.181 | 0.217 | 0.193 | 0.197 | model |
-| Model against the core-level chain, parts 1 to 4 (largest) | 0.1 LSB | 0.304 | 0.337 | 0.191 | 0.183 | model, extracted core (missed) |
+| Fine step against a quarter coarse step, parts 1 to 4 (largest) | 0.35 LSB | 0.148 | 0.138 | 0.115 | 0.137 | extracted core, chain's conversion windows |
+| DNL, mean + 3 sigma of 30 samples | 0.5 LSB | 0.333 | 0.313 | 0.284 | 0.340 | model |
+| INL after endpoint correction, mean + 3 sigma of 30 samples | 1.5 LSB | 0.622 | 0.611 | 0.593 | 0.660 | model |
+| DNL without mismatch | 0.27 LSB | 0.187 | 0.164 | 0.138 | 0.203 | model |
+| Model against the core-level chain, parts 1 to 4 (largest) | 0.1 LSB | 0.092 | 0.067 | 0.062 | 0.108 | model, extracted core (missed at ff_hot part 1) |
 | Full-scale settling to 0.5 LSB | 2.5 us | 2.16 | 2.16 | 2.21 | 2.16 | extracted core |
 | Held code across three refresh swaps, 100 C | 0.5 LSB | 0.193 | | 0.210 | 0.274 | extracted core |
 | Held code 0 and 1023, 100 C | 0.5 LSB | | | | 0.259, 0.366 | extracted core |
 | Wake to 1 LSB after power-down release | 4 us | 2.56 | 1.77 | 2.53 | 2.60 | extracted core |
-| Overshoot past the final value on wake | 2 LSB | 1.77 | 0.95 | 1.14 | 2.43 | extracted core (missed at ff_hot) |
-| Excursion outside the old-to-new band during an update | 2 LSB | 1.49 | 1.69 | 1.71 | 1.33 | extracted core |
-| Largest code error of the function run | 1.5 LSB | 0.195 | 0.213 | 0.123 | 0.114 | extracted core |
-| Offset at code 0, untrimmed | reported | -0.35 mV | -0.21 mV | -0.29 mV | -1.06 mV | extracted core |
-| Gain | reported | 0.9760 mV | 0.9760 mV | 0.9761 mV | 0.9761 mV | extracted core |
+| Overshoot past the final value on wake | 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | extracted core (missed at ff_hot) |
+| Excursion outside the old-to-new band during an update | 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | extracted core |
+| Largest code error of the function run | 1.5 LSB | 0.178 | 0.240 | 0.119 | 0.166 | extracted core |
+| Offset at code 0, untrimmed | reported | -0.23 mV | +0.01 mV | -0.20 mV | -0.99 mV | extracted core |
+| Gain | reported | 0.9760 mV | 0.9759 mV | 0.9761 mV | 0.9761 mV | extracted core |
 | Phase margin, string buffer, output buffer | 60 deg | 78.3, 79.2 | 96.0, 80.5 | 82.4, 80.7 | 64.4, 77.3 | schematic |
 | Output noise, 1 kHz to 10 MHz, estimate | 0.15 LSB (stretch) | 0.274 | 0.221 | 0.296 | 0.341 | schematic (missed) |
 
@@ -106,8 +105,8 @@ derate) with no violation, 30.8 ns of setup and 0.086 ns of hold slack.
 
 | Mode | Current | Condition |
 |---|---|---|
-| Active, VDDA + VDDD + references + IBIAS | 266.9 uA | tt, 1.8 V, 27 C, over one refresh period (current bench, sequencer as gates) |
-| Active, VDDD alone | 7.1 uA | same run |
+| Active, VDDA + VDDD + references + IBIAS | 268.3 uA | tt, 1.8 V, 27 C, over one refresh period (current bench, sequencer as gates) |
+| Active, VDDD alone | 7.2 uA | same run |
 | Power-down | 10.9 uA | same run, string current included |
 
 In power-down the string keeps drawing from VREFH, since its references belong to the
@@ -117,7 +116,7 @@ block and IBIAS are off.
 ## Curves
 
 Fine steps at the 16 coarse codes of the fine bench, on the core-level chain's conversion
-windows with the core extracted, every corner (clean-clone run of 3c6e5de):
+windows with the core extracted, every corner (clean-clone run of c0f301a):
 
 ![fine steps](datasheet_fine.png)
 
@@ -134,8 +133,8 @@ A held code across three refresh swaps at 100 C (hold, hold_m0 and hold_m3 bench
 
 ![held code](datasheet_hold.png)
 
-DNL and INL of the model over all codes at ff_hot, the 28 of 30 samples that finished in the
-clean-clone run of 3c6e5de, with the nominal run (doc/model.md):
+DNL and INL of the model over all codes at ff_hot, the 30 samples of the clean-clone run of
+c0f301a, with the nominal run (doc/model.md):
 
 ![model DNL and INL](model_mc.png)
 

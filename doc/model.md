@@ -291,19 +291,20 @@ the DNL could catch that unit.
 
 ## Mismatch
 
-The block below was written by `model/report.py` from the ff_hot samples of the clean-clone
-CI run, not by `make model-mc`. The 300 samples of `make model-mc` have not been run with this
-model: at 125 to 210 CPU-s a sample that is 10 to 17 CPU-hours. Samples 7 and 9 stopped short of
-their read in that run (the first conversion's stop, since given more room), so 28 samples
-make the figures. The nominal curve is the run of dnl_nominal at ff_hot in the same CI run.
+The block below was written by `model/report.py` from the 30 ff_hot samples of the clean-clone
+CI run of c0f301a, not by `make model-mc`. ff_hot gave that run's largest DNL and INL (mean + 3
+sigma 0.333, 0.313, 0.284 and 0.340 LSB DNL, 0.622, 0.611, 0.593 and 0.660 LSB INL at tt,
+ss_cold, ss_hot and ff_hot). The 300 samples of `make model-mc` have not been run with this
+model: at 32 to 68 CPU-s a sample in that run, about 3 to 6 CPU-hours. The nominal curve is the
+run of dnl_nominal at ff_hot in the same CI run.
 
 <!-- model-mc begin -->
-Mismatch run of the model bench at ff_hot, 28 samples (the 28 of 30 samples that finished in the clean-clone run of 3c6e5de; samples 7 and 9 stopped short).
+Mismatch run of the model bench at ff_hot, 30 samples (the ff_hot samples of the clean-clone CI run of c0f301a).
 
 | Figure | Mean | Sigma | Mean + 3 sigma | Largest sample |
 |---|---|---|---|---|
-| dnl_lsb | 0.227 | 0.036 | 0.335 | 0.294 |
-| inl_lsb | 0.375 | 0.096 | 0.663 | 0.642 |
+| dnl_lsb | 0.231 | 0.036 | 0.340 | 0.298 |
+| inl_lsb | 0.379 | 0.094 | 0.660 | 0.644 |
 
 `doc/model_mc.png` shows DNL and INL over all codes for the same run.
 <!-- model-mc end -->
