@@ -63,7 +63,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core first: its DRC, LVS and extraction take about a minute, katri.toml a whole CI
-# run (37 minutes of signoff in the clean-clone run of c0f301a on 8 cores, README CI note)
+# run (38 minutes of signoff in the clean-clone run of c0f301a on 8 cores, README CI note)
 signoff: all
 	signoff run signoff/katri_core.toml
 	signoff run signoff/katri.toml
