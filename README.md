@@ -254,7 +254,7 @@ those of 06800d6) and after, from the work tree at a6b654a:
 | | | ss_cold | 2.16 (3c6e5de) | 2.161 |
 | | | ss_hot | 2.210 | 2.210 |
 | | | ff_hot | 2.16 (3c6e5de) | 2.157 |
-| update_band (own row, settle.band_lsb) | at most 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | 0.27 | met |
+| update_band (update.band_lsb, now settle.band_lsb) | at most 2 LSB | tt | 1.49 (3c6e5de) | 1.505 |
 | | | ss_cold | 1.69 (3c6e5de) | 1.632 |
 | | | ss_hot | 1.715 | 1.728 |
 | | | ff_hot | 1.33 (3c6e5de) | 1.348 |
@@ -262,7 +262,7 @@ those of 06800d6) and after, from the work tree at a6b654a:
 | | | ss_cold | 1.77 (3c6e5de) | 1.769 |
 | | | ss_hot | 2.534 | 2.534 |
 | | | ff_hot | 2.595 | 2.595 |
-| wake_overshoot (own row) | at most 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | -0.43 | missed at ff_hot, pending |
+| wake_overshoot (wake.overshoot_lsb), pending | at most 2 LSB | tt | 1.77 (3c6e5de) | 1.654 |
 | | | ss_cold | 0.95 (3c6e5de) | 0.741 |
 | | | ss_hot | 1.142 | 1.120 |
 | | | ff_hot | 2.433 | 2.426 |
@@ -273,7 +273,7 @@ those of 06800d6) and after, from the work tree at a6b654a:
 | | | ss_hot | 0.167 | unchanged |
 | hold_m3 (hold_m3.drift_lsb), 100 C | at most 0.5 LSB | ff_hot | 0.366 (3c6e5de) | unchanged |
 | | | ss_hot | 0.265 | unchanged |
-| i_active (current.active_ua) | at most 300 uA | 268.3 | | | | 31.7 | met |
+| i_active (current.active_ua) | at most 300 uA | tt | 266.92 | 268.32 |
 | | | ss_hot | 262.66 | 262.71 |
 | i_pd (current.pd_ua), reported | | tt | 10.88 | 10.88 |
 | | | ss_hot | 9.572 | 9.544 |
