@@ -175,23 +175,25 @@ here are in the README's results table, with the run that made them.
      - major
      - The fault moves to katri_ladder, which stays schematic and which the model reads.
      - fault ``ladder_unit`` (R16 left out, ``tests/faults/ladder_unit.patch``) on the own row
-       ``dnl_nominal`` (model bench without mismatch, at most 0.27 LSB): 0.290 to 0.349 LSB with
-       the fault against 0.181 to 0.217 LSB without, at every corner (clean-clone run of
-       3c6e5de, the model that reads H after the swap; ``doc/model.md``)
+       ``dnl_nominal`` (model bench without mismatch, at most 0.27 LSB): 0.290 to 0.297 LSB with
+       the fault against 0.138 to 0.203 LSB without, at every corner (clean-clone run of
+       c0f301a; ``doc/model.md``)
    * - W9
      - agree on the whole circuit would cost as much as fine again.
      - major
      - agree runs the core-level chain without the sequencer's cosim or the output buffer.
      - ``agree`` bench (``doc/agree.md``). It now runs only each conversion's window of the
-       chain, as fine does, at a 1 ns largest step: 536 to 679 CPU-s a run with the model's deck
-       in the clean-clone run of 3c6e5de (README, CI note)
+       chain, as fine does, at reltol 1e-4 and a 2 ns largest step: 196 to 280 CPU-s a run with
+       the model's deck in the clean-clone run of c0f301a (README, CI note). At the default
+       reltol of 1e-3 a held level of the chain lay up to 100 uV off (``doc/agree.md``)
    * - W10
      - Letting every update restart the conversion could leave H undriven under a stream of
        writes.
      - minor
      - VOUT holds the old code until cycle 8 and H is driven outside cycles 23 to 32, restarts
        included.
-     - ``update`` streams every 6 and every 28 cycles followed by a pause; ``seq``
+     - ``update_band`` on the update cases of the settle deck, streams every 6 and every 28
+       cycles followed by a pause; ``seq``
 
 Departures from the plan
 ------------------------
