@@ -280,9 +280,9 @@ VT3 move one unit down against the start tap, and the pulse for m = 3 then lasts
 that for m = 2 instead of 2.10. The row dnl_nominal (model.dnl_lsb without mismatch, at most
 0.27 LSB, the systematic part of the DNL budget) catches it: at tt dnl_lsb is 0.290 against
 0.187 as designed (`signoff sim` of the model bench at tt in a patched copy of the work tree at
-9275d1f, with katri_ladder's netlist rebuilt; 0.296 against 0.181 at dfdbfc7). The other
-corners have not been run with this model. The faults check of `signoff run` was not run, because it first runs the whole
-specification on a clean copy.
+9275d1f, with katri_ladder's netlist rebuilt; 0.296 against 0.181 at dfdbfc7). The faults
+check of the clean-clone run of c0f301a caught it at every corner, with dnl_lsb 0.290, 0.293,
+0.292 and 0.297 at tt, ss_cold, ss_hot and ff_hot against 0.187, 0.164, 0.138 and 0.203.
 
 R12 (between VTS and VT1) was tried first. Leaving it out lowers VT1, VT2 and VT3 alike
 against the start tap, so every pulse ends early, and that shortening offsets the long first
