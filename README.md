@@ -84,8 +84,10 @@ sample (doc/model.md).
 The three planted faults of katri.toml (seq_row_boundary, obuf_half_miller and ladder_unit,
 which leaves R16 of katri_ladder out and is caught by dnl_nominal) and the layout fault of
 katri_core.toml were caught in that run. `signoff run --release` on katri_core.toml (the same
-clean clone of c0f301a, after CI) ended in SIGNOFF PASS. On katri.toml it was started in
-another clean clone of c0f301a after CI (RELEASE_VERDICT).
+clean clone of c0f301a, after CI) ended in SIGNOFF PASS. On katri.toml (another clean clone of
+c0f301a, after CI, 39.9 minutes) it ended in SIGNOFF FAIL: a release admits no open row, and
+agree at ff_hot part 1, wake_overshoot at ff_hot and pulse_match stand in signoff/pending. Its
+figures and the caught faults were those of the CI run.
 
 At 100 C the corners ss_cold and ss_hot are the same, so hold runs at three corners. Offset
 at VOUT is -0.99 to +0.01 mV untrimmed and the gain 0.9759 to 0.9761 mV a code (func). `doc/func_tt.png` is
