@@ -58,7 +58,7 @@ sample (doc/model.md).
 | wake_overshoot (own row) | at most 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | -0.43 | missed at ff_hot, pending |
 | update_band (own row, settle.band_lsb) | at most 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | 0.27 | met |
 | i_active (current.active_ua) | at most 300 uA | 268.3 | | | | 31.7 | met |
-| i_pd (current.pd_ua), reported | | 10.9 | | | | | string current included |
+| i_pd (current.pd_ua), reported | | 10.9 | | | | | string current included; a lower bound, since the sequencer's gates on the kit's cell netlists carry no layout capacitance and understate its VDDD current |
 | function_tt, function (func.err_lsb) | at most 1.5 LSB | 0.178 | 0.240 | 0.119 | 0.166 | 1.26 | met |
 | stab_sbuf (stability.sbuf_pm_deg) | at least 60 deg | 78.3 | 96.0 | 82.4 | 64.4 | 4.4 | met, H on vb in the load |
 | stab_obuf (stability.obuf_pm_deg) | at least 60 deg | 79.2 | 80.5 | 80.7 | 77.3 | 17.3 | met |

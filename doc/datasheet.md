@@ -11,7 +11,7 @@ live while its core is powered, and is valid again within 4 us of a power-down r
 | Output range | 0.25 V to 1.249 V | 5 pF load |
 | Full-scale settling to 0.5 LSB | 2.21 us at most | from the update strobe, every corner |
 | Wake to 1 LSB | 2.60 us at most | from power-down release, every corner |
-| Fine steps | within 0.15 LSB of a quarter coarse step | 16 coarse codes, every corner |
+| Fine steps | within 0.15 LSB of a quarter coarse step | the fine bench's 16 coarse codes (0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 250, 254), every corner; at row crossings outside them the first step can be longer, over 0.15 LSB at coarse 159 and 239 |
 | DNL, INL | DNL 0.340 LSB, INL 0.660 LSB (mean + 3 sigma) | model, 30 mismatch samples, worst corner (ff_hot) |
 | Active current | 268.3 uA | tt, 1.8 V, 27 C, string included |
 | Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of c0f301a |
@@ -90,7 +90,7 @@ at ss_cold it equals ss_hot.
 | Held code across three refresh swaps, 100 C | 0.5 LSB | 0.193 | | 0.210 | 0.274 | extracted core |
 | Held code 0 and 1023, 100 C | 0.5 LSB | | | | 0.259, 0.366 | extracted core |
 | Wake to 1 LSB after power-down release | 4 us | 2.56 | 1.77 | 2.53 | 2.60 | extracted core |
-| Overshoot past the final value on wake | 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | extracted core (missed at ff_hot) |
+| Overshoot past the final value, code 0 written 8 cycles after a power-down release | 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | extracted core (missed at ff_hot, and by more on a wake to code 0 written during power-down) |
 | Excursion outside the old-to-new band during an update | 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | extracted core |
 | Largest code error of the function run | 1.5 LSB | 0.178 | 0.240 | 0.119 | 0.166 | extracted core |
 | Offset at code 0, untrimmed | reported | -0.23 mV | +0.01 mV | -0.20 mV | -0.99 mV | extracted core |
@@ -106,12 +106,15 @@ derate) with no violation, 30.8 ns of setup and 0.086 ns of hold slack.
 | Mode | Current | Condition |
 |---|---|---|
 | Active, VDDA + VDDD + references + IBIAS | 268.3 uA | tt, 1.8 V, 27 C, over one refresh period (current bench, sequencer as gates) |
-| Active, VDDD alone | 7.2 uA | same run |
-| Power-down | 10.9 uA | same run, string current included |
+| Active, VDDD alone | 7.2 uA | same run, sequencer on the kit's cell netlists without layout capacitance |
+| Power-down | 10.9 uA, a lower bound | same run, string current included |
 
 In power-down the string keeps drawing from VREFH, since its references belong to the
 processor, and the sequencer keeps its clock and its code on VDDD (5.3 uA). Every analog
-block and IBIAS are off.
+block and IBIAS are off. The VDDD figures, in both modes, come from the sequencer's gates on
+the kit's standard-cell netlists (sky130_fd_sc_hd.spice), which carry no layout capacitance,
+so they understate the sequencer's VDDD current and the power-down figure is a lower bound.
+The active total holds the same VDDD figure.
 
 ## Curves
 
@@ -124,8 +127,8 @@ Full-scale steps into 5 pF, and their settling (settle bench):
 
 ![full-scale step](datasheet_step.png)
 
-Wake-up after a power-down release (wake bench). The right-hand case is the one that passes
-its final value by more than 2 LSB at ff_hot:
+Wake-up after a power-down release (wake bench). The right-hand case, code 0 written 8 cycles
+after the release, gives the overshoot row, 2.43 LSB at ff_hot:
 
 ![wake-up](datasheet_wake.png)
 
@@ -161,8 +164,9 @@ What the runs above do not show, or show as missed:
 - The other whole-circuit benches run at ngspice's default reltol of 1e-3, at which the chain's
   held levels lay up to 100 uV (0.2 LSB) off, and hold moved by up to 0.28 LSB with the largest
   step. Their figures have not been checked against a tighter run.
-- VOUT passes its final value by 2.43 LSB at ff_hot after a wake to code 0 with an update at
-  cycle 8, against the 2 LSB that the regulator was given (wake_overshoot).
+- With code 0 written 8 cycles after a power-down release, VOUT passes its final value by
+  2.43 LSB at ff_hot, against the 2 LSB that the regulator was given (wake_overshoot). A wake to
+  code 0 written during power-down, which no bench runs, passes it by more.
 - Comparator offsets move the pulse widths by up to 9.1 ns over 30 samples at tt, against a
   1.5 ns target (pulse_match); their effect on DNL is in the model's mismatch figures.
 - Output noise is an estimate from .noise plus kT/C, since ngspice has no periodic noise
