@@ -90,7 +90,7 @@ at ss_cold it equals ss_hot.
 | Held code across three refresh swaps, 100 C | 0.5 LSB | 0.193 | | 0.210 | 0.274 | extracted core |
 | Held code 0 and 1023, 100 C | 0.5 LSB | | | | 0.259, 0.366 | extracted core |
 | Wake to 1 LSB after power-down release | 4 us | 2.56 | 1.77 | 2.53 | 2.60 | extracted core |
-| Overshoot past the final value, code 0 written 8 cycles after a power-down release | 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | extracted core (missed at ff_hot, and by more on a wake to code 0 written during power-down) |
+| Overshoot past the final value, largest of the wake bench's wakes to code 0: power-up, and code 0 written 1 or 8 cycles after a power-down release | 2 LSB | 1.65 | 0.74 | 1.12 | 2.43 | extracted core (missed at ff_hot, and by more on a wake to code 0 written during power-down) |
 | Excursion outside the old-to-new band during an update | 2 LSB | 1.51 | 1.63 | 1.73 | 1.35 | extracted core |
 | Largest code error of the function run | 1.5 LSB | 0.178 | 0.240 | 0.119 | 0.166 | extracted core |
 | Offset at code 0, untrimmed | reported | -0.23 mV | +0.01 mV | -0.20 mV | -0.99 mV | extracted core |
@@ -127,8 +127,10 @@ Full-scale steps into 5 pF, and their settling (settle bench):
 
 ![full-scale step](datasheet_step.png)
 
-Wake-up after a power-down release (wake bench). The right-hand case, code 0 written 8 cycles
-after the release, gives the overshoot row, 2.43 LSB at ff_hot:
+Wake-up after a power-down release (wake bench). In the right-hand case, code 0 written 8 cycles
+after the release, VOUT passes its final value by 2.43 LSB at ff_hot, as it does with code 0
+written 1 cycle after the release (the power-up to code 0 gives 2.36 LSB; per-case figures from
+the clean-clone run of d27a821, whose wake rows match those of c0f301a):
 
 ![wake-up](datasheet_wake.png)
 
@@ -164,7 +166,7 @@ What the runs above do not show, or show as missed:
 - The other whole-circuit benches run at ngspice's default reltol of 1e-3, at which the chain's
   held levels lay up to 100 uV (0.2 LSB) off, and hold moved by up to 0.28 LSB with the largest
   step. Their figures have not been checked against a tighter run.
-- With code 0 written 8 cycles after a power-down release, VOUT passes its final value by
+- With code 0 written 1 or 8 cycles after a power-down release, VOUT passes its final value by
   2.43 LSB at ff_hot, against the 2 LSB that the regulator was given (wake_overshoot). A wake to
   code 0 written during power-down, which no bench runs, passes it by more.
 - Comparator offsets move the pulse widths by up to 9.1 ns over 30 samples at tt, against a
