@@ -11,7 +11,7 @@ live while its core is powered, and is valid again within 4 us of a power-down r
 | Output range | 0.25 V to 1.249 V | 5 pF load |
 | Full-scale settling to 0.5 LSB | 2.21 us at most | from the update strobe, every corner |
 | Wake to 1 LSB | 2.60 us at most | from power-down release, every corner |
-| Fine steps | within 0.15 LSB of a quarter coarse step | the fine bench's 16 coarse codes (0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 250, 254), every corner; at row crossings outside them the first step can be longer, over 0.15 LSB at coarse 159 and 239 |
+| Fine steps | within 0.15 LSB of a quarter coarse step | the fine bench's 16 coarse codes (0, 15, 40, 63, 80, 111, 127, 128, 150, 175, 191, 200, 223, 240, 250, 254), every corner; at row crossings outside them the first step can be longer, over 0.15 LSB at coarse 159 and 239 (whole-circuit runs with the core extracted, outside CI) |
 | DNL, INL | DNL 0.340 LSB, INL 0.660 LSB (mean + 3 sigma) | model, 30 mismatch samples, worst corner (ff_hot) |
 | Active current | 268.3 uA | tt, 1.8 V, 27 C, string included |
 | Area of the drawn core | 0.246 mm2 | katri_core only, its layout in the run of c0f301a |
