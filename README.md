@@ -129,6 +129,15 @@ which CI prints.
 
 ## CI note
 
+The latest clean-clone run, of 6c83faf (2026-12-27, empty HOME, 8 cores, nothing else running),
+passed in 49.7 minutes (2979 s), and its `times` line gave 374.9 CPU-minutes (371.6 user, 3.3
+system), 351.4 of them ngspice analysis (`benches/cpu_report.py`). Its benches and decks are
+those of c0f301a, and each row's worst figure is that of c0f301a. Hold, settle and wake at
+ss_hot took 59,585, 86,929 and 43,158 Newton iterations, as in the whole-circuit table below,
+but hold took 4.0 ms an iteration, where the runs of that table took 2.0 to 3.6 ms: the machine
+ran slower that day, and the same decks cost a quarter more CPU time than in the run of c0f301a,
+from which the rest of this note comes.
+
 `.ci/run` in a clean clone with an empty HOME took 39.7 minutes on 8 cores (2380 s, commit
 c0f301a, 2026-12-26), with nothing else running on the machine. The `times` line that it prints
 at its end gave 298.9 CPU-minutes for everything that it ran (296.2 user, 2.7 system), the build,
